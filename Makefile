@@ -1,0 +1,47 @@
+# jeslad: build every layout and netlist from source, then sign off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+CELLS := dac10_switch dac10_leg
+SIZES := layout/dac10/sizes.tcl
+
+.PHONY: all views layouts netlists signoff test clean
+
+all: views signoff
+
+views: layouts netlists
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+# Magic runs in a fresh folder for each cell, because it would load and paint over a .mag left there
+build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES)
+	@rm -rf build/mag/$* && mkdir -p build/mag/$* build/gds
+	cd build/mag/$* && $(MAGIC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1 \
+		|| { tail -30 magic.log; exit 1; }
+	@grep -q "^jeslad: $* written" build/mag/$*/magic.log \
+		|| { grep -E "^(drc|jeslad)" build/mag/$*/magic.log; echo "magic did not finish $*"; exit 1; }
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES)
+	@mkdir -p build/netlist
+	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice xschem/$*.sch > build/netlist/$*.xschem.log 2>&1 \
+		|| { cat build/netlist/$*.xschem.log; exit 1; }
+	@test -s $@ && grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+signoff: views
+	$(SIGNOFF) run signoff/dac10.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

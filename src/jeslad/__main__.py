@@ -1,0 +1,3 @@
+from jeslad.cli import main
+
+raise SystemExit(main())
