@@ -31,10 +31,18 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # save the cell, write its GDS and stop on any DRC error of Magic's own rules.
+# The GDS is written before the check, because the full DRC style changes the CIF output style and drops the RPM layer.
 # The check runs on the cell read back from disk, because checks made while painting left stale errors.
 proc finish {cell} {
     writeall force
     load $cell
+    set gds ../../gds/$cell.gds
+    file delete -force $gds
+    gds write $gds
+    if {![file exists $gds] || [file size $gds] == 0} {
+        puts "jeslad: $cell GDS not written"
+        quit -noprompt
+    }
     select top cell
     drc on
     drc style drc(full)
@@ -46,13 +54,7 @@ proc finish {cell} {
             puts "drc: $rule ([llength $boxes] places): [lrange $boxes 0 3]"
         }
         puts "jeslad: $cell has $count DRC errors"
-        quit -noprompt
-    }
-    set gds ../../gds/$cell.gds
-    file delete -force $gds
-    gds write $gds
-    if {![file exists $gds] || [file size $gds] == 0} {
-        puts "jeslad: $cell GDS not written"
+        file delete -force $gds
         quit -noprompt
     }
     puts "jeslad: $cell written"
