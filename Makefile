@@ -7,13 +7,14 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-PYTHON ?= python3
+PYTHON3 ?= python3
+VENV := build/venv
 SIGNOFF ?= signoff
 
 CELLS := dac10_switch dac10_leg
 SIZES := layout/dac10/sizes.tcl
 
-.PHONY: all views layouts netlists signoff test clean
+.PHONY: all views layouts netlists signoff venv test clean
 
 all: views signoff
 
@@ -40,8 +41,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES)
 signoff: views
 	$(SIGNOFF) run signoff/dac10.toml
 
-test:
-	$(PYTHON) -m pytest -q
+# the tool and its tests run in a virtual environment of their own
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON3) -c 'import sys; sys.exit(sys.version_info < (3, 11))' \
+		|| { echo "jeslad needs Python 3.11 or newer as $(PYTHON3)"; exit 1; }
+	rm -rf $(VENV)
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
+
+test: venv
+	$(VENV)/bin/python -m pytest -q
 
 clean:
 	rm -rf build

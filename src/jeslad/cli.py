@@ -31,14 +31,14 @@ def build_parser():
     parser.add_argument("--version", action="version", version=f"jeslad {__version__}")
     commands = parser.add_subparsers(dest="command", metavar="COMMAND")
     for name, purpose in COMMANDS:
-        sub = commands.add_parser(name, help=purpose, description=purpose)
-        sub.add_argument("rest", nargs=argparse.REMAINDER, help=argparse.SUPPRESS)
+        commands.add_parser(name, help=purpose, description=purpose)
     return parser
 
 
 def main(argv=None):
     parser = build_parser()
-    args = parser.parse_args(argv)
+    # an unbuilt command takes no options yet, so whatever follows its name is left unread
+    args, _ = parser.parse_known_args(argv)
     if args.command is None:
         parser.print_usage(sys.stderr)
         print("jeslad: error: a command is required, one of: "

@@ -1,0 +1,75 @@
+"""Shared fixtures: netlists from the project's schematics and single ngspice runs of the benches.
+
+The runs stand in for what signoff supplies to a bench (models, vdd, temperature and the
+cells), so that a bench's own arithmetic can be checked against a hand calculation.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not on PATH; the test cannot run without it")
+
+
+@pytest.fixture(scope="session")
+def netlists(tmp_path_factory):
+    """Netlists of every schematic in xschem/, written by xschem as the Makefile does."""
+    need("xschem")
+    folder = tmp_path_factory.mktemp("netlist")
+    home = tmp_path_factory.mktemp("home")
+    (home / ".xschem").mkdir()
+    env = dict(os.environ, HOME=str(home), PDK_ROOT=str(PDK_ROOT), PDK=PDK)
+    paths = {}
+    for schematic in sorted((ROOT / "xschem").glob("*.sch")):
+        cell = schematic.stem
+        subprocess.run(
+            ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+             "--tcl", "set undo_type memory", "-o", str(folder), "-N", f"{cell}.spice",
+             str(schematic)],
+            cwd=ROOT, env=env, check=True, capture_output=True, timeout=120)
+        path = folder / f"{cell}.spice"
+        if not path.exists() or f".subckt {cell} " not in path.read_text():
+            pytest.fail(f"xschem wrote no subcircuit for {cell}")
+        paths[cell] = path
+    return paths
+
+
+def bench_deck(bench_text, netlist, vdd=1.8, temp=27, corner="tt", extra=""):
+    """The bench as signoff would run it at one corner: models, vdd, temperature and the cell."""
+    lines = bench_text.splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    header = (f".param vdd = {vdd}\n.lib {MODELS} {corner}\n.include {netlist}\n"
+              f".temp {temp}\n.options seed=1\n{extra}")
+    return f"{title}\n{header}\n{body}\n"
+
+
+def run_ngspice(deck, folder, timeout=300):
+    """Run one deck, one thread, and return its printed figures and full output."""
+    need("ngspice")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, output
