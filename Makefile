@@ -32,8 +32,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES)
 	@grep -q "^jeslad: $* written" build/mag/$*/magic.log \
 		|| { grep -E "^(drc|jeslad)" build/mag/$*/magic.log; echo "magic did not finish $*"; exit 1; }
 
+# xschem can exit without a netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES)
-	@mkdir -p build/netlist
+	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice xschem/$*.sch > build/netlist/$*.xschem.log 2>&1 \
 		|| { cat build/netlist/$*.xschem.log; exit 1; }
 	@test -s $@ && grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
