@@ -86,13 +86,13 @@ proc finger_array {type x0 y0 nf w l flip} {
     set gate_high [expr {$bar + 0.115}]
     paint_at metal1 [expr {$first - 0.145}] $gate_low [expr {$last + 0.145}] $gate_high
 
-    # drain strap on met2 across the middle of the fingers
-    set middle [expr {$y0 + $w / 2.0}]
+    # drain strap on met2 over the whole finger height, a via1 row along each drain strip
+    # The rows stop 0.03 um short of the strip ends, because met1 must enclose via1 by 0.085 um at the ends.
     foreach centre $drains {
-        paint_at via1 [expr {$centre - 0.13}] [expr {$middle - 0.13}] [expr {$centre + 0.13}] [expr {$middle + 0.13}]
+        paint_at via1 [expr {$centre - 0.13}] [expr {$y0 + 0.03}] [expr {$centre + 0.13}] [expr {$y0 + $w - 0.03}]
     }
-    set strap_low [expr {$middle - 0.25}]
-    set strap_high [expr {$middle + 0.25}]
+    set strap_low $y0
+    set strap_high [expr {$y0 + $w}]
     paint_at metal2 [expr {[lindex $drains 0] - 0.16}] $strap_low [expr {[lindex $drains end] + 0.16}] $strap_high
 
     return [dict create length $length sources $sources drains $drains \

@@ -1,0 +1,180 @@
+dac10 design notes
+==================
+
+dac10 is a 10-bit segmented resistor DAC with an unbuffered voltage output. Eight branches of
+equal resistance 2R meet at OUT. Seven are thermometer legs switched to VREF or VSS by the
+three MSBs, and the eighth is the Thevenin branch of a 7-bit R-2R ladder driven by the seven
+LSBs, so that VOUT = VREF·D/1024 with an output resistance of R/4 at every code. Every leg
+and ladder bit has the same kind of switch, a CMOS inverter between VREF and VSS, fed by a
+driver inverter on VDD.
+
+This issue builds the two central cells, the leg switch and one thermometer leg, and signs
+them off in DRC, LVS and extraction. The top cell, the decoder and the ladder follow.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - D[9:0]
+     - input
+     - Code at VDD logic levels. D[9:7] drive the decoder, D[6:0] the ladder
+   * - VREF
+     - supply
+     - Reference, from 1.4 V up to VDD. Only the switch PMOS sources and their n-well
+       connect here
+   * - VDD
+     - supply
+     - Decoder and driver supply, 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - Reference low, logic ground and substrate, one ground only
+   * - OUT
+     - output
+     - Unbuffered voltage output, R/4 source resistance, no DC load
+
+The lower limit of VREF comes from the switch PMOS. Its gate swings to VSS, so its drive is
+VREF alone, and its on-resistance rises steeply as VREF falls. A 1 um pfet_01v8 at tt and
+27 C, with 10 mV across it, has 3.6 kΩ at 1.8 V, 5.2 kΩ at 1.4 V, 7.4 kΩ at 1.2 V and 13 kΩ
+at 1.0 V (an ngspice run of the bare device, before this cell existed). At 1.4 V the rise
+is about 1.4 times, which `size` can still absorb in the switch width. The NMOS is driven
+from VDD and does not depend on VREF. Every sign-off bench ties VREF to vdd, so the switch
+bench also measures the PMOS at 1.4 V, and our own linearity rows at 1.4 V will come with
+the linearity bench.
+
+Leg switch, dac10_switch
+------------------------
+
+The cell has ports D, LEG, VREF, VDD and VSS, and LEG is at VREF when D is high. The driver
+inverter on VDD turns D into DB, and DB drives the gates of the switch inverter, whose PMOS
+source is VREF and whose NMOS source is VSS. The switch PMOS sits in its own n-well on
+VREF, and the driver PMOS in a second well on VDD.
+
+The sizes live in layout/dac10/sizes.tcl, which the Magic script and the schematic both
+read and `jeslad size` will write. Until then they are a hand estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers × width, um
+     - L, um
+     - Reason
+   * - Switch NMOS
+     - 8 × 2
+     - 0.15
+     - 820 Ω·um at tt gives 51 Ω
+   * - Switch PMOS
+     - 12 × 6
+     - 0.15
+     - 3.6 kΩ·um at tt gives 50 Ω, equal to the NMOS
+   * - Driver NMOS
+     - 1 × 2
+     - 0.15
+     -
+   * - Driver PMOS
+     - 2 × 4
+     - 0.15
+     - Equal delay on both edges into the switch gates
+
+The on-resistance of about 50 Ω comes from scaling the plan's hand simulation, in which
+8 um and 24 um switches left −0.13 LSB of systematic DNL at code 64, to the 0.08 LSB
+budget at the slow corner. A thermometer leg will use three of these switches in parallel.
+
+The layout puts the driver on the left and the switch on the right. Both NMOS sit at the
+bottom inside one closed p-tap ring on VSS, and each PMOS sits above in its own well with an
+n-tap under its supply bar. The drains of each pair are joined on met2, DB runs down between
+the two columns, and LEG leaves on a met2 riser at the right edge.
+
+Thermometer leg, dac10_leg
+--------------------------
+
+A leg is eight res_high_po units, w = 1.41 um and l = 124 um, as four series groups of two
+parallel units, so its resistance is twice that of a unit. The units are vertical strips at
+a 1.89 um pitch in one row, drawn by the kit's device generator. Two dummy strips stand at
+each end with both heads on VSS. The kit's p-tap ring around the row is widened on li and
+carries mcon cuts and a closed met1 ring, all on VSS.
+
+TOP (the switch side) and BOT (the output side) both sit on the upper heads, on met1. The
+pairs are joined head to head on met1: strips 1 and 2 at the top to TOP, 1 to 4 at the
+bottom, 3 to 6 at the top, 5 to 8 at the bottom and 7 and 8 at the top to BOT.
+
+The unit's resistance from the kit model at tt and 27 C is 325 Ω/sq over
+(124 + 0.247) / 1.409 squares, less 0.15 % for the temperature below the model's 30 C, plus
+a head of 221 Ω, which is 28.84 kΩ. The leg is then 57.67 kΩ. The test
+tests/test_cells.py holds the leg bench to this figure within 0.2 %.
+
+Characterisation
+----------------
+
+The benches benches/switch_char.sp and benches/leg_char.sp run on the extracted netlists
+(Magic, parasitics "rc") at the four corners of the specification and at −40, 27 and 125 C.
+Their rows are stretch rows of our own in signoff/dac10.toml, and `jeslad size` will read
+them. The on-resistance is measured with 10 mV across the switch, and the delay from D to
+LEG at half swing, into 100 fF, worst of both edges. The leg has half of VREF across it.
+
+The figures below are from `signoff run signoff/dac10.toml` on 2026-12-24, read from
+build/signoff/dac10/spec/values.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp, C
+     - Ron PMOS, Ω
+     - Ron NMOS, Ω
+     - Ron PMOS at VREF 1.4 V, Ω
+     - Delay, ps
+     - Leg, kΩ
+   * - tt
+     - −40 / 27 / 125
+     - 57.1 / 58.4 / 59.3
+     - 59.9 / 69.8 / 85.7
+     - 84.3 / 79.9 / 76.3
+     - 191 / 195 / 201
+     - 56.08 / 57.71 / 61.23
+   * - ss, high R and C
+     - −40 / 27 / 125
+     - 70.4 / 70.6 / 70.3
+     - 69.6 / 82.1 / 100.7
+     - 94.9 / 88.9 / 83.9
+     - 257 / 260 / 260
+     - 63.34 / 65.18 / 69.15
+   * - ff, low R and C
+     - −40 / 27 / 125
+     - 49.7 / 51.0 / 52.1
+     - 53.5 / 61.5 / 80.8
+     - 74.8 / 71.8 / 69.7
+     - 151 / 156 / 164
+     - 48.19 / 49.59 / 52.61
+   * - ss, low R and C
+     - −40 / 27 / 125
+     - 70.4 / 70.6 / 70.3
+     - 69.6 / 82.1 / 100.7
+     - 94.9 / 88.9 / 83.9
+     - 257 / 260 / 260
+     - 47.44 / 48.82 / 51.80
+
+The extracted on-resistance reads high by a known amount. Magic's extraction gives the
+transistors no nrd or nrs, so the kit model adds its default source and drain resistance on
+top of the contact and diffusion resistance that Magic has already extracted. Runs of the
+switch at tt and 27 C put this at about 8.5 Ω on the NMOS and 6 Ω on the PMOS. Reading the
+GDS, Magic also adds about 2 Ω to the NMOS, because it treats each licon of a 2 um strip as
+its own cut. The best estimate of the real values at tt and 27 C is about 52 Ω for the PMOS
+and 59 Ω for the NMOS. Most of what remains is real licon resistance, about 185 Ω a cut on
+n-diffusion and 585 Ω on p-diffusion, with at most six cuts on a 2 um strip. A second column
+of licon per strip would save another 5 to 7 Ω for 54 % more area, and extra fingers in that
+area would save about three times as much, so that choice is left to `jeslad size`. This
+breakdown came from extractions with one resistance of the tech file at a time set near
+zero, made in a scratch folder that is not kept. The NMOS rises faster with temperature
+than the PMOS because its share of diffusion and contact resistance is larger.
+
+Each drain strip carries a via1 row along its whole length into a met2 strap over the full
+finger height. One via1 in the middle of each strip cost about 2 Ω more on each device.
+
+The leg bench agrees with the hand calculation above at the schematic level. The
+extracted leg adds 40 Ω of wiring at tt and 27 C, 57.71 kΩ against 57.67 kΩ.

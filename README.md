@@ -41,4 +41,9 @@ runs both commands the way CI does and prints the time of each step.
 
 ## Run time
 
-RUN_TIME_PLACEHOLDER
+One extracted run of the switch characterisation bench, at tt and 27 C, took 5.4 s of wall
+time on an 8-core machine: `ngspice -b run.sp` in build/signoff/dac10/spec/switch/tt_temp_27,
+the deck that `signoff run signoff/dac10.toml` wrote on 2026-12-24, run twice (5.57 s and
+5.35 s). Most of it is the model load. The same run of the leg bench took 0.17 s. The
+whole sign-off, twelve corners of both benches with DRC, LVS and extraction, took 14 s on
+that machine, and a full `bash .ci/run` in a fresh clone about one minute.
