@@ -42,15 +42,20 @@ join_pads 4 7 1
 join_pads 6 9 -1
 join_pads 8 9 1
 
+# a closed ring centred on the origin, between the inner and outer half-widths
+proc ring {layer in_x in_y out_x out_y} {
+    rect $layer [expr {-$out_x}] $in_y $out_x $out_y
+    rect $layer [expr {-$out_x}] [expr {-$out_y}] $out_x [expr {-$in_y}]
+    rect $layer [expr {-$out_x}] [expr {-$out_y}] [expr {-$in_x}] $out_y
+    rect $layer $in_x [expr {-$out_y}] $out_x $out_y
+}
+
 # guard ring: li widened outside the kit's tap ring, with mcon and a closed met1 ring on it
 set li_in_x [expr {$ring_x - 0.17}]
 set li_in_y [expr {$ring_y - 0.17}]
 set out_x [expr {$ring_x + 0.6}]
 set out_y [expr {$ring_y + 0.6}]
-rect locali [expr {-$out_x}] $li_in_y $out_x $out_y
-rect locali [expr {-$out_x}] [expr {-$out_y}] $out_x [expr {-$li_in_y}]
-rect locali [expr {-$out_x}] [expr {-$out_y}] [expr {-$li_in_x}] $out_y
-rect locali $li_in_x [expr {-$out_y}] $out_x $out_y
+ring locali $li_in_x $li_in_y $out_x $out_y
 set via_x [expr {$ring_x + 0.2}]
 set via_y [expr {$ring_y + 0.2}]
 set via2_x [expr {$via_x + 0.17}]
@@ -69,10 +74,7 @@ set m_in_x [expr {$via_x - 0.06}]
 set m_in_y [expr {$via_y - 0.06}]
 set m_out_x [expr {$via2_x + 0.06}]
 set m_out_y [expr {$via2_y + 0.06}]
-rect metal1 [expr {-$m_out_x}] $m_in_y $m_out_x $m_out_y
-rect metal1 [expr {-$m_out_x}] [expr {-$m_out_y}] $m_out_x [expr {-$m_in_y}]
-rect metal1 [expr {-$m_out_x}] [expr {-$m_out_y}] [expr {-$m_in_x}] $m_out_y
-rect metal1 $m_in_x [expr {-$m_out_y}] $m_out_x $m_out_y
+ring metal1 $m_in_x $m_in_y $m_out_x $m_out_y
 
 # dummies: both heads on the met1 ring
 foreach end {1 -1} {
