@@ -32,7 +32,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # save the cell, write its GDS and stop on any DRC error of Magic's own rules.
 # The GDS is written before the check, because the full DRC style changes the CIF output style and drops the RPM layer.
-# The check runs on the cell read back from disk, because checks made while painting left stale errors.
+# The check runs on the cell as saved, with the generated device cells read back beside it.
 proc finish {cell} {
     writeall force
     load $cell

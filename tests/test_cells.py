@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from conftest import ROOT, bench_deck, run_ngspice
+from conftest import MODELS, ROOT, bench_deck, run_ngspice
 
 CASES = ROOT / "tests" / "cases"
 
@@ -105,7 +105,7 @@ def leg_model_resistance(length, width, temp):
     return body + head
 
 
-@pytest.mark.parametrize("temp", [-40, 125])
+@pytest.mark.parametrize("temp", [-40, 27, 125])
 def test_leg_bench_against_hand_calculation(netlists, tmp_path, temp):
     size = sizes()
     bench = (ROOT / "benches" / "leg_char.sp").read_text()
@@ -122,7 +122,6 @@ def test_leg_bench_fails_on_open_leg(tmp_path):
 
 
 def test_switch_bench_against_unit_devices(netlists, tmp_path):
-    from conftest import MODELS
     size = sizes()
     bench = (ROOT / "benches" / "switch_char.sp").read_text()
     figures, output = run_ngspice(bench_deck(bench, netlists["dac10_switch"]), tmp_path / "bench")
