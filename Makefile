@@ -14,11 +14,29 @@ SIGNOFF ?= signoff
 CELLS := dac10_switch dac10_leg
 SIZES := layout/dac10/sizes.tcl
 
-.PHONY: all views layouts netlists signoff venv test clean
+# the committed fits in design/fits are held to these by sign-off
+FITS := res_high_po res_xhigh_po
+FIT_SIZES_res_high_po := 0.69x16,1.41x8,1.41x64,2.85x32,5.73x16
+FIT_SIZES_res_xhigh_po := 1x4,2x8,4x16
+FIT_RUNS := 40
+JESLAD := $(VENV)/bin/jeslad
+TOOL := pyproject.toml $(wildcard src/jeslad/*.py)
+
+.PHONY: all views fits update-fits layouts netlists signoff venv test clean
 
 all: views signoff
 
-views: layouts netlists
+views: fits layouts netlists
+
+fits: $(FITS:%=build/fits/%.toml)
+
+build/fits/%.toml: $(TOOL) | $(VENV)/installed
+	$(JESLAD) fit-mismatch --device $* --sizes $(FIT_SIZES_$*) --runs $(FIT_RUNS) --out $@
+
+# after a change that moves a fit, commit the new one
+update-fits: fits
+	mkdir -p design/fits
+	cp $(FITS:%=build/fits/%.toml) design/fits/
 
 layouts: $(CELLS:%=build/gds/%.gds)
 

@@ -8,8 +8,9 @@ LSBs, so that VOUT = VREF·D/1024 with an output resistance of R/4 at every code
 and ladder bit has the same kind of switch, a CMOS inverter between VREF and VSS, fed by a
 driver inverter on VDD.
 
-This issue builds the two central cells, the leg switch and one thermometer leg, and signs
-them off in DRC, LVS and extraction. The top cell, the decoder and the ladder follow.
+The two central cells, the leg switch and one thermometer leg, are built and pass DRC, LVS
+and extraction. The kit's resistor mismatch is fitted by `jeslad fit-mismatch`, which the
+sizing will read. The top cell, the decoder and the ladder follow.
 
 Ports
 -----
@@ -178,3 +179,79 @@ finger height. One via1 in the middle of each strip cost about 2 Ω more on each
 
 The leg bench agrees with the hand calculation above at the schematic level. The
 extracted leg adds 40 Ω of wiring at tt and 27 C, 57.71 kΩ against 57.67 kΩ.
+
+Resistor mismatch
+-----------------
+
+The unit length of the array follows from the mismatch of one unit, so the tool measures it
+from the kit's own models instead of taking a coefficient on trust. `jeslad fit-mismatch`
+places 100 copies of one size in a deck on the combined library's tt_mm section, and each
+`setseed` and `reset` draws every copy anew. Each size has its own range of seeds, because
+the kit draws its random numbers in the same order whatever the size. With shared seeds the
+sizes would move together and the fit would see one sample where it counts three.
+
+The kit varies the body and the heads of a resistor apart, the body by A/sqrt(w·l) and each
+head by B/sqrt(w). The variance of one resistor is then
+
+    var(R) = A²·R_body²/(w·l) + B²·R_head²/(h·w)
+
+where R_head is all of its head resistance and h the number of heads (one for res_high_po,
+two for res_xhigh_po). Every draw is read across the model's own inner nodes as well as at its
+terminals, so the body and the heads are measured one by one. A² comes from the variances of
+the body and B² from those of the heads, each by weighted non-negative least squares over
+the sizes, with 95 % intervals from the number of draws.
+
+Three things in the kit decided this method. They came up in the review of the plan
+(doc/design_review.rst, F1 to F3).
+
+* Taking R_head as the intercept of R over two lengths is not exact. res_high_po's body is
+  0.247 um longer than drawn, so the intercept holds 0.247 um of body as well as the head. A
+  numpy fit to exact kit variances at 1x4, 2x8 and 4x16, made in the review and not kept,
+  then gave B = 5.1 %·um^½ instead of 6.3, although it still predicted a 1.41 × 124 um unit
+  within 1.3 %. The tool reads R_body and R_head across the
+  inner nodes of a nominal run (tt) and uses a second run at twice the length to check that
+  the head does not move.
+* By the kit's formula, the heads of res_xhigh_po are less than 0.6 % of its variance at any
+  size the kit allows. A first version of the tool that fitted the variance of the whole
+  resistor returned B = 0 on 1x4, 2x8 and 4x16, which is why the parts are fitted one by one.
+* ngspice draws the two heads of res_xhigh_po apart, although the kit writes them as one
+  parameter. In the review's runs their correlation was below 0.02 at each of 1x4, 2x8 and
+  4x16, 4000 draws each. The head term divides by h
+  for that reason, and the tool fails if the heads of a size correlate beyond chance.
+
+The tool also fails when the head and the body of a size correlate beyond chance, when a
+part's variances scatter about its fitted term beyond the 99.9 % point of chance, when the
+Monte Carlo mean strays from the nominal, and when two sizes' draws correlate. The size set
+needs at least two widths and two areas, so that both the 1/w and the 1/(w·l) scaling are
+seen.
+
+The committed fits come from `make update-fits` on 2026-12-24, 4000 draws a size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sizes, um
+     - A, %·um (95 %)
+     - B, %·um^½ (95 %)
+     - Kit
+   * - res_high_po
+     - 0.69x16, 1.41x8, 1.41x64, 2.85x32, 5.73x16
+     - 2.056 (2.036 to 2.076)
+     - 6.264 (6.202 to 6.325)
+     - 2.06 and 6.3
+   * - res_xhigh_po
+     - 1x4, 2x8, 4x16
+     - 4.623 (4.564 to 4.681)
+     - 6.360 (6.279 to 6.440)
+     - 4.64 and 6.3
+
+At the plan's unit, res_high_po 1.41 × 124 um, the fit predicts σ(ΔR/R) = 0.1595 % (95 %:
+0.1580 to 0.1610). A fresh 400-draw Monte Carlo of that unit, seeds 201 to 204, gave 0.1530 %
+with a 95 % interval of 0.1431 to 0.1645 %, so the prediction lies inside it. The same check
+for res_xhigh_po at 1.41 × 124 um gave 0.3494 % predicted against 0.3309 % (0.3094 to
+0.3555 %) measured. These runs are the test test_fit_at_the_unit_inside_its_monte_carlo_interval
+in tests/test_mismatch.py. Note that 400 draws only hold σ to about ±7 %. The fit's own
+accuracy is better shown by tests/test_mismatch.py's comparison of every committed size with
+the kit's formula: R_body and R_head within 0.01 %, σ within 5 %, and A and B within 2 % of
+the kit's coefficients.

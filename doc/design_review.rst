@@ -24,9 +24,14 @@ First review
      - high
      - Fit absolute variance, A²·R_body²/(w·l) + B²·R_head²/w, by non-negative least squares,
        with R_body and R_head from nominal runs, and fail on a zero coefficient.
-     - Pending, `jeslad fit-mismatch`: data made from the kit's formula must return
-       A = 2.06 %·um and B = 6.3 %·um^½ within 2 %, and the fit at the chosen unit must lie
-       inside its 95 % interval of a 400-sample Monte Carlo of that unit.
+     - tests/test_mismatch.py: test_kit_formula_returns_the_kit_coefficients (data made from
+       the kit's formula returns A = 2.06 %·um and B = 6.3 %·um^½ within 2 %), and
+       test_committed_fit_against_the_kit (the committed fits of both devices against the
+       kit's coefficients and formula). test_fit_at_the_unit_inside_its_monte_carlo_interval
+       holds the fit at the plan's 1.41 × 124 um unit inside a 400-draw Monte Carlo of it.
+       The same check at the unit that `jeslad size` chooses waits for `size` and `verify`
+       (pending, jeslad:proof:fit_unit). The fit form itself changed in the third review
+       (F1 to F3).
    * - R2
      - No ±0.5 LSB row can see the "switch width halved" fault. Halving every switch moves
        the worst systematic DNL to about −0.20 LSB, and 2000 trials of 40 samples put none
@@ -62,15 +67,19 @@ First review
      - medium
      - Reject sizes under the kit's minimum, non-positive resistance, NaN, repeated sizes
        and too few distinct sizes.
-     - Pending, `jeslad fit-mismatch`: cases 0.05x4, 1x0, 1x4,1x4,1x4 and 1x4,2x8 in
-       tests/cases, each of which must fail.
+     - tests/cases/fit_bad_inputs.toml holds 0.05x4, 1x0, 1x4,1x4,1x4, 1x4,2x8, nokit, a
+       model without mismatch and garbled sizes, each of which must fail and write nothing
+       (test_bad_input_fails_and_writes_nothing). A negative resistance from ngspice fails
+       in test_runs_refused.
    * - R6
      - Seeds shared across sizes make three sizes one sample, because the kit draws in the
        same order whatever the size.
      - medium
      - Give each size its own seed range and write it to the fit file.
-     - Pending, `jeslad fit-mismatch`: a test that two sizes' deviations do not correlate
-       beyond chance, and that a shared seed range is refused.
+     - test_two_sizes_do_not_correlate_and_shared_seeds_do runs two sizes with their own
+       seeds (correlation within chance) and with shared seeds (correlation 0.9, refused by
+       the fit). test_shared_seed_range_refused refuses a plan whose ranges overlap by one
+       seed, and test_fit_file_refused a fit file whose ranges do.
 
 Second review
 -------------
@@ -108,3 +117,103 @@ Each was checked with the shortest run that could show it.
        thermometer steps, and a worst DNL of 0.137 LSB, above the 0.10 LSB budget.
      - `jeslad order` must place the ladder units too and score a placement by its DNL and
        INL over all 1024 codes in the network model (pending, jeslad:order).
+
+Third review, the mismatch fit
+------------------------------
+
+Before `jeslad fit-mismatch` was finished, two fresh review passes were given its
+requirement and the planned change to the fit: R_body and R_head read across the kit
+model's inner nodes instead of from a straight line over two lengths, and then the fit of
+the head and body variances one by one. Each worked cases in ngspice-45 and numpy. The fit
+was changed for every finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - R_head as the intercept of R over two lengths holds 0.247 um of res_high_po's body.
+       A numpy fit to exact kit variances at 1x4, 2x8 and 4x16 gave A = 2.090 %·um and
+       B = 5.097 %·um^½, and a unit prediction 1.25 % high.
+     - medium
+     - Read R_body and R_head across the model's inner nodes in a nominal run. The run at
+       twice the length checks that the head does not move by more than 0.5 % and that
+       the body grows.
+     - test_committed_fit_against_the_kit (R_body and R_head of every committed size within
+       0.01 % of the kit's formula), test_head_split_at_its_limit,
+       test_body_split_at_its_limit
+   * - F2
+     - The heads of res_xhigh_po are 0.1 to 0.3 % of var(R) at 1x4, 2x8 and 4x16. A fit to
+       the whole variance left B anywhere from 0 to 65 %·um^½, and returned B = 0 in half
+       of 20000 simulated fits. The first version of the tool failed on the README's example
+       for that reason.
+     - high
+     - Read each draw's head and body across the inner nodes, and fit A² on the body
+       variances and B² on the head variances.
+     - test_committed_fit_against_the_kit[res_xhigh_po] (B within 2 % of 6.3 %·um^½), and
+       the README's example, which is the committed res_xhigh_po fit
+   * - F3
+     - ngspice draws the two heads of res_xhigh_po apart (correlation 0.021, 0.004 and
+       −0.013 at the three sizes), so a head term over all head resistance fits
+       6.3/√2 = 4.45 %·um^½.
+     - medium
+     - The head term is R_head²/(h·w) with h heads, and a size whose heads correlate
+       beyond chance fails.
+     - test_committed_fit_against_the_kit[res_xhigh_po], test_two_heads_drawn_together_refused
+   * - F4
+     - A condition number of the design matrix could not tell a good size set from a
+       degenerate one. It rated high_po 1x4, 2x4, 4x4 (unit σ known to ±42 %) like the
+       xhigh make set.
+     - medium
+     - No condition number. With the parts fitted apart the matrix cannot be singular, and
+       a set of one width or one area is refused, so that both scalings are seen.
+     - test_sizes_refused (1x4,2x2,4x1 and 1x4,1x8,1x16), and the same two in
+       tests/cases/fit_bad_inputs.toml
+   * - F5
+     - A check of the whole variance against the sum of the parts is a weak test of the
+       covariance, and nothing tested each part's scaling. A head variance made to scale as
+       1/w² passed at −0.7 to +1.0 standard errors, with a head scatter of 898 against 6.4
+       for chance.
+     - medium
+     - Fail when a part's scatter about its term passes the 99.9 % point of chance, and when
+       head and body correlate by more than 4/sqrt(n).
+     - test_part_scatter_at_its_limit, test_head_and_body_correlation_at_its_limit
+   * - F6
+     - The kit's section mc has no mismatch but draws process variation per instance, 0.28 %
+       at 1x4, which passes a zero-spread check.
+     - low
+     - Accept only a section whose name ends in _mm, and take the nominal section without it.
+     - tests/cases/fit_bad_inputs.toml, sections tt and mc
+   * - F7
+     - ngspice takes a seed modulo 2³², so seeds 1 and 4294967297 give the same draws.
+     - low
+     - Every seed of every range lies between 1 and 2³¹ − 1.
+     - tests/cases/fit_bad_inputs.toml, a first seed of 2147483600
+   * - F8
+     - The check that head and body add up to the terminal resistance could never fail,
+       since both come from the same voltages and current.
+     - low
+     - Removed.
+     - Nothing to cover
+   * - F9
+     - A 400-draw Monte Carlo holds σ to about ±7 %, so the unit check cannot see an error of
+       1.25 % such as F1's, while the sizing needs about 2 %.
+     - low
+     - The check stays as asked. The fit's accuracy is held by the comparison of every
+       committed size with the kit's formula (σ within 5 %) and of A and B with the kit's
+       coefficients (within 2 %).
+     - test_fit_at_the_unit_inside_its_monte_carlo_interval,
+       test_committed_fit_against_the_kit. The weakness of the 400-draw check stays.
+
+The review found these sound, with the figures of its own runs, none of them kept: setseed
+and reset draw every instance anew and repeat exactly (instance and seed means spread as
+chance, 0.95 and 0.98 of it); head and body draws are independent (correlation −0.012 and
+0.003 over 40000 draws); the draws are Gaussian (skew within ±0.08); the 10 mV across each
+resistor moves res_xhigh_po by under 2e-6 through its voltage coefficient; the inner-node
+split matches the kit's formula at every width down to 0.35 um; and the kit's minimum width
+and length, 0.35 and 0.5 um, are read correctly from its Magic device generator.

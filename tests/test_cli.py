@@ -10,7 +10,7 @@ def run(*args):
     return subprocess.run([sys.executable, "-m", "jeslad", *args], capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("command", [name for name, _ in cli.COMMANDS])
+@pytest.mark.parametrize("command", [name for name, _ in cli.COMMANDS if name not in cli.RUNNERS])
 def test_unbuilt_command_refuses(command):
     result = run(command, "--anything")
     assert result.returncode != 0
