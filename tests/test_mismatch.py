@@ -95,7 +95,12 @@ def test_committed_fit_against_the_kit(device):
         assert size["r_body_ohm"] == pytest.approx(body, rel=1e-4)
         assert size["r_head_ohm"] == pytest.approx(head, rel=1e-4)
         assert size["r_ohm"] == pytest.approx(body + head, rel=1e-4)
-        expected = math.sqrt(sum(kit_variance(device, w, l))) / (body + head)
+        assert size["mean_ohm"] == pytest.approx(body + head, rel=1e-3)
+        body_variance, head_variance = kit_variance(device, w, l)
+        assert size["sigma_body_ohm"] == pytest.approx(math.sqrt(body_variance), rel=0.05)
+        assert size["sigma_head_ohm"] == pytest.approx(math.sqrt(head_variance), rel=0.05)
+        expected = math.sqrt(body_variance + head_variance) / (body + head)
+        assert size["sigma_ohm"] == pytest.approx(expected * (body + head), rel=0.05)
         assert size["sigma_relative"] == pytest.approx(expected, rel=0.05)
         assert size["sigma_fit_relative"] == pytest.approx(expected, rel=0.05)
 
@@ -324,10 +329,20 @@ def test_head_and_body_correlation_at_its_limit(sign):
         x, y = correlated(sign * limit * factor)
         found = parts(200.0 + x, 800.0 + 3 * y)
         if fails:
-            with pytest.raises(FitError, match="head and body: correlate"):
+            with pytest.raises(FitError, match="the head and body of 1x4 correlate"):
                 mismatch.size_result(run_plan, (1000.0, 200.0, 800.0), found)
         else:
             mismatch.size_result(run_plan, (1000.0, 200.0, 800.0), found)
+
+
+@pytest.mark.parametrize("part", ["head", "body"])
+def test_part_that_does_not_vary_refused(part):
+    run_plan = mismatch.SizeRun(1, 4, range(1, 2))
+    x, _ = correlated(0.0)
+    varying, still = 3 * x, np.zeros(400)
+    head, body = (still, varying) if part == "head" else (varying, still)
+    with pytest.raises(FitError, match=f"the {part} does not vary"):
+        mismatch.size_result(run_plan, (1000.0, 200.0, 800.0), parts(200.0 + head, 800.0 + body))
 
 
 def test_two_heads_drawn_together_refused():
@@ -341,7 +356,7 @@ def test_two_heads_drawn_together_refused():
             found = parts(160.0 + heads[0] + heads[1], 800.0 + 3 * x3,
                           heads=[80.0 + heads[0], 80.0 + heads[1]])
             if fails:
-                with pytest.raises(FitError, match="heads 1 and 2: correlate"):
+                with pytest.raises(FitError, match="heads 1 and 2 of 1x4 correlate"):
                     mismatch.size_result(run_plan, (960.0, 160.0, 800.0), found)
             else:
                 assert mismatch.size_result(run_plan, (960.0, 160.0, 800.0), found).heads == 2

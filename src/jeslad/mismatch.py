@@ -387,7 +387,7 @@ def check_uncorrelated(name, first, second, what):
     count = min(first.size, second.size)
     correlation = float(np.corrcoef(first[:count], second[:count])[0, 1])
     if not abs(correlation) <= correlation_limit(count):
-        raise FitError(f"{name}: correlate by {correlation:.3f}, beyond the "
+        raise FitError(f"{name} correlate by {correlation:.3f}, beyond the "
                        f"{correlation_limit(count):.3f} of chance; {what}")
 
 
@@ -405,11 +405,15 @@ def size_result(run, nominal_split, draws):
         raise FitError(f"{name}: the Monte Carlo mean {mean:.6g} ohm is "
                        f"{abs(mean - total) / standard_error:.1f} standard errors from the "
                        f"nominal {total:.6g} ohm")
-    check_uncorrelated(f"{name}, head and body", draws.head, draws.body,
+    for part, values in (("head", draws.heads), ("body", draws.body)):
+        if np.any(values.reshape(count, -1).std(axis=0) == 0):
+            raise FitError(f"{name}: the {part} does not vary; the model has no {part} "
+                           f"mismatch to fit")
+    check_uncorrelated(f"the head and body of {name}", draws.head, draws.body,
                        "the form takes them drawn apart")
     heads = draws.heads.shape[-1]
     for j in range(1, heads):
-        check_uncorrelated(f"{name}, heads 1 and {j + 1}", draws.heads[..., 0],
+        check_uncorrelated(f"heads 1 and {j + 1} of {name}", draws.heads[..., 0],
                            draws.heads[..., j], "the head term takes them drawn apart")
     return SizeResult(run.w, run.l, run.seeds, count, heads, total, head, body, mean, sigma,
                       float(draws.head.std(ddof=1)), float(draws.body.std(ddof=1)),
