@@ -214,9 +214,12 @@ def deck(entry, library, section, sizes, seeds, title):
 
 def run_ngspice(text, folder, timeout=900):
     """One ngspice run in its own folder, one thread; its output, or a FitError with its tail."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
     title = text.splitlines()[0].removeprefix("* jeslad fit-mismatch: ")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(text)
+    except OSError as error:
+        raise FitError(f"cannot write the deck of {title} in {folder}: {error.strerror}")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
