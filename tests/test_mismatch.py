@@ -493,6 +493,7 @@ def test_fit_file_read_back():
     (lambda text: text.replace("covariance = [[", "covariance = [[[0.0], "), "garbled"),
     (lambda text: text.replace('device = "res_high_po"', 'device = "nokit"'), "unknown device"),
     (lambda text: text.replace("draws = 4000", "draws = ="), "not valid TOML"),
+    (lambda text: text.split("\n[[size]]")[0] + "\nsize = []\n", "has no size"),
 ])
 def test_fit_file_refused(tmp_path, change, message):
     path = tmp_path / "fit.toml"

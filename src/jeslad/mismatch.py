@@ -717,6 +717,8 @@ def load_fit(path):
             first, last = entry["seeds"]
             plan.append(SizeRun(float(entry["w_um"]), float(entry["l_um"]),
                                 range(int(first), int(last) + 1)))
+        if not plan:
+            raise FitError(f"the fit {path} has no size")
         if not (isinstance(data["heads"], int) and data["heads"] > 0):
             raise FitError(f"the fit {path} has heads = {data['heads']!r}, not a count")
         covariance = np.array(fit["covariance"], dtype=float)
