@@ -240,7 +240,7 @@ def test_correlation_between_sizes_at_its_limit(sign):
 def test_two_sizes_do_not_correlate_and_shared_seeds_do():
     need("ngspice")
     entry = mismatch.device("res_high_po")
-    options = mismatch.Options(entry, [(1, 4), (2, 8)], runs=10, instances=40, jobs=2)
+    options = mismatch.Options(entry, runs=10, instances=40, jobs=2)
     own = [mismatch.SizeRun(1, 4, range(1, 11)), mismatch.SizeRun(2, 8, range(11, 21))]
     first, second = mismatch.measure(options, own, report=lambda message: None)
     correlation = np.corrcoef(first.deviations.ravel(), second.deviations.ravel())[0, 1]

@@ -86,9 +86,8 @@ def fit_mismatch(args):
     entry = mismatch.device(args.device)
     sizes = mismatch.parse_sizes(args.sizes, mismatch.kit_minimum(entry))
     plan = mismatch.plan_runs(sizes, args.runs, args.seed)
-    options = mismatch.Options(entry, sizes, runs=args.runs, instances=args.instances,
-                               first_seed=args.seed, library=args.lib, section=args.section,
-                               jobs=args.jobs)
+    options = mismatch.Options(entry, runs=args.runs, instances=args.instances,
+                               library=args.lib, section=args.section, jobs=args.jobs)
     out = args.out or Path("design") / "fits" / f"{entry.name}.toml"
     version = mismatch.ngspice_version()
     mismatch.progress(f"jeslad fit-mismatch: {entry.name}, {len(plan)} sizes, "

@@ -519,10 +519,8 @@ def sigma_interval(sigma, draws):
 @dataclass
 class Options:
     device: Device
-    sizes: list
     runs: int = 40
     instances: int = 100
-    first_seed: int = 1
     library: Path = None
     section: str = "tt_mm"
     jobs: int = 1
@@ -758,7 +756,7 @@ def check_unit(path, w, l, samples=400, instances=100, library=None, section="tt
         raise FitError(f"{samples} samples are not a whole number of runs of {instances}")
     first = 1 + max(entry["seeds"][1] for entry in data["size"])
     plan = [SizeRun(w, l, range(first, first + samples // instances))]
-    options = Options(device(data["device"]), [(w, l)], runs=samples // instances,
+    options = Options(device(data["device"]), runs=samples // instances,
                       instances=instances, library=library, section=section, jobs=jobs)
     result, = measure(options, plan, report=report)
     low, high = sigma_interval(result.sigma_ohm, result.draws)
