@@ -22,11 +22,16 @@ FIT_RUNS := 40
 JESLAD := $(VENV)/bin/jeslad
 TOOL := pyproject.toml $(wildcard src/jeslad/*.py)
 
-.PHONY: all views fits update-fits layouts netlists signoff venv test clean
+# the sized blocks; the committed sizings and sizes.tcl are held to these by sign-off
+BLOCKS := dac10 trim8
+SIZE_dac10 := --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
+SIZE_trim8 := --bits 8 --therm 2 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
+
+.PHONY: all views fits update-fits sizing update-sizing layouts netlists signoff venv test clean
 
 all: views signoff
 
-views: fits layouts netlists
+views: fits sizing layouts netlists
 
 fits: $(FITS:%=build/fits/%.toml)
 
@@ -37,6 +42,20 @@ build/fits/%.toml: $(TOOL) | $(VENV)/installed
 update-fits: fits
 	mkdir -p design/fits
 	cp $(FITS:%=build/fits/%.toml) design/fits/
+
+# sized from the committed fits, which sign-off holds to build/fits
+sizing: $(BLOCKS:%=build/design/%/sizing.toml) build/layout/dac10/sizes.tcl
+
+build/design/%/sizing.toml: $(TOOL) $(FITS:%=design/fits/%.toml) | $(VENV)/installed
+	$(JESLAD) size $(SIZE_$*) --out $@
+
+build/layout/dac10/sizes.tcl: build/design/dac10/sizing.toml $(TOOL) | $(VENV)/installed
+	$(JESLAD) emit --magic --sizing $< --out $@
+
+# after a change that moves a sizing, commit the new one and the sizes that follow it
+update-sizing: sizing
+	for block in $(BLOCKS); do mkdir -p design/$$block && cp build/design/$$block/sizing.toml design/$$block/; done
+	cp build/layout/dac10/sizes.tcl $(SIZES)
 
 layouts: $(CELLS:%=build/gds/%.gds)
 

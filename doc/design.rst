@@ -9,8 +9,9 @@ and ladder bit has the same kind of switch, a CMOS inverter between VREF and VSS
 driver inverter on VDD.
 
 The two central cells, the leg switch and one thermometer leg, are built and pass DRC, LVS
-and extraction. The kit's resistor mismatch is fitted by `jeslad fit-mismatch`, which the
-sizing will read. The top cell, the decoder and the ladder follow.
+and extraction. The kit's resistor mismatch is fitted by `jeslad fit-mismatch`, and
+`jeslad size` turns the fits and the specification into the sizing that both cells now
+follow. The top cell, the decoder and the ladder follow.
 
 Ports
 -----
@@ -56,7 +57,9 @@ source is VREF and whose NMOS source is VSS. The switch PMOS sits in its own n-w
 VREF, and the driver PMOS in a second well on VDD.
 
 The sizes live in layout/dac10/sizes.tcl, which the Magic script and the schematic both
-read and `jeslad size` will write. Until then they are a hand estimate.
+read. `jeslad emit --magic` writes that file from design/dac10/sizing.toml, and sign-off
+holds the committed copy to a rebuilt one. The switch sizes come from `jeslad size` (see
+Sizing below). The driver is kept as it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -66,13 +69,13 @@ read and `jeslad size` will write. Until then they are a hand estimate.
      - L, um
      - Reason
    * - Switch NMOS
-     - 8 × 2
+     - 9 × 2
      - 0.15
-     - 820 Ω·um at tt gives 51 Ω
+     - Fewest fingers that hold the systematic DNL within 0.08 LSB at every corner
    * - Switch PMOS
      - 12 × 6
      - 0.15
-     - 3.6 kΩ·um at tt gives 50 Ω, equal to the NMOS
+     - The nearest on-resistance to the NMOS at tt, 27 C and VREF 1.8 V
    * - Driver NMOS
      - 1 × 2
      - 0.15
@@ -82,9 +85,7 @@ read and `jeslad size` will write. Until then they are a hand estimate.
      - 0.15
      - Equal delay on both edges into the switch gates
 
-The on-resistance of about 50 Ω comes from scaling the plan's hand simulation, in which
-8 um and 24 um switches left −0.13 LSB of systematic DNL at code 64, to the 0.08 LSB
-budget at the slow corner. A thermometer leg will use three of these switches in parallel.
+A thermometer leg will use three of these switches in parallel.
 
 The layout puts the driver on the left and the switch on the right. Both NMOS sit at the
 bottom inside one closed p-tap ring on VSS, and each PMOS sits above in its own well with an
@@ -94,8 +95,8 @@ the two columns, and LEG leaves on a met2 riser at the right edge.
 Thermometer leg, dac10_leg
 --------------------------
 
-A leg is eight res_high_po units, w = 1.41 um and l = 124 um, as four series groups of two
-parallel units, so its resistance is twice that of a unit. The units are vertical strips at
+A leg is eight res_high_po units, w = 1.41 um and l = 110.5 um from the sizing, as four
+series groups of two parallel units, so its resistance is twice that of a unit. The units are vertical strips at
 a 1.89 um pitch in one row, drawn by the kit's device generator. Two dummy strips stand at
 each end with both heads on VSS. The kit's p-tap ring around the row is widened on li and
 carries mcon cuts and a closed met1 ring, all on VSS.
@@ -105,8 +106,8 @@ pairs are joined head to head on met1: strips 1 and 2 at the top to TOP, 1 to 4 
 bottom, 3 to 6 at the top, 5 to 8 at the bottom and 7 and 8 at the top to BOT.
 
 The unit's resistance from the kit model at tt and 27 C is 325 Ω/sq over
-(124 + 0.247) / 1.409 squares, less 0.15 % for the temperature below the model's 30 C, plus
-a head of 221 Ω, which is 28.84 kΩ. The leg is then 57.67 kΩ. The test
+(110.5 + 0.247) / 1.409 squares, less 0.15 % for the temperature below the model's 30 C,
+plus a head of 221 Ω, which is 25.73 kΩ. The leg is then 51.45 kΩ. The test
 tests/test_cells.py holds the leg bench to this figure within 0.2 %.
 
 Characterisation
@@ -118,8 +119,8 @@ Their rows are stretch rows of our own in signoff/dac10.toml, and `jeslad size` 
 them. The on-resistance is measured with 10 mV across the switch, and the delay from D to
 LEG at half swing, into 100 fF, worst of both edges. The leg has half of VREF across it.
 
-The figures below are from `signoff run signoff/dac10.toml` on 2026-12-24, read from
-build/signoff/dac10/spec/values.csv.
+The figures below are from `signoff run signoff/dac10.toml` on 2026-12-24 with the sized
+cells (9 NMOS fingers, units of 110.5 um), read from build/signoff/dac10/spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -134,42 +135,42 @@ build/signoff/dac10/spec/values.csv.
    * - tt
      - −40 / 27 / 125
      - 57.1 / 58.4 / 59.3
-     - 59.9 / 69.8 / 85.7
+     - 53.3 / 62.0 / 76.1
      - 84.3 / 79.9 / 76.3
-     - 191 / 195 / 201
-     - 56.08 / 57.71 / 61.23
+     - 196 / 200 / 206
+     - 50.04 / 51.49 / 54.63
    * - ss, high R and C
      - −40 / 27 / 125
      - 70.4 / 70.6 / 70.3
-     - 69.6 / 82.1 / 100.7
+     - 61.9 / 73.0 / 89.5
      - 94.9 / 88.9 / 83.9
-     - 257 / 260 / 260
-     - 63.34 / 65.18 / 69.15
+     - 263 / 266 / 267
+     - 56.51 / 58.16 / 61.70
    * - ff, low R and C
      - −40 / 27 / 125
      - 49.7 / 51.0 / 52.1
-     - 53.5 / 61.5 / 80.8
+     - 47.5 / 54.6 / 71.1
      - 74.8 / 71.8 / 69.7
-     - 151 / 156 / 164
-     - 48.19 / 49.59 / 52.61
+     - 155 / 161 / 169
+     - 43.00 / 44.25 / 46.94
    * - ss, low R and C
      - −40 / 27 / 125
      - 70.4 / 70.6 / 70.3
-     - 69.6 / 82.1 / 100.7
+     - 61.9 / 73.0 / 89.5
      - 94.9 / 88.9 / 83.9
-     - 257 / 260 / 260
-     - 47.44 / 48.82 / 51.80
+     - 263 / 266 / 267
+     - 42.33 / 43.56 / 46.21
 
 The extracted on-resistance reads high by a known amount. Magic's extraction gives the
 transistors no nrd or nrs, so the kit model adds its default source and drain resistance on
 top of the contact and diffusion resistance that Magic has already extracted. Runs of the
 switch at tt and 27 C put this at about 8.5 Ω on the NMOS and 6 Ω on the PMOS. Reading the
 GDS, Magic also adds about 2 Ω to the NMOS, because it treats each licon of a 2 um strip as
-its own cut. The best estimate of the real values at tt and 27 C is about 52 Ω for the PMOS
-and 59 Ω for the NMOS. Most of what remains is real licon resistance, about 185 Ω a cut on
+its own cut. The best estimate of the real values at tt and 27 C, for the switch as first
+drawn with 8 NMOS fingers, is about 52 Ω for the PMOS and 59 Ω for the NMOS. Most of what remains is real licon resistance, about 185 Ω a cut on
 n-diffusion and 585 Ω on p-diffusion, with at most six cuts on a 2 um strip. A second column
 of licon per strip would save another 5 to 7 Ω for 54 % more area, and extra fingers in that
-area would save about three times as much, so that choice is left to `jeslad size`. This
+area would save about three times as much, so `jeslad size` only adds fingers. This
 breakdown came from extractions with one resistance of the tech file at a time set near
 zero, made in a scratch folder that is not kept. The NMOS rises faster with temperature
 than the PMOS because its share of diffusion and contact resistance is larger.
@@ -178,7 +179,7 @@ Each drain strip carries a via1 row along its whole length into a met2 strap ove
 finger height. One via1 in the middle of each strip cost about 2 Ω more on each device.
 
 The leg bench agrees with the hand calculation above at the schematic level. The
-extracted leg adds 40 Ω of wiring at tt and 27 C, 57.71 kΩ against 57.67 kΩ.
+extracted leg adds 40 Ω of wiring at tt and 27 C, 51.49 kΩ against 51.45 kΩ.
 
 Resistor mismatch
 -----------------
@@ -246,12 +247,121 @@ The committed fits come from `make update-fits` on 2026-12-24, 4000 draws a size
      - 6.360 (6.279 to 6.440)
      - 4.64 and 6.3
 
-At the plan's unit, res_high_po 1.41 × 124 um, the fit predicts σ(ΔR/R) = 0.1595 % (95 %:
-0.1580 to 0.1610). A fresh 400-draw Monte Carlo of that unit, seeds 201 to 204, gave 0.1530 %
-with a 95 % interval of 0.1431 to 0.1645 %, so the prediction lies inside it. The same check
-for res_xhigh_po at 1.41 × 124 um gave 0.3494 % predicted against 0.3309 % (0.3094 to
-0.3555 %) measured. These runs are the test test_fit_at_the_unit_inside_its_monte_carlo_interval
-in tests/test_mismatch.py. Note that 400 draws only hold σ to about ±7 %. The fit's own
-accuracy is better shown by tests/test_mismatch.py's comparison of every committed size with
+At the unit that `jeslad size` chose for dac10, res_high_po 1.41 × 110.5 um, the fit
+predicts σ(ΔR/R) = 0.1695 %. A fresh 400-draw Monte Carlo of that unit, seeds 201 to 204,
+gave 0.1627 % with a 95 % interval of 0.1522 to 0.1748 %, so the prediction lies inside it.
+The same check for res_xhigh_po at the best unit of its study, 5.73 × 129.6 um, gave
+0.1695 % predicted against 0.1605 % (0.1501 to 0.1724 %) measured, seeds 121 to 124. These
+runs are the test test_fit_at_the_unit_inside_its_monte_carlo_interval in
+tests/test_mismatch.py, which reads the units from design/dac10/sizing.toml. Note that 400
+draws only hold σ to about ±7 %. The fit's own accuracy is better shown by tests/test_mismatch.py's comparison of every committed size with
 the kit's formula: R_body and R_head within 0.01 %, σ within 5 %, and A and B within 2 % of
 the kit's coefficients.
+
+Sizing
+------
+
+`jeslad size` picks the unit, the allocation of units and the switch from the fits and the
+rows of the specification, and predicts every figure that sign-off will later measure. It
+writes design/NAME/sizing.toml, which sign-off holds to a rebuilt copy. The figures below
+are from the committed sizings, made by `make update-sizing` on 2026-12-24.
+
+The model is the DAC as a linear network of its unit resistors and switches. A switch is a
+conductance to VREF or to VSS, as the code sets it, and a thermometer leg's switch is three
+ladder switches in parallel. One nodal solve gives the output at every code, and the adjoint
+of the same solve gives each code's sensitivity to every unit. With every unit drawn apart
+with σ_u, this gives σ(DNL) of each step and σ(INL) of each code (endpoint fit) to first
+order, the change of the endpoint LSB included. Run again at each corner and temperature with
+that corner's unit resistance and switch on-resistance, the same solve gives the systematic
+DNL and INL and the VREF current. Everything that the network needs comes from ngspice runs of
+the kit with the model files that sign-off loads for each corner: the unit's resistance and
+p2ps capacitance for each of the kit's fixed widths, and the switch on-resistance and output
+capacitance for 1 to 40 NMOS and 1 to 60 PMOS fingers, at VREF = vdd and with the PMOS at
+1.4 V. The runs need the kit's ngspice settings as .spiceinit, because without them the
+binned MOSFET models read W and nf differently from sign-off.
+
+Settling comes from the poles of the network with its capacitance. Each unit carries its
+p2ps capacitance half at each end, as the kit's model does, and each switch node its output
+capacitance. The wiring estimate is 0.1 fF/um over half the row on every net and over the
+whole row on OUT. The prediction is the last time that OUT is more than 0.5 LSB from its
+final value after the step between a quarter and three quarters of full scale, worst of both
+edges, plus the driver delay into 100 fF from a transient of the same switch. A transient of
+the typed-out network in ngspice agrees with it within 0.02 % (tests/test_network_spice.py).
+
+The budget follows the specification's rows. σ(DNL) and σ(INL) each get a fifth of their
+row, so that 3.7 σ plus the systematic part fits inside it. The switches get 0.16 of the DNL
+row and a quarter of the INL row. At DNL 0.5 LSB and INL 1.0 LSB this is 0.10 LSB, 0.20 LSB,
+0.08 LSB and 0.25 LSB. The VREF current (200 uA), settling (200 ns) and area (60000 um²)
+rows are taken whole.
+
+The search runs over every fitted device, each of the kit's fixed widths and four
+allocations (an 8-unit or 2-unit top ladder bit, a 4-unit or 1-unit branch R). For each, the
+unit length is the shortest on a 0.1 um grid whose fitted σ_u meets the random budget, the
+NMOS the fewest fingers whose systematic DNL and INL meet their share at every corner and
+temperature and at both VREFs, and the PMOS the finger count nearest to the NMOS on-resistance
+at tt. If the VREF current misses, the unit grows longer. Settling and area are then judged,
+and the feasible candidate of least area is the sizing. The largest output filter is found by
+bisection on the capacitance at OUT.
+
+.. list-table:: dac10, 88 units of res_high_po 1.41 × 110.5 um, the plan's allocation
+   :header-rows: 1
+
+   * - Row
+     - Predicted
+     - Budget
+     - Worst case
+   * - σ(DNL)
+     - 0.0999 LSB
+     - 0.10 LSB
+     - step 895 to 896
+   * - σ(INL)
+     - 0.107 LSB
+     - 0.20 LSB
+     - code 576
+   * - Systematic DNL from switches
+     - 0.0745 LSB
+     - 0.08 LSB
+     - ss with low R, −40 C, VREF 1.4 V
+   * - Systematic INL from switches
+     - 0.118 LSB
+     - 0.25 LSB
+     - ss with low R, −40 C, VREF 1.4 V
+   * - VREF current
+     - 163 uA
+     - 200 uA
+     - ff, −40 C, 1.98 V
+   * - Settling
+     - 86.8 ns
+     - 200 ns
+     - ss with high R and C, 125 C
+   * - Area estimate
+     - 39000 um²
+     - 60000 um²
+     -
+
+The unit is 25.73 kΩ at tt and 27 C, with σ_u = 0.169 %. The switch is 9 NMOS fingers of
+2 um and 12 PMOS fingers of 6 um. The largest cap_mim_m3_1 filter that still settles in
+200 ns is 2.14 pF. The worst σ(DNL) is 59 σ_u, as the plan's hand estimate gave, so the unit
+can be 11 % shorter than the plan's 124 um. The worst systematic DNL sits at the slow corner
+with low-resistance passives, cold, at the lowest VREF, where the PMOS is weakest against
+the smallest unit.
+
+The device study keeps the best candidate of each device. res_xhigh_po meets no row set for
+dac10: at the same σ_u it needs 5.73 × 129.6 um units, which make a block of 119000 um²,
+98.5 % over the area row, and settle in 358 ns, 79 % over. Narrower res_xhigh_po units would
+be smaller but slower still.
+
+trim8, 8 bits with 2 thermometer bits, is sized the same way against its own LSB. Its
+budget allows a smaller unit, res_high_po 0.69 × 63.8 um, and the sensitivities favour a
+2-unit top ladder bit with the 4-unit branch R, 47 units in all. Its rows are σ(DNL)
+0.0999 LSB, σ(INL) 0.076 LSB, systematic DNL 0.071 LSB, VREF current 89 uA, settling 110 ns
+and an area estimate of 13100 um², with 4 NMOS and 5 PMOS fingers. Here res_xhigh_po meets
+every row as well (5.73 × 38 um, 36900 um²), though with 2.8 times the area.
+
+Three parts of the model are estimates to be replaced by the layout. The area takes the
+kit's strip spacing and the drawn switch and leg cells, but the routing channels (25 um
+each) and the decoder (30 × 25 um) are guesses until the top cell exists. The wiring
+capacitance is a guess of the same kind. Switch mismatch is left out of σ(DNL). The
+on-resistance is the schematic's, which the breakdown above puts close to the real switch.
+The extracted netlist reads it higher (jeslad:switch:ron_extracted in signoff/pending), so
+our own budget rows on the extracted top cell will see more than 0.08 LSB from the switches.

@@ -28,10 +28,9 @@ First review
        the kit's formula returns A = 2.06 %·um and B = 6.3 %·um^½ within 2 %), and
        test_committed_fit_against_the_kit (the committed fits of both devices against the
        kit's coefficients and formula). test_fit_at_the_unit_inside_its_monte_carlo_interval
-       holds the fit at the plan's 1.41 × 124 um unit inside a 400-draw Monte Carlo of it.
-       The same check at the unit that `jeslad size` chooses waits for `size` and `verify`
-       (pending, jeslad:proof:fit_unit). The fit form itself changed in the third review
-       (F1 to F3).
+       holds the fit inside a 400-draw Monte Carlo at the unit that `jeslad size` chose,
+       res_high_po 1.41 × 110.5 um, and at the best res_xhigh_po unit of the device study.
+       The fit form itself changed in the third review (F1 to F3).
    * - R2
      - No ±0.5 LSB row can see the "switch width halved" fault. Halving every switch moves
        the worst systematic DNL to about −0.20 LSB, and 2000 trials of 40 samples put none
@@ -40,11 +39,16 @@ First review
      - Size the switches for 0.08 LSB systematic DNL at the worst corner, and add our own
        budget rows (systematic DNL within ±0.10 LSB, INL within ±0.25 LSB) that the fault
        entry names.
-     - Pending. The switch on-resistance that `jeslad size` will use is measured now by the
-       switch bench rows switch_ron_p and switch_ron_n in signoff/dac10.toml, after
-       extraction at every corner and temperature. The sizing itself waits for
-       `jeslad size`, the budget rows for the linearity bench, and the fault for the top
-       cell.
+     - The sizing part: `jeslad size` holds the switches to 0.08 LSB of systematic DNL at
+       every corner, temperature and at VREF 1.4 V, with thermometer switches of three
+       ladder switches. tests/test_size.py: test_committed_sizing_meets_every_row (both
+       committed sizings within every budget, 0.0745 LSB for dac10),
+       test_switch_figures_pick_each_worst_in_either_order,
+       test_a_real_sizing_just_inside_and_just_past_a_row and
+       test_switch_runs_against_the_switch_bench (the sizing's on-resistance against the
+       switch bench on the schematic within 0.1 %). Pending: the budget rows with the
+       linearity bench (jeslad:rows:budget) and the fault with the top cell
+       (jeslad:fault:switch_halved).
    * - R3
      - CI overruns 60 minutes on two cores if the locked 500-sample row runs in it.
      - high
@@ -59,8 +63,13 @@ First review
      - medium
      - Split each strip's capacitance between its ends in the network solve and take the
        step response from its slowest poles.
-     - Pending, `jeslad size` (model against a transient of the bare array within 5 %) and
-       `jeslad verify` (settling within 20 % on dac10 and trim8).
+     - The model part: tests/test_network_spice.py test_settling_matches_transient holds
+       the network's settling of the 88-unit dac10 network, 256 to 768 into 1 pF, to an
+       ngspice transient of the same network typed out by tests/cases/dac_network_netlist.py
+       with kit units, within 5 % (63.47 ns against 63.47 ns, 0.012 % apart).
+       tests/test_network.py test_single_pole_settling holds one pole to ln(1024)·τ.
+       Pending: `jeslad verify` (settling within 20 % of the transient bench on dac10 and
+       trim8, jeslad:proof:settling).
    * - R5
      - `fit-mismatch` would fit sizes the kit cannot make (res_xhigh_po at w = 0.05 um
        simulates as −137 kΩ) and degenerate size sets without complaint.
@@ -105,8 +114,11 @@ Each was checked with the shortest run that could show it.
        it grows quickly below that. The NMOS does not change.
      - The lowest rated VREF is 1.4 V (doc/design.rst). The switch bench measures the PMOS
        on-resistance at 1.4 V at every corner and temperature (row switch_ron_p_vref_low).
-       Our own linearity rows at VREF = 1.4 V and switch sizing for that VREF wait for the
-       linearity bench and `jeslad size` (pending, jeslad:rows:vref_low).
+       `jeslad size` sizes the switches at VREF 1.4 V as well as at vdd
+       (test_committed_sizing_meets_every_row counts both in every sizing's points), and the
+       worst systematic DNL of both committed sizings lies at 1.4 V (their row switch_dnl).
+       Our own linearity rows at VREF = 1.4 V wait for the linearity bench (pending,
+       jeslad:rows:vref_low).
    * - C2
      - With bit 6 and the branch series R at the array centre, a quadratic gradient leaves
        the ladder branch about 0.3 g less resistive than the thermometer legs, and every

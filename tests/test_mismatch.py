@@ -553,12 +553,22 @@ def test_command_refuses_an_unknown_option():
     assert "--seeds" in result.stderr
 
 
-# the fit at the dac10 unit against a fresh Monte Carlo of it
+# the fit at the unit that the dac10 sizing chose for each device, against a fresh Monte Carlo
+
+def chosen_unit(device):
+    """The dac10 unit of a device: the sizing's own, or the best of its study."""
+    sizing = tomllib.loads((ROOT / "design" / "dac10" / "sizing.toml").read_text())
+    if sizing["unit"]["device"] == device:
+        return sizing["unit"]["w_um"], sizing["unit"]["l_um"]
+    study, = [entry for entry in sizing["study"] if entry["device"] == device]
+    return study["w_um"], study["l_um"]
+
 
 @pytest.mark.parametrize("device", ["res_high_po", "res_xhigh_po"])
 def test_fit_at_the_unit_inside_its_monte_carlo_interval(device):
     need("ngspice")
-    check = mismatch.check_unit(FITS / f"{device}.toml", 1.41, 124, samples=400, jobs=2,
+    w, l = chosen_unit(device)
+    check = mismatch.check_unit(FITS / f"{device}.toml", w, l, samples=400, jobs=2,
                                 report=lambda message: None)
     assert check.draws == 400
     assert check.low_relative < check.sigma_relative < check.high_relative

@@ -7,12 +7,16 @@ rule or script that calls it stops rather than going on without its output.
 
 import argparse
 import os
+import re
 import shlex
 import sys
 from pathlib import Path
 
-from jeslad import __version__, mismatch
+from jeslad import __version__, emit, mismatch, size
+from jeslad.emit import EmitError
 from jeslad.mismatch import FitError
+from jeslad.network import NetworkError
+from jeslad.size import SizeError
 
 # name, one-line purpose
 COMMANDS = [
@@ -101,7 +105,134 @@ def fit_mismatch(args):
     return 0
 
 
-RUNNERS = {"fit-mismatch": (add_fit_options, fit_mismatch)}
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def quantity(text):
+    """A number with an optional SI suffix, as SPICE writes it: 1p, 200u, 0.5."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnumk]?)", text.strip())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number, with or without an SI suffix")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+
+
+def whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
+
+
+# the project's blocks by bits and thermometer bits
+BLOCKS = {(10, 3): "dac10", (8, 2): "trim8"}
+
+
+def add_size_options(parser):
+    parser.add_argument("--bits", type=whole, required=True, help="resolution, 2 to 14")
+    parser.add_argument("--therm", type=whole, required=True,
+                        help="thermometer-coded MSBs, each leg 8 units")
+    parser.add_argument("--vref", type=number, default=1.8,
+                        help="reference at the typical corner, V (default 1.8)")
+    parser.add_argument("--load", type=quantity, default=1e-12,
+                        help="capacitance on OUT, F (default 1p)")
+    parser.add_argument("--dnl", type=number, default=0.5, help="DNL row, LSB (default 0.5)")
+    parser.add_argument("--inl", type=number, default=1.0, help="INL row, LSB (default 1.0)")
+    parser.add_argument("--iref", type=quantity, default=200e-6,
+                        help="VREF current row, A (default 200u)")
+    parser.add_argument("--settle", type=quantity, default=200e-9,
+                        help="settling row, s (default 200n)")
+    parser.add_argument("--area", type=number, default=60000.0,
+                        help="area row, um2 (default 60000)")
+    parser.add_argument("--fits", type=Path, default=Path("design") / "fits",
+                        help="folder of fit files (default design/fits)")
+    parser.add_argument("--name", help="block name (default dac10 for 10 bits with 3 "
+                                       "thermometer bits, trim8 for 8 with 2)")
+    parser.add_argument("--out", type=Path,
+                        help="sizing file to write (default design/NAME/sizing.toml)")
+    parser.add_argument("--jobs", type=positive, default=cores(),
+                        help="ngspice runs and candidates at once (default the cores this "
+                             "process may use)")
+
+
+def si(value):
+    """A quantity as SPICE writes it, 1p rather than 1e-12, where a suffix makes it whole."""
+    for suffix, scale in sorted(SUFFIX.items(), key=lambda item: -item[1]):
+        scaled = value / scale
+        if abs(scaled) >= 1 - 1e-9 and abs(scaled - round(scaled, 6)) < 1e-9:
+            return f"{round(scaled, 6):g}{suffix}"
+    return f"{value:g}"
+
+
+def size_command(args, name):
+    """The command line that the sizing names: every option that changes its contents."""
+    words = ["jeslad", "size", "--bits", str(args.bits), "--therm", str(args.therm),
+             "--vref", f"{args.vref:g}", "--load", si(args.load), "--dnl", f"{args.dnl:g}",
+             "--inl", f"{args.inl:g}"]
+    defaults = {"--iref": (args.iref, 200e-6), "--settle": (args.settle, 200e-9),
+                "--area": (args.area, 60000.0)}
+    for option, (value, default) in defaults.items():
+        if value != default:
+            words += [option, si(value) if option != "--area" else f"{value:g}"]
+    if args.fits != Path("design") / "fits":
+        words += ["--fits", str(args.fits)]
+    if args.name is not None:
+        words += ["--name", args.name]
+    return shlex.join(words)
+
+
+def size_block(args):
+    name = args.name or BLOCKS.get((args.bits, args.therm), f"dac{args.bits}t{args.therm}")
+    request = size.Request(name, args.bits, args.therm, args.vref, args.load, args.dnl,
+                           args.inl, args.iref, args.settle, args.area, args.fits, args.jobs)
+    size.check_request(request)
+    out = args.out or Path("design") / name / "sizing.toml"
+    mismatch.progress(f"jeslad size: {name}, {args.bits} bits, {args.therm} thermometer")
+    result = size.size(request)
+    text = size.sizing_file(result, size_command(args, name))
+    print(size.report(result))
+    mismatch.write_atomic(out, text)
+    print(f"wrote {out}")
+    return 0
+
+
+def add_emit_options(parser):
+    parser.add_argument("--magic", action="store_true",
+                        help="write layout/NAME/sizes.tcl, which the layout and schematics read")
+    parser.add_argument("--xschem", action="store_true",
+                        help="schematics, symbols and benches (not built yet)")
+    parser.add_argument("--name", default="dac10", help="block (default dac10)")
+    parser.add_argument("--sizing", type=Path,
+                        help="sizing to read (default design/NAME/sizing.toml)")
+    parser.add_argument("--out", type=Path,
+                        help="sizes file to write (default layout/NAME/sizes.tcl)")
+
+
+def emit_views(args):
+    if args.xschem:
+        print("jeslad emit: --xschem is not built yet", file=sys.stderr)
+        return NOT_BUILT
+    if not args.magic:
+        print("jeslad emit: error: say which views, --magic or --xschem", file=sys.stderr)
+        return 2
+    sizing = args.sizing or Path("design") / args.name / "sizing.toml"
+    out = args.out or Path("layout") / args.name / "sizes.tcl"
+    data = emit.load_sizing(sizing)
+    words = ["jeslad", "emit", "--magic"] + (["--name", args.name] if args.name != "dac10" else [])
+    mismatch.write_atomic(out, emit.sizes_tcl(data, shlex.join(words), f"the {args.name} sizing"))
+    print(f"wrote {out}")
+    return 0
+
+
+RUNNERS = {"fit-mismatch": (add_fit_options, fit_mismatch),
+           "size": (add_size_options, size_block),
+           "emit": (add_emit_options, emit_views)}
 
 
 def build_parser():
@@ -134,7 +265,7 @@ def main(argv=None):
         parser.error(f"unrecognized arguments: {' '.join(rest)}")
     try:
         return RUNNERS[args.command][1](args)
-    except FitError as error:
+    except (FitError, SizeError, NetworkError, EmitError) as error:
         print(f"jeslad {args.command}: error: {error}", file=sys.stderr)
         return FAILED
 

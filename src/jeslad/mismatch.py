@@ -212,12 +212,17 @@ def deck(entry, library, section, sizes, seeds, title):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(text, folder, timeout=900):
-    """One ngspice run in its own folder, one thread; its output, or a FitError with its tail."""
-    title = text.splitlines()[0].removeprefix("* jeslad fit-mismatch: ")
+def run_ngspice(text, folder, timeout=900, init=None):
+    """One ngspice run in its own folder, one thread; its output, or a FitError with its tail.
+
+    init, when given, is written as the folder's .spiceinit.
+    """
+    title = re.sub(r"^\* jeslad [\w-]+: ", "", text.splitlines()[0])
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(text)
+        if init is not None:
+            (folder / ".spiceinit").write_text(init)
     except OSError as error:
         raise FitError(f"cannot write the deck of {title} in {folder}: {error.strerror}")
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -695,15 +700,21 @@ def write_atomic(path, text):
         raise
 
 
+def read_toml(path, what, error_class=None, hint=""):
+    """A TOML file's data, or an error that names it as what it should have been."""
+    error_class = error_class or FitError
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise error_class(f"cannot read the {what} {path}: {error.strerror}{hint}")
+    except tomllib.TOMLDecodeError as error:
+        raise error_class(f"the {what} {path} is not valid TOML: {error}")
+
+
 def load_fit(path):
     """A fit file, checked for what the sizing relies on."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise FitError(f"cannot read the fit {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise FitError(f"the fit {path} is not valid TOML: {error}")
+    data = read_toml(path, "fit")
     try:
         device(data["device"])
         fit = data["fit"]

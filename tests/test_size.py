@@ -1,0 +1,323 @@
+"""The sizing: its rows, worst cases, inputs, the committed sizings and the kit runs behind them."""
+
+import hashlib
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, run_ngspice
+from jeslad import cli, emit, kit, network, size
+from jeslad.emit import EmitError
+from jeslad.size import Candidate, Point, SizeError
+
+CASES = ROOT / "tests" / "cases"
+FITS = ROOT / "design" / "fits"
+
+
+def sizing(name):
+    return tomllib.loads((ROOT / "design" / name / "sizing.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def one_fit(tmp_path_factory):
+    """A fits folder of res_high_po alone, which halves the candidates of a small sizing."""
+    folder = tmp_path_factory.mktemp("fits")
+    shutil.copy(FITS / "res_high_po.toml", folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def measured(one_fit, tmp_path_factory):
+    """The kit runs that a sizing reads, made once for the tests that size small blocks."""
+    fits = size.load_fits(one_fit)
+    return size.measure(fits, tmp_path_factory.mktemp("kit"), jobs=4, report=lambda _: None)
+
+
+def small(folder, **changes):
+    request = size.Request("dac4", 4, 1, 1.8, 1e-12, 0.5, 1.0, fits=folder, jobs=2)
+    for key, value in changes.items():
+        setattr(request, key, value)
+    return request
+
+
+def sized(request, measured, monkeypatch):
+    monkeypatch.setattr(size, "measure", lambda *args, **kwargs: measured)
+    return size.size(request, report=lambda _: None)
+
+
+# worst cases
+
+def test_worst_picks_the_greatest_in_either_order():
+    values = [("ss 125 C", 0.071), ("ff -40 C", 0.074), ("tt 27 C", 0.05)]
+    assert size.worst(values) == ("ff -40 C", 0.074)
+    assert size.worst(reversed(values)) == ("ff -40 C", 0.074)
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(SizeError, match="nothing"):
+        size.worst([])
+    with pytest.raises(SizeError, match="nan"):
+        size.worst([("tt 27 C", 0.1), ("ss 125 C", math.nan)])
+
+
+def test_switch_figures_pick_each_worst_in_either_order(measured):
+    sizer = size.Sizer(small(FITS), size.load_fits(FITS), measured)
+    rows = [(Point("ss", 125, 1.62), -0.02, 0.01, -0.05, 0.03, 150e-6),
+            (Point("ss_lowres", -40, 1.4), -0.071, 0.0, -0.01, 0.09, 120e-6),
+            (Point("ff", -40, 1.98), 0.0, 0.06, -0.11, 0.0, 180e-6)]
+    for order in (rows, rows[::-1]):
+        (dnl_at, dnl), (inl_at, inl), (iref_at, iref) = sizer.switch_figures(order)
+        assert (dnl_at, dnl) == ("ss_lowres -40 C, VREF 1.4 V", 0.071)
+        assert (inl_at, inl) == ("ff -40 C, VREF 1.98 V", 0.11)
+        assert (iref_at, iref) == ("ff -40 C, VREF 1.98 V", 180e-6)
+
+
+def test_vref_current_ignores_the_low_vref_points(measured):
+    sizer = size.Sizer(small(FITS), size.load_fits(FITS), measured)
+    rows = [(Point("tt", 27, 1.4), 0.0, 0.0, 0.0, 0.0, 300e-6),
+            (Point("tt", 27, 1.8), 0.0, 0.0, 0.0, 0.0, 100e-6)]
+    assert sizer.switch_figures(rows)[2] == ("tt 27 C, VREF 1.8 V", 100e-6)
+
+
+# rows just met and just missed
+
+def candidate(area, settling, name="a"):
+    found = Candidate(name, 1.0, network.Allocation())
+    found.l = 10.0
+    found.figures = {"area": area, "settling": settling}
+    return found
+
+
+def test_a_row_met_by_one_percent_and_missed_by_one_percent():
+    limits = {"area": 100.0, "settling": 200e-9}
+    inside = candidate(99.0, 198e-9, "inside")
+    outside = candidate(90.0, 202e-9, "outside")
+    assert size.misses(inside.figures, limits) == {}
+    assert size.misses(outside.figures, limits) == {"settling": pytest.approx(0.01)}
+    assert size.choose([outside, inside], limits) is inside
+    assert size.choose([inside, outside], limits) is inside
+    assert size.choose([outside], limits) is None
+    found, row, miss = size.closest([outside, candidate(101.0, 203e-9)], limits)
+    assert (found, row, miss) == (outside, "settling", pytest.approx(0.01))
+
+
+def test_choose_takes_the_least_area_in_either_order():
+    limits = {"area": 100.0, "settling": 200e-9}
+    small_block, large_block = candidate(50.0, 190e-9), candidate(60.0, 100e-9)
+    assert size.choose([small_block, large_block], limits) is small_block
+    assert size.choose([large_block, small_block], limits) is small_block
+
+
+@pytest.mark.parametrize("row", ["settling", "area", "iref"])
+def test_a_real_sizing_just_inside_and_just_past_a_row(one_fit, measured, monkeypatch, row):
+    options = {"settling": "settle", "area": "area", "iref": "iref"}[row]
+    first = sized(small(one_fit), measured, monkeypatch).chosen
+    value = first.figures[row]
+    again = sized(small(one_fit, **{options: value * 1.01}), measured, monkeypatch).chosen
+    assert (again.device, again.w, again.l, again.allocation) == (
+        first.device, first.w, first.l, first.allocation)
+    try:
+        other = sized(small(one_fit, **{options: value * 0.99}), measured, monkeypatch).chosen
+    except SizeError as error:
+        assert row in str(error)
+    else:
+        assert other.figures[row] <= value * 0.99
+        assert (other.device, other.w, other.l) != (first.device, first.w, first.l)
+
+
+def test_no_sizing_names_the_binding_row(one_fit, measured, monkeypatch):
+    with pytest.raises(SizeError, match=r"settling binds, \d+\.\d % over"):
+        sized(small(one_fit, settle=1e-9), measured, monkeypatch)
+    with pytest.raises(SizeError, match=r"area binds"):
+        sized(small(one_fit, area=10.0), measured, monkeypatch)
+
+
+def test_each_row_holds_at_the_chosen_sizing(one_fit, measured, monkeypatch):
+    result = sized(small(one_fit), measured, monkeypatch)
+    limits = result.request.limits()
+    for row, value in result.chosen.figures.items():
+        assert value <= limits[row], row
+    assert result.chosen.filter > 0
+
+
+# bad inputs
+
+BAD = tomllib.loads((CASES / "size_bad_inputs.toml").read_text())["case"]
+
+
+@pytest.mark.parametrize("case", BAD, ids=[case["about"] for case in BAD])
+def test_bad_request_fails_and_writes_nothing(case, tmp_path, capsys):
+    out = tmp_path / "sizing.toml"
+    status = cli.main(["size", *case["options"], "--out", str(out)])
+    assert status == cli.FAILED
+    assert case["says"] in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("options", [["--load", "1q"], ["--bits", "ten"], ["--vref", "high"]])
+def test_garbled_option_is_a_usage_error(options):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["size", "--bits", "10", "--therm", "3", *options])
+    assert stop.value.code == 2
+
+
+def test_quantity_reads_spice_suffixes():
+    assert cli.quantity("1p") == 1e-12
+    assert cli.quantity("200u") == pytest.approx(200e-6)
+    assert cli.quantity("2.5e-9") == 2.5e-9
+
+
+def test_missing_fits_fail_and_write_nothing(tmp_path, capsys):
+    out = tmp_path / "sizing.toml"
+    status = cli.main(["size", "--bits", "10", "--therm", "3", "--fits", str(tmp_path / "none"),
+                       "--out", str(out)])
+    assert status == cli.FAILED
+    assert "no fit in" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_garbled_and_doubled_fits_fail(tmp_path):
+    (tmp_path / "a.toml").write_text("device = \n")
+    with pytest.raises(SizeError, match="not valid TOML"):
+        size.load_fits(tmp_path)
+    (tmp_path / "a.toml").write_text((FITS / "res_high_po.toml").read_text())
+    (tmp_path / "b.toml").write_text((FITS / "res_high_po.toml").read_text())
+    with pytest.raises(SizeError, match="both fit res_high_po"):
+        size.load_fits(tmp_path)
+    (tmp_path / "b.toml").write_text((FITS / "res_high_po.toml").read_text()
+                                     .replace("body_coefficient = 0.0205587",
+                                              "body_coefficient = -0.0205587"))
+    with pytest.raises(SizeError, match="not a positive number"):
+        size.load_fits(tmp_path)
+
+
+def test_stale_fit_just_past_the_match_and_just_inside():
+    fits = size.load_fits(FITS)
+    version = fits["res_high_po"].data["ngspice"]
+    recorded = {name: float(entry.data["size"][0]["r_ohm"]) for name, entry in fits.items()}
+    inside = {name: value * (1 + 0.9 * size.STALE_MATCH) for name, value in recorded.items()}
+    size.check_fresh(fits, version, inside)
+    for sign in (1, -1):
+        past = dict(inside, res_high_po=recorded["res_high_po"] * (1 + sign * 1.1 * size.STALE_MATCH))
+        with pytest.raises(SizeError, match="res_high_po.toml is stale: the kit now gives"):
+            size.check_fresh(fits, version, past)
+    with pytest.raises(SizeError, match="stale: it was made with"):
+        size.check_fresh(fits, "ngspice-0", inside)
+
+
+def test_kit_widths_and_spacing():
+    assert size.kit_widths("res_high_po") == [0.35, 0.69, 1.41, 2.85, 5.73]
+    assert size.res_spacing("res_high_po") == 0.48
+
+
+# the committed sizings
+
+def test_corners_are_the_specification_s():
+    limits = tomllib.loads((ROOT / "signoff" / "dac10.limits.toml").read_text())
+    written = [(c["name"], c["process"], c["vdd"], c.get("res", "nom"), c.get("cap", "nom"))
+               for c in limits["corner"]]
+    assert written == [(c.name, c.process, c.vdd, c.res, c.cap) for c in kit.CORNERS]
+    temps = {tuple(row["at"]["temp"]) for row in limits["spec"] if "at" in row}
+    assert temps == {kit.TEMPS}
+
+
+@pytest.mark.parametrize("name", ["dac10", "trim8"])
+def test_committed_sizing_meets_every_row(name):
+    data = sizing(name)
+    for row, entry in data["rows"].items():
+        assert entry["value"] <= entry["limit"], row
+    assert len(data["sigma"]["dnl"]) == 2 ** data["bits"] - 1
+    assert len(data["sigma"]["inl"]) == 2 ** data["bits"]
+    assert max(data["sigma"]["dnl"]) == pytest.approx(data["rows"]["sigma_dnl"]["value"], rel=1e-3)
+    assert len(data["point"]) == 4 * 3 * 2
+    assert sorted({point["vref_v"] for point in data["point"]}) == [1.4, 1.62, 1.8, 1.98]
+    assert {entry["device"] for entry in data["study"]} == {"res_high_po", "res_xhigh_po"}
+
+
+def test_dac10_sizing_names_its_fits():
+    for device, entry in sizing("dac10")["fits"].items():
+        digest = hashlib.sha256((ROOT / entry["file"]).read_bytes()).hexdigest()
+        assert entry["sha256"] == digest, device
+
+
+def test_layout_sizes_follow_the_dac10_sizing():
+    data = emit.load_sizing(ROOT / "design" / "dac10" / "sizing.toml")
+    text = emit.sizes_tcl(data, "jeslad emit --magic", "the dac10 sizing")
+    assert (ROOT / "layout" / "dac10" / "sizes.tcl").read_text() == text
+
+
+def test_emit_refuses_a_stale_missing_or_garbled_sizing(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    shutil.copytree(ROOT / "design", tmp_path / "design")
+    emit.load_sizing("design/dac10/sizing.toml")
+    fit = tmp_path / "design" / "fits" / "res_xhigh_po.toml"
+    fit.write_text(fit.read_text() + "\n")
+    with pytest.raises(EmitError, match="stale: the fit design/fits/res_xhigh_po.toml has changed"):
+        emit.load_sizing("design/dac10/sizing.toml")
+    shutil.copy(FITS / "res_xhigh_po.toml", fit)
+    with pytest.raises(EmitError, match="run jeslad size first"):
+        emit.load_sizing("design/dac12/sizing.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text((ROOT / "design" / "dac10" / "sizing.toml").read_text()
+                       .replace("nmos_fingers = ", "nmos_fingers = -"))
+    with pytest.raises(EmitError, match="nmos_fingers"):
+        emit.load_sizing(garbled)
+    assert cli.main(["emit", "--magic", "--sizing", "design/dac12/sizing.toml",
+                     "--out", "out.tcl"]) == cli.FAILED
+    assert not Path("out.tcl").exists()
+
+
+# the kit runs against the characterisation bench on the schematic
+
+def test_switch_runs_against_the_switch_bench(netlists, tmp_path):
+    sizes = {}
+    for line in (ROOT / "layout" / "dac10" / "sizes.tcl").read_text().splitlines():
+        if line.startswith("set "):
+            _, name, value = line.split()
+            sizes[name] = float(value)
+    corner = kit.CORNERS[1]
+    table = kit.switch_table(corner, tmp_path / "table")
+    bench = (ROOT / "benches" / "switch_char.sp").read_text().splitlines()
+    deck = "\n".join(kit.header(corner) + [f".param vdd = {corner.vdd}",
+                                           f".include {netlists['dac10_switch']}"] + bench[1:])
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(kit.spinit())
+    figures, output = run_ngspice(deck + "\n", folder)
+    assert "ron_p_ohm" in figures, output[-2000:]
+    ron_p, ron_n, _ = table.at(27, int(sizes["switch_nmos_nf"]), int(sizes["switch_pmos_nf"]))
+    low, _, _ = table.at(27, int(sizes["switch_nmos_nf"]), int(sizes["switch_pmos_nf"]), low=True)
+    assert ron_p == pytest.approx(figures["ron_p_ohm"], rel=1e-3)
+    assert ron_n == pytest.approx(figures["ron_n_ohm"], rel=1e-3)
+    assert low == pytest.approx(figures["ron_p_vref_low_ohm"], rel=1e-3)
+
+
+def test_unit_runs_against_the_leg_hand_calculation(tmp_path):
+    table = kit.unit_tables(kit.CORNERS[0], ["res_high_po"], {"res_high_po": [1.41]},
+                            size.LENGTHS, tmp_path)[0]
+    # the kit model at tt: 325 ohm/sq over (l + 0.247)/(w - 0.001) less 0.15 % for 27 C, and
+    # the head; its p2ps capacitance over the drawn length plus 2.08 um
+    body = 325.0 * (110.5 + 0.247) / 1.409 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)
+    head = 345.8312 / (1.409 + 0.1558)
+    assert table.resistance(110.5, 27) == pytest.approx(body + head, rel=1e-4)
+    assert table.r_head == pytest.approx(head, rel=1e-4)
+    assert table.capacitance(110.5, 27) == pytest.approx(
+        table.capacitance(10.0, 27) + (table.capacitance(100.0, 27) - table.capacitance(10.0, 27))
+        * 100.5 / 90.0, rel=1e-9)
+    assert 15e-15 < table.capacitance(110.5, 27) < 20e-15
+
+
+def test_parse_points_refuses_missing_and_garbled_output():
+    with pytest.raises(size.FitError, match="nothing at 125 C"):
+        kit.parse_points("point -40\nv1#branch = 1e-6\npoint 27\nv1#branch = 1e-6\n", "t")
+    with pytest.raises(size.FitError, match="not a number"):
+        kit.parse_points("point -40\nv1#branch = abc\n", "t")
+    points = kit.parse_points("point -40\nv1#branch = nan\npoint 27\npoint 125\n", "t")
+    with pytest.raises(size.FitError, match="nan"):
+        kit.value(points, -40, "v1#branch", "t")
+    with pytest.raises(size.FitError, match="printed no v2#branch"):
+        kit.value(points, 27, "v2#branch", "t")

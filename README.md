@@ -9,8 +9,9 @@ R-2R ladder, built from res_high_po units.
 
 So far the central cells of dac10 are built: the leg switch with its gate driver
 (dac10_switch) and one thermometer leg of eight resistor units with end dummies and a guard
-ring (dac10_leg). Of the tool, `fit-mismatch` is built. The other commands are not built yet
-and say so. signoff/pending lists everything of the specification that is still open.
+ring (dac10_leg), both sized by the tool. Of the tool, `fit-mismatch` and `size` are built,
+and `emit --magic` writes the sizes that the cells read. The other commands are not built
+yet and say so. signoff/pending lists everything of the specification that is still open.
 
 ## Set-up
 
@@ -23,7 +24,8 @@ that everything that failed stands on signoff/pending.
     make          # builds every layout and netlist from source, then runs sign-off
     make test     # installs the tool in build/venv and runs its tests
 
-`make` writes everything under build/: the mismatch fits in build/fits, GDS and Magic views
+`make` writes everything under build/: the mismatch fits in build/fits, the sizings in
+build/design, GDS and Magic views
 in build/gds and build/mag, netlists in build/netlist, and sign-off's reports in
 build/signoff/dac10. `bash .ci/run` runs both commands the way CI does and prints the time
 of each step.
@@ -56,13 +58,56 @@ The command refuses a size under the kit's minimum, a repeated size, fewer than 
 sizes of one width or one area, a section whose name does not end in _mm, a model that does
 not vary, and a failed or garbled ngspice run. It then writes nothing.
 
+## Sizing the DAC
+
+`jeslad size` reads the fits in design/fits and sizes a segmented DAC against its rows. It
+runs the kit in ngspice at the four corners of the specification and three temperatures,
+solves the DAC as a network of its units and switches, and tries every fitted device, each
+of the kit's fixed widths and four ways to build the ladder's top bit and branch. It prints
+the chosen sizing with each predicted figure at its worst case, the largest output filter
+that still settles, and the best candidate of every device.
+
+    $ jeslad size --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
+    dac10: 10 bits, 3 thermometer, 88 units of res_high_po 1.41 x 110.5 um, top bit 8, branch 4
+    switch: NMOS 9 x 2 um, PMOS 12 x 6 um, L 0.15 um; thermometer legs three in parallel
+    row          predicted     limit  unit  worst case
+    sigma_dnl      0.09995       0.1  LSB   step 895 to 896, tt 27 C
+    sigma_inl       0.1067       0.2  LSB   code 576, tt 27 C
+    switch_dnl      0.0745      0.08  LSB   ss_lowres -40 C, VREF 1.4 V
+    switch_inl      0.1177      0.25  LSB   ss_lowres -40 C, VREF 1.4 V
+    iref             163.1       200  uA    ff -40 C, VREF 1.98 V
+    settling         86.77       200  ns    ss 125 C, VREF 1.62 V
+    area             39022     60000  um2
+    largest output filter: 2.14 pF of cap_mim_m3_1
+    device study:
+      res_high_po: 1.41 x 110.5 um, top bit 8, branch 4, 39022 um2, meets every row
+      res_xhigh_po: no sizing meets every row; area binds, 98.5 % over at 5.73 x 129.6 um, top bit 8, branch 4 (also over: settling 79.0 %)
+    wrote design/dac10/sizing.toml
+
+That run wrote the committed design/dac10/sizing.toml on 2026-12-24, in 65 s of wall time
+on an 8-core machine (progress lines on standard error left out). `--bits 8 --therm 2`
+sizes trim8 the same way. The limits of the VREF current, settling and area rows are
+options (`--iref 200u`, `--settle 200n`, `--area 60000`), and the random and switch budgets
+are shares of the DNL and INL rows. The sizing file holds the unit, the allocation of units,
+the switch, each row with its worst case, σ(DNL) and σ(INL) at every code, the systematic
+figures at every corner, temperature and VREF, and the device study.
+
+The command fails when no candidate meets every row, and names the row that binds and by
+how much. It also fails on a missing or garbled fit, and on a stale one: a fit made by
+another ngspice, or one whose first size the kit no longer simulates to the recorded
+resistance. `make` sizes dac10 and trim8 into build/design, and sign-off fails when a
+committed sizing differs from its rebuilt copy. `make update-sizing` copies new sizings into
+design/ and writes layout/dac10/sizes.tcl with `jeslad emit --magic`, which refuses a sizing
+whose fits have changed since. doc/design.rst describes the model and the results.
+
 ## Layout
 
 | Path | Holds |
 |---|---|
 | src/jeslad/ | the tool |
 | design/fits/ | the kit's mismatch fits, written by `jeslad fit-mismatch` |
-| layout/ | Magic Tcl of each cell, and layout/dac10/sizes.tcl with the device sizes |
+| design/dac10/, design/trim8/ | the sizings, written by `jeslad size` |
+| layout/ | Magic Tcl of each cell, and layout/dac10/sizes.tcl with the device sizes, written by `jeslad emit --magic` |
 | xschem/ | schematics, netlisted by xschem for LVS |
 | benches/ | ngspice decks of the characterisation benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
