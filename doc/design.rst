@@ -69,13 +69,14 @@ Sizing below). The driver is kept as it was drawn.
      - L, um
      - Reason
    * - Switch NMOS
-     - 9 × 2
+     - 11 × 2
      - 0.15
-     - Fewest fingers that hold the systematic DNL within 0.08 LSB at every corner
+     - With the PMOS, the narrowest switch that holds the systematic DNL within 0.08 LSB at
+       every corner
    * - Switch PMOS
-     - 12 × 6
+     - 13 × 6
      - 0.15
-     - The nearest on-resistance to the NMOS at tt, 27 C and VREF 1.8 V
+     - As the NMOS
    * - Driver NMOS
      - 1 × 2
      - 0.15
@@ -95,7 +96,7 @@ the two columns, and LEG leaves on a met2 riser at the right edge.
 Thermometer leg, dac10_leg
 --------------------------
 
-A leg is eight res_high_po units, w = 1.41 um and l = 110.5 um from the sizing, as four
+A leg is eight res_high_po units, w = 1.41 um and l = 93.6 um from the sizing, as four
 series groups of two parallel units, so its resistance is twice that of a unit. The units are vertical strips at
 a 1.89 um pitch in one row, drawn by the kit's device generator. Two dummy strips stand at
 each end with both heads on VSS. The kit's p-tap ring around the row is widened on li and
@@ -106,8 +107,8 @@ pairs are joined head to head on met1: strips 1 and 2 at the top to TOP, 1 to 4 
 bottom, 3 to 6 at the top, 5 to 8 at the bottom and 7 and 8 at the top to BOT.
 
 The unit's resistance from the kit model at tt and 27 C is 325 Ω/sq over
-(110.5 + 0.247) / 1.409 squares, less 0.15 % for the temperature below the model's 30 C,
-plus a head of 221 Ω, which is 25.73 kΩ. The leg is then 51.45 kΩ. The test
+(93.6 + 0.247) / 1.409 squares, less 0.15 % for the temperature below the model's 30 C,
+plus a head of 221 Ω, which is 21.83 kΩ. The leg is then 43.67 kΩ. The test
 tests/test_cells.py holds the leg bench to this figure within 0.2 %.
 
 Characterisation
@@ -120,7 +121,8 @@ them. The on-resistance is measured with 10 mV across the switch, and the delay 
 LEG at half swing, into 100 fF, worst of both edges. The leg has half of VREF across it.
 
 The figures below are from `signoff run signoff/dac10.toml` on 2026-12-24 with the sized
-cells (9 NMOS fingers, units of 110.5 um), read from build/signoff/dac10/spec/values.csv.
+cells (11 NMOS and 13 PMOS fingers, units of 93.6 um), read from
+build/signoff/dac10/spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -134,32 +136,32 @@ cells (9 NMOS fingers, units of 110.5 um), read from build/signoff/dac10/spec/va
      - Leg, kΩ
    * - tt
      - −40 / 27 / 125
-     - 57.1 / 58.4 / 59.3
-     - 53.3 / 62.0 / 76.1
-     - 84.3 / 79.9 / 76.3
-     - 196 / 200 / 206
-     - 50.04 / 51.49 / 54.63
+     - 52.8 / 54.0 / 54.8
+     - 43.7 / 50.8 / 62.2
+     - 77.9 / 73.8 / 70.5
+     - 211 / 215 / 223
+     - 42.47 / 43.71 / 46.36
    * - ss, high R and C
      - −40 / 27 / 125
-     - 70.4 / 70.6 / 70.3
-     - 61.9 / 73.0 / 89.5
-     - 94.9 / 88.9 / 83.9
-     - 263 / 266 / 267
-     - 56.51 / 58.16 / 61.70
+     - 65.1 / 65.3 / 65.0
+     - 50.7 / 59.8 / 73.3
+     - 87.7 / 82.2 / 77.6
+     - 284 / 287 / 288
+     - 47.97 / 49.36 / 52.36
    * - ff, low R and C
      - −40 / 27 / 125
-     - 49.7 / 51.0 / 52.1
-     - 47.5 / 54.6 / 71.1
-     - 74.8 / 71.8 / 69.7
-     - 155 / 161 / 169
-     - 43.00 / 44.25 / 46.94
+     - 45.9 / 47.2 / 48.2
+     - 39.0 / 44.7 / 57.7
+     - 69.1 / 66.4 / 64.5
+     - 167 / 174 / 184
+     - 36.50 / 37.56 / 39.84
    * - ss, low R and C
      - −40 / 27 / 125
-     - 70.4 / 70.6 / 70.3
-     - 61.9 / 73.0 / 89.5
-     - 94.9 / 88.9 / 83.9
-     - 263 / 266 / 267
-     - 42.33 / 43.56 / 46.21
+     - 65.1 / 65.3 / 65.0
+     - 50.7 / 59.8 / 73.3
+     - 87.7 / 82.2 / 77.6
+     - 284 / 287 / 288
+     - 35.94 / 36.98 / 39.23
 
 The extracted on-resistance reads high by a known amount. Magic's extraction gives the
 transistors no nrd or nrs, so the kit model adds its default source and drain resistance on
@@ -179,7 +181,7 @@ Each drain strip carries a via1 row along its whole length into a met2 strap ove
 finger height. One via1 in the middle of each strip cost about 2 Ω more on each device.
 
 The leg bench agrees with the hand calculation above at the schematic level. The
-extracted leg adds 40 Ω of wiring at tt and 27 C, 51.49 kΩ against 51.45 kΩ.
+extracted leg adds 40 Ω of wiring at tt and 27 C, 43.71 kΩ against 43.67 kΩ.
 
 Resistor mismatch
 -----------------
@@ -247,63 +249,71 @@ The committed fits come from `make update-fits` on 2026-12-24, 4000 draws a size
      - 6.360 (6.279 to 6.440)
      - 4.64 and 6.3
 
-At the unit that `jeslad size` chose for dac10, res_high_po 1.41 × 110.5 um, the fit
-predicts σ(ΔR/R) = 0.1695 %. A fresh 400-draw Monte Carlo of that unit, seeds 201 to 204,
-gave 0.1627 % with a 95 % interval of 0.1522 to 0.1748 %, so the prediction lies inside it.
-The same check for res_xhigh_po at the best unit of its study, 5.73 × 129.6 um, gave
-0.1695 % predicted against 0.1605 % (0.1501 to 0.1724 %) measured, seeds 121 to 124. These
-runs are the test test_fit_at_the_unit_inside_its_monte_carlo_interval in
-tests/test_mismatch.py, which reads the units from design/dac10/sizing.toml. Note that 400
-draws only hold σ to about ±7 %. The fit's own accuracy is better shown by tests/test_mismatch.py's comparison of every committed size with
-the kit's formula: R_body and R_head within 0.01 %, σ within 5 %, and A and B within 2 % of
-the kit's coefficients.
+At the unit that `jeslad size` chose for dac10, res_high_po 1.41 × 93.6 um, the fit predicts
+σ(ΔR/R) = 0.1850 %. A fresh 400-draw Monte Carlo of that unit, seeds 201 to 204, gave
+0.1778 % with a 95 % interval of 0.1663 to 0.1911 %, so the prediction lies inside it. The
+same check for res_xhigh_po at the best unit of its study, 5.73 × 108.6 um, gave 0.1851 %
+predicted against 0.1753 % (0.1639 to 0.1883 %) measured, seeds 121 to 124. These runs are
+the test test_fit_at_the_unit_inside_its_monte_carlo_interval in tests/test_mismatch.py,
+which reads the units from design/dac10/sizing.toml. Note that 400 draws only hold σ to
+about ±7 %. The fit's own accuracy is better shown by tests/test_mismatch.py's comparison of
+every committed size with the kit's formula: R_body and R_head within 0.01 %, σ within 5 %,
+and A and B within 2 % of the kit's coefficients.
 
 Sizing
 ------
 
 `jeslad size` picks the unit, the allocation of units and the switch from the fits and the
 rows of the specification, and predicts every figure that sign-off will later measure. It
-writes design/NAME/sizing.toml, which sign-off holds to a rebuilt copy. The figures below
-are from the committed sizings, made by `make update-sizing` on 2026-12-24.
+writes design/NAME/sizing.toml, which sign-off holds to a rebuilt copy, with every
+candidate that it judged. The figures below are from the committed sizings, made by
+`make update-sizing` on 2026-12-24.
 
 The model is the DAC as a linear network of its unit resistors and switches. A switch is a
 conductance to VREF or to VSS, as the code sets it, and a thermometer leg's switch is three
 ladder switches in parallel. One nodal solve gives the output at every code, and the adjoint
 of the same solve gives each code's sensitivity to every unit. With every unit drawn apart
 with σ_u, this gives σ(DNL) of each step and σ(INL) of each code (endpoint fit) to first
-order, the change of the endpoint LSB included. Run again at each corner and temperature with
-that corner's unit resistance and switch on-resistance, the same solve gives the systematic
-DNL and INL and the VREF current. Everything that the network needs comes from ngspice runs of
-the kit with the model files that sign-off loads for each corner: the unit's resistance and
-p2ps capacitance for each of the kit's fixed widths, and the switch on-resistance and output
-capacitance for 1 to 40 NMOS and 1 to 60 PMOS fingers, at VREF = vdd and with the PMOS at
-1.4 V. The runs need the kit's ngspice settings as .spiceinit, because without them the
-binned MOSFET models read W and nf differently from sign-off.
+order, the change of the endpoint LSB included. Run again at each corner and temperature
+with that corner's unit resistance and switch on-resistance, the same solve gives the
+systematic DNL and INL and the VREF current. Everything that the network needs comes from
+ngspice runs of the kit with the model files that sign-off loads for each corner: the
+unit's resistance and p2ps capacitance for each of the kit's fixed widths, and the switch
+on-resistance and output capacitance for 1 to 40 NMOS and 1 to 60 PMOS fingers, at VREF =
+vdd and with the PMOS at 1.4 V. The runs need the kit's ngspice settings as .spiceinit,
+because without them the binned MOSFET models read W and nf differently from sign-off (and
+three 2 um NMOS fingers fail the model's parameter check at −40 C).
 
 Settling comes from the poles of the network with its capacitance. Each unit carries its
 p2ps capacitance half at each end, as the kit's model does, and each switch node its output
 capacitance. The wiring estimate is 0.1 fF/um over half the row on every net and over the
 whole row on OUT. The prediction is the last time that OUT is more than 0.5 LSB from its
 final value after the step between a quarter and three quarters of full scale, worst of both
-edges, plus the driver delay into 100 fF from a transient of the same switch. A transient of
-the typed-out network in ngspice agrees with it within 0.02 % (tests/test_network_spice.py).
+edges, plus the driver delay into 100 fF from a transient of the chosen switch. An ngspice
+transient of the same network, typed out with kit units, gave 53.156 ns where the model gave
+53.163 ns (tests/test_network_spice.py, with 20 Ω switches).
 
 The budget follows the specification's rows. σ(DNL) and σ(INL) each get a fifth of their
 row, so that 3.7 σ plus the systematic part fits inside it. The switches get 0.16 of the DNL
 row and a quarter of the INL row. At DNL 0.5 LSB and INL 1.0 LSB this is 0.10 LSB, 0.20 LSB,
-0.08 LSB and 0.25 LSB. The VREF current (200 uA), settling (200 ns) and area (60000 um²)
-rows are taken whole.
+0.08 LSB and 0.25 LSB. The remaining 0.02 LSB of systematic DNL belongs to wiring, which the
+layout must match within 10 Ω from leg to leg. The VREF current (200 uA), settling (200 ns)
+and area (60000 um²) rows are taken whole.
 
-The search runs over every fitted device, each of the kit's fixed widths and four
-allocations (an 8-unit or 2-unit top ladder bit, a 4-unit or 1-unit branch R). For each, the
-unit length is the shortest on a 0.1 um grid whose fitted σ_u meets the random budget, the
-NMOS the fewest fingers whose systematic DNL and INL meet their share at every corner and
-temperature and at both VREFs, and the PMOS the finger count nearest to the NMOS on-resistance
-at tt. If the VREF current misses, the unit grows longer. Settling and area are then judged,
-and the feasible candidate of least area is the sizing. The largest output filter is found by
-bisection on the capacitance at OUT.
+The search runs over every fitted device, each of the kit's fixed widths and six
+allocations: a top ladder bit of 8 or 2 units (a 2R of 2k² units as 2k series groups of k
+parallel) and a branch R of 4, 1 or 9 units (k series groups of k parallel). For each, the
+unit length is the shortest on a 0.1 um grid whose fitted σ_u meets the random budget and
+whose VREF current meets its row. The switch is then the narrowest whose systematic DNL and
+INL meet their share at every corner, temperature and at both VREFs. The search starts from
+the fewest NMOS fingers with the PMOS of equal on-resistance at tt and tries the NMOS and
+PMOS counts around it apart, since an unequal pair can be narrower. Length and switch are
+taken again in turn until neither moves. Settling and area are then judged, and the feasible
+candidate of least area is the sizing. The largest output filter is the capacitance at OUT
+that still settles within 90 % of the row, leaving room for the layout's wiring, and whose
+cap_mim_m3_1 fits beside the block in the area row.
 
-.. list-table:: dac10, 88 units of res_high_po 1.41 × 110.5 um, the plan's allocation
+.. list-table:: dac10, 93 units of res_high_po 1.41 × 93.6 um
    :header-rows: 1
 
    * - Row
@@ -315,53 +325,67 @@ bisection on the capacitance at OUT.
      - 0.10 LSB
      - step 895 to 896
    * - σ(INL)
-     - 0.107 LSB
+     - 0.116 LSB
      - 0.20 LSB
      - code 576
    * - Systematic DNL from switches
-     - 0.0745 LSB
+     - 0.0792 LSB
      - 0.08 LSB
      - ss with low R, −40 C, VREF 1.4 V
    * - Systematic INL from switches
-     - 0.118 LSB
+     - 0.141 LSB
      - 0.25 LSB
      - ss with low R, −40 C, VREF 1.4 V
    * - VREF current
-     - 163 uA
+     - 192 uA
      - 200 uA
      - ff, −40 C, 1.98 V
    * - Settling
-     - 86.8 ns
+     - 73.2 ns
      - 200 ns
      - ss with high R and C, 125 C
    * - Area estimate
-     - 39000 um²
+     - 37200 um²
      - 60000 um²
      -
 
-The unit is 25.73 kΩ at tt and 27 C, with σ_u = 0.169 %. The switch is 9 NMOS fingers of
-2 um and 12 PMOS fingers of 6 um. The largest cap_mim_m3_1 filter that still settles in
-200 ns is 2.14 pF. The worst σ(DNL) is 59 σ_u, as the plan's hand estimate gave, so the unit
-can be 11 % shorter than the plan's 124 um. The worst systematic DNL sits at the slow corner
-with low-resistance passives, cold, at the lowest VREF, where the PMOS is weakest against
-the smallest unit.
+The unit is 21.83 kΩ at tt and 27 C, with σ_u = 0.185 %. The switch is 11 NMOS fingers of
+2 um and 13 PMOS fingers of 6 um. The largest filter is 2.38 pF (1190 um²).
+
+The sizing departs from the plan's first pass in two ways. The branch R from the ladder to
+OUT is 9 units, three series groups of three in parallel, instead of 4. At a thermometer
+step a large share of the variance comes from the branch R, and 9 units bring the worst
+σ(DNL) from 59 σ_u to 54 σ_u. The unit can then be 93.6 um long instead of 110.5 um, which
+saves 5 % of the block for 5 more units. The plan's allocation, an 8-unit top bit and a
+4-unit branch, gives 39000 um² with 110.5 um units in the candidate table of the same
+sizing file. The cost is the VREF current, which rises to 192 uA at the fast, cold corner. The other departure is
+that the unit is shorter than the plan's 124 um at all, because the worst σ(DNL) of the
+network is 54 to 59 σ_u, below the 64 σ_u of the hand estimate. The worst systematic DNL
+sits at the slow corner with low-resistance passives, cold, at the lowest VREF, where the
+PMOS is weakest against the smallest unit.
 
 The device study keeps the best candidate of each device. res_xhigh_po meets no row set for
-dac10: at the same σ_u it needs 5.73 × 129.6 um units, which make a block of 119000 um²,
-98.5 % over the area row, and settle in 358 ns, 79 % over. Narrower res_xhigh_po units would
-be smaller but slower still.
+dac10. At the same σ_u it needs 5.73 × 108.6 um units, which make a block of 112000 um²,
+87 % over the area row, and settle in 294 ns, 47 % over. Narrower res_xhigh_po units are
+smaller but slower still.
 
-trim8, 8 bits with 2 thermometer bits, is sized the same way against its own LSB. Its
-budget allows a smaller unit, res_high_po 0.69 × 63.8 um, and the sensitivities favour a
-2-unit top ladder bit with the 4-unit branch R, 47 units in all. Its rows are σ(DNL)
-0.0999 LSB, σ(INL) 0.076 LSB, systematic DNL 0.071 LSB, VREF current 89 uA, settling 110 ns
-and an area estimate of 13100 um², with 4 NMOS and 5 PMOS fingers. Here res_xhigh_po meets
-every row as well (5.73 × 38 um, 36900 um²), though with 2.8 times the area.
+trim8, 8 bits with 2 thermometer bits, is sized the same way against its own LSB. Its budget
+allows a smaller unit, res_high_po 0.69 × 55.1 um, with a 2-unit top ladder bit and the
+9-unit branch R, 52 units in all. Its rows are σ(DNL) 0.0999 LSB, σ(INL) 0.083 LSB,
+systematic DNL 0.078 LSB, VREF current 102 uA, settling 96 ns and an area estimate of
+13100 um², with 5 NMOS and 5 PMOS fingers. Here res_xhigh_po meets every row as well
+(2.85 × 54.1 um, 29100 um²), with 2.2 times the area.
 
-Three parts of the model are estimates to be replaced by the layout. The area takes the
-kit's strip spacing and the drawn switch and leg cells, but the routing channels (25 um
-each) and the decoder (30 × 25 um) are guesses until the top cell exists. The wiring
-capacitance is a guess of the same kind. Switch mismatch is left out of σ(DNL). The
+Some parts of the model are estimates until the layout replaces them. The area takes the
+kit's strip spacing and the drawn switch and leg cells (the 13-finger switch cell is
+10.53 um wide, as the model gives), but the routing channels (25 um each) and the decoder
+(30 × 25 um) are guesses until the top cell exists. The wiring capacitance is a guess of the
+same kind. Switch mismatch is left out of σ(DNL). Wiring resistance is left out of the
+systematic figures, which is why the layout must hold it to its own 0.02 LSB. The network
+can carry wiring in series with the thermometer legs. With 28.8 kΩ units, 40 Ω there, as
+much as the leg cell's own wiring, moves each leg step by about 0.09 LSB
+(test_wiring_in_series_with_the_legs in tests/test_network.py), so the ladder branch must
+carry matching wiring. The
 on-resistance is the schematic's, which the breakdown above puts close to the real switch.
 The extracted netlist reads it higher (jeslad:switch:ron_extracted in signoff/pending), so
 our own budget rows on the extracted top cell will see more than 0.08 LSB from the switches.

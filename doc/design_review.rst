@@ -29,7 +29,7 @@ First review
        test_committed_fit_against_the_kit (the committed fits of both devices against the
        kit's coefficients and formula). test_fit_at_the_unit_inside_its_monte_carlo_interval
        holds the fit inside a 400-draw Monte Carlo at the unit that `jeslad size` chose,
-       res_high_po 1.41 × 110.5 um, and at the best res_xhigh_po unit of the device study.
+       res_high_po 1.41 × 93.6 um, and at the best res_xhigh_po unit of the device study.
        The fit form itself changed in the third review (F1 to F3).
    * - R2
      - No ±0.5 LSB row can see the "switch width halved" fault. Halving every switch moves
@@ -42,7 +42,7 @@ First review
      - The sizing part: `jeslad size` holds the switches to 0.08 LSB of systematic DNL at
        every corner, temperature and at VREF 1.4 V, with thermometer switches of three
        ladder switches. tests/test_size.py: test_committed_sizing_meets_every_row (both
-       committed sizings within every budget, 0.0745 LSB for dac10),
+       committed sizings within every budget, 0.0792 LSB for dac10),
        test_switch_figures_pick_each_worst_in_either_order,
        test_a_real_sizing_just_inside_and_just_past_a_row and
        test_switch_runs_against_the_switch_bench (the sizing's on-resistance against the
@@ -66,7 +66,7 @@ First review
      - The model part: tests/test_network_spice.py test_settling_matches_transient holds
        the network's settling of the 88-unit dac10 network, 256 to 768 into 1 pF, to an
        ngspice transient of the same network typed out by tests/cases/dac_network_netlist.py
-       with kit units, within 5 % (63.47 ns against 63.47 ns, 0.012 % apart).
+       with kit units, within 5 % (53.163 ns against 53.156 ns, 0.012 % apart).
        tests/test_network.py test_single_pole_settling holds one pole to ln(1024)·τ.
        Pending: `jeslad verify` (settling within 20 % of the transient bench on dac10 and
        trim8, jeslad:proof:settling).
@@ -229,3 +229,99 @@ chance, 0.95 and 0.98 of it); head and body draws are independent (correlation �
 resistor moves res_xhigh_po by under 2e-6 through its voltage coefficient; the inner-node
 split matches the kit's formula at every width down to 0.35 um; and the kit's minimum width
 and length, 0.35 and 0.5 um, are read correctly from its Magic device generator.
+
+Fourth review, the sizing
+-------------------------
+
+A fresh review pass was given the requirement of `jeslad size` and its planned change: the
+network model, the settling from the network's poles, the kit runs, the search order
+(length, switch, VREF current) and the stale-fit rule. It worked cases in numpy and in short
+ngspice-45 runs, and had the model's code at the time to read. The sizing was changed for
+every finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Three NMOS fingers of 2 um abort the whole switch deck at tt and ff. The kit's bin for
+       a 6 um nfet_01v8 fails its parameter check at −40 C ("u0 at current temperature is not
+       positive"), and the op of every instance is lost.
+     - high
+     - The kit runs write the kit's ngspice settings (ngbehavior=hsa) as .spiceinit, as
+       sign-off does. With them every finger count runs, and the on-resistance falls as 1/nf.
+       Without them the bins also misread W and nf, and 8 fingers read 2 % low.
+     - test_switch_runs_against_the_switch_bench: the tt table holds every finger count of
+       both devices, falling with the count, one finger at three times the on-resistance of
+       three, and the sizing's
+       on-resistance matches the switch bench on the schematic within 0.1 %.
+   * - S2
+     - Wiring resistance is not in the network. 40 Ω in series with each thermometer leg, as
+       much as the leg cell's own extracted wiring, raises the systematic DNL at tt from
+       0.040 to 0.087 LSB with the switch then drawn, past the 0.08 LSB share.
+     - high
+     - The network can carry wiring in series with the thermometer legs. The sizing keeps the
+       plan's split, 0.08 LSB for the switches and 0.02 LSB for wiring and heads, and the
+       design notes say that the ladder branch must carry wiring matched to a leg within
+       10 Ω. The total is held by our own budget rows on the extracted top cell.
+     - test_wiring_in_series_with_the_legs (the leg step moves by the hand figure, about
+       −128 times the relative wiring). Pending: the budget rows (jeslad:rows:budget) on the
+       extracted top cell.
+   * - S3
+     - The stale-fit rule cannot see a change of the mismatch coefficients. The nominal run
+       has no mismatch in it, so a kit whose body coefficient went back to 3.552e-2 (the
+       value that the kit's own comment names) passes, with σ off by 1.72 times.
+     - medium
+     - The fit is also stale when its body or head coefficient lies more than 5 % from the
+       one that the kit's model states. The committed fits agree with the kit within 1 %.
+     - test_stale_fit_when_the_kit_states_other_coefficients: 3.552e-2 and ±6 % refused, and
+       the head just inside and just past 5 % on both sides.
+   * - S4
+     - The four allocations miss a smaller one. A 9-unit branch R (three series groups of
+       three in parallel) brings the worst σ(DNL) from 59 to 54 σ_u, and the block about
+       5 % smaller.
+     - medium
+     - The search tries a 9-unit branch as well, six allocations in all. It chose the 9-unit
+       branch for dac10 and trim8.
+     - test_allocations_build_two_r_legs_and_an_r_branch, and
+       test_committed_sizing_is_the_least_area_candidate_that_misses_nothing
+   * - S5
+     - The PMOS tied to equal on-resistance at tt is not always the smallest switch. With 8
+       NMOS fingers, 11 PMOS fingers gave 0.0725 LSB where 10 still gave 0.0782 LSB, inside
+       0.08.
+     - low
+     - The search starts from the equal on-resistance switch, tries the NMOS and PMOS counts
+       around it apart, and keeps the narrowest cell, then the least gate width.
+     - test_no_narrower_switch_meets_at_the_chosen_sizing: on a 4-bit block, every narrower
+       pair up to two fingers past the chosen one misses. The search only tries three
+       fingers either side of the equal on-resistance switch, which is a listed weakness.
+       The chosen dac10 switch is such a pair, 11 and 13 fingers.
+   * - S6
+     - Choosing the switch before the VREF current can oversize the switch and name the wrong
+       binding row. At w = 5.73 um the σ length gives 1.86 kΩ, no switch meets the DNL share,
+       and the candidate is reported as bound by switch DNL where the VREF current would have
+       lengthened the unit until area bound.
+     - low
+     - The length comes from σ and the VREF current together, with the switch of the last
+       pass, and length and switch are taken again in turn until neither moves.
+     - The candidate table: res_high_po at 5.73 um now misses only settling and area, with 10
+       NMOS fingers. No test holds that case, which is a listed weakness.
+   * - S7
+     - The filter search leaves no settling margin and never counts the capacitor's area. The
+       largest filter settled in exactly 200.0 ns, and 100 fF more wiring on OUT gave 206 ns.
+     - low
+     - The filter must settle within 90 % of the row and fit beside the block in the area
+       row, at 2 fF/um² of cap_mim_m3_1.
+     - test_largest_filter_just_settles_within_its_share: the filter settles within 90 % of
+       the row and 1 % more does not.
+
+The review found these sound: the adjoint sensitivities against finite differences (1e-6),
+the first-order σ(DNL) against a 3000-sample nonlinear Monte Carlo (within 1 %), the
+settling of the network's poles against an ngspice transient of the same network (100.39 ns
+both), `option temp` inside .control against separate decks, and the 3.7 σ budget
+(1.7e-4 failures per sample). Those runs were the reviewer's own and are not kept.

@@ -173,8 +173,10 @@ def test_bad_inputs():
         network.solve(net, R, 50.0, 50.0, 1.8, codes=[8])
     with pytest.raises(NetworkError, match="no ladder"):
         network.segmented(3, 3)
-    with pytest.raises(NetworkError, match="8 or 2"):
+    with pytest.raises(NetworkError, match="2k² units"):
         network.segmented(4, 1, network.Allocation(4, 4))
+    with pytest.raises(NetworkError, match="k² units"):
+        network.segmented(4, 1, network.Allocation(8, 2))
     with pytest.raises(NetworkError, match="does not rise"):
         network.dnl_inl(np.zeros(8))
     floating = Network(1, 0)
@@ -185,3 +187,27 @@ def test_bad_inputs():
         network.solve(floating, R, 50.0, 50.0, 1.8)
     with pytest.raises(NetworkError, match="no capacitance"):
         network.settling_time(net, R, 50.0, 50.0, 1.8, network.Capacitance(unit=0.0), 0, 7, 1e-3)
+
+
+@pytest.mark.parametrize("top, branch, units", [(8, 4, 88), (2, 9, 87), (18, 1, 95)])
+def test_allocations_build_two_r_legs_and_an_r_branch(top, branch, units):
+    """Every allocation is still an exact DAC with ideal switches; only the unit count moves."""
+    net = network.segmented(10, 3, network.Allocation(top, branch))
+    assert net.units == units
+    solution = network.solve(net, R, 1e-6, 1e-6, 1.8)
+    assert np.abs(solution.out - 1.8 * np.arange(1024) / 1024).max() < 1e-6
+
+
+def test_wiring_in_series_with_the_legs():
+    """40 ohm of wiring in each thermometer leg alone, with an 8 and 12 finger switch at tt."""
+    ron_p, ron_n = 51.6, 58.2
+    clean = network.dnl_inl(network.solve(network.segmented(10, 3), 28836.0, ron_p, ron_n,
+                                          1.8).out)[0]
+    wired = network.dnl_inl(network.solve(network.segmented(10, 3, leg_wire=40.0), 28836.0,
+                                          ron_p, ron_n, 1.8).out)[0]
+    assert np.abs(wired).max() - np.abs(clean).max() > 0.04
+    # by hand: a leg weaker by d = 40/57.7k against the ladder branch weighs (1 - d/8)/8 and the
+    # branch (1 + 7d/8)/8, so each leg step moves by 1024·(-d/64 - 127/128·7d/64), about -128 d
+    by_hand = -1024 * (40 / 57672) * (1 / 64 + 127 / 128 * 7 / 64)
+    change = wired[127::128] - clean[127::128]
+    assert change == pytest.approx(np.full(7, by_hand), rel=0.05)

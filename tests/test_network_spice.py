@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -16,7 +17,10 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = CASES / "dac_network_netlist.py"
 NETLIST = CASES / "dac10_network.spice"
 BITS, THERM = 10, 3
-W, L = 1.41, 110.5
+SIZING = tomllib.loads((ROOT / "design" / "dac10" / "sizing.toml").read_text())
+W, L = SIZING["unit"]["w_um"], SIZING["unit"]["l_um"]
+ALLOCATION = network.Allocation(SIZING["allocation"]["top_bit_units"],
+                                SIZING["allocation"]["branch_units"])
 RON = 20.0
 # The outputs are compared at a Ron far above the switch's own, because at 20 ohm a leg switch
 # with the wrong number of copies moves OUT by less than the tolerance.
@@ -94,17 +98,18 @@ def test_netlist_is_current():
 
 
 def test_netlist_has_every_unit():
-    """88 kit units, as many as the model's network, and one switch parameter for each switch."""
+    """As many kit units as the dac10 sizing's network, and one parameter for each switch."""
     text = NETLIST.read_text()
-    net = network.segmented(BITS, THERM)
+    net = network.segmented(BITS, THERM, ALLOCATION)
     units = re.findall(r"^x\S+ \S+ \S+ 0 sky130_fd_pr__res_high_po ", text, re.M)
-    assert len(units) == net.units == 88
+    assert len(units) == net.units == SIZING["allocation"]["units"]
+    assert f".param unit_w={W:g} unit_l={L:g}" in text
     assert len(switches(text)) == len(net.switches) - 1
 
 
 def test_outputs_match_ngspice(unit, tmp_path):
     """v(out) of the netlist in ngspice at tt and 27 C is the model's within 0.01 LSB."""
-    net = network.segmented(BITS, THERM)
+    net = network.segmented(BITS, THERM, ALLOCATION)
     r = unit.resistance(L, 27)
     model = network.solve(net, r, RON_HIGH, RON_HIGH, VREF, codes=CODES, adjoint=False).out
     spice = operating_points(NETLIST.read_text(), CODES, BITS - THERM, tmp_path)
@@ -117,8 +122,8 @@ def test_outputs_match_ngspice(unit, tmp_path):
 def test_small_case_matches_at_every_code(unit, tmp_path):
     """The script's smaller network agrees with the model's at all of its codes."""
     bits, therm = 5, 2
-    text = generate("--bits", str(bits), "--therm", str(therm))
-    net = network.segmented(bits, therm)
+    text = generate("--bits", str(bits), "--therm", str(therm), "--branch", "2")
+    net = network.segmented(bits, therm, network.Allocation(8, 4))
     codes = range(2 ** bits)
     model = network.solve(net, unit.resistance(L, 27), RON_HIGH, RON_HIGH, VREF,
                            adjoint=False).out
@@ -141,7 +146,7 @@ def test_settling_matches_transient(unit, tmp_path):
     """Settling from code 256 to 768 into 1 pF, model against an ngspice transient, within 5 %."""
     start, end = STEP
     band = 0.5 * LSB
-    net = network.segmented(BITS, THERM)
+    net = network.segmented(BITS, THERM, ALLOCATION)
     r = unit.resistance(L, 27)
     capacitance = network.Capacitance(unit=unit.capacitance(L, 27), out=C_OUT)
     model = network.settling_time(net, r, RON, RON, VREF, capacitance, start, end, band)

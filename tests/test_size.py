@@ -144,6 +144,34 @@ def test_each_row_holds_at_the_chosen_sizing(one_fit, measured, monkeypatch):
     assert result.chosen.filter > 0
 
 
+def test_no_narrower_switch_meets_at_the_chosen_sizing(one_fit, measured, monkeypatch):
+    result = sized(small(one_fit), measured, monkeypatch)
+    chosen = result.chosen
+    sizer = size.Sizer(result.request, result.fits, measured)
+    net = network.segmented(4, 1, chosen.allocation, size.THERM_COPIES)
+    assert sizer.switch_meets(net, chosen, chosen.l, chosen.nmos, chosen.pmos)
+    cost = size.switch_cost(chosen.nmos, chosen.pmos)
+    for nmos in range(1, chosen.nmos + 3):
+        for pmos in range(1, chosen.pmos + 3):
+            if size.switch_cost(nmos, pmos) < cost:
+                assert not sizer.switch_meets(net, chosen, chosen.l, nmos, pmos), (nmos, pmos)
+
+
+def test_largest_filter_just_settles_within_its_share(one_fit, measured, monkeypatch):
+    result = sized(small(one_fit), measured, monkeypatch)
+    chosen = result.chosen
+    sizer = size.Sizer(result.request, result.fits, measured)
+    net = network.segmented(4, 1, chosen.allocation, size.THERM_COPIES)
+    limit = size.FILTER_SETTLING * result.request.settle
+
+    def settles(extra):
+        points = sizer.settling_points(net, chosen, chosen.l, chosen.nmos, chosen.pmos, extra)
+        return sizer.settling(chosen, points)[1]
+
+    assert chosen.filter > 0
+    assert settles(chosen.filter) <= limit < settles(chosen.filter * 1.01)
+
+
 # bad inputs
 
 BAD = tomllib.loads((CASES / "size_bad_inputs.toml").read_text())["case"]
@@ -198,15 +226,49 @@ def test_garbled_and_doubled_fits_fail(tmp_path):
 def test_stale_fit_just_past_the_match_and_just_inside():
     fits = size.load_fits(FITS)
     version = fits["res_high_po"].data["ngspice"]
+    stated = {name: size.kit_coefficients(name) for name in fits}
     recorded = {name: float(entry.data["size"][0]["r_ohm"]) for name, entry in fits.items()}
     inside = {name: value * (1 + 0.9 * size.STALE_MATCH) for name, value in recorded.items()}
-    size.check_fresh(fits, version, inside)
+    size.check_fresh(fits, version, inside, stated)
     for sign in (1, -1):
-        past = dict(inside, res_high_po=recorded["res_high_po"] * (1 + sign * 1.1 * size.STALE_MATCH))
+        moved = recorded["res_high_po"] * (1 + sign * 1.1 * size.STALE_MATCH)
+        past = dict(inside, res_high_po=moved)
         with pytest.raises(SizeError, match="res_high_po.toml is stale: the kit now gives"):
-            size.check_fresh(fits, version, past)
+            size.check_fresh(fits, version, past, stated)
     with pytest.raises(SizeError, match="stale: it was made with"):
-        size.check_fresh(fits, "ngspice-0", inside)
+        size.check_fresh(fits, "ngspice-0", inside, stated)
+
+
+def test_stale_fit_when_the_kit_states_other_coefficients(tmp_path):
+    """The kit's own comment says the body coefficient of res_high_po was once 3.552e-2."""
+    fits = size.load_fits(FITS)
+    version = fits["res_high_po"].data["ngspice"]
+    nominal = {name: float(entry.data["size"][0]["r_ohm"]) for name, entry in fits.items()}
+    stated = {name: size.kit_coefficients(name) for name in fits}
+    assert stated["res_high_po"] == (0.0206, 0.063)
+    for body in (3.552e-2, 0.0206 * 1.06, 0.0206 / 1.06):
+        moved = tmp_path / "models_global.spice"
+        moved.write_text(f"+ sw_mm_sky130_fd_pr__res_high_po = {body:.4e} ; moved\n"
+                         "+ sw_mm_sky130_fd_pr__res_generic_po_head = 6.300e-02\n")
+        changed = dict(stated, res_high_po=size.kit_coefficients("res_high_po", moved))
+        with pytest.raises(SizeError, match="body coefficient is 2.056 %, and the kit now states"):
+            size.check_fresh(fits, version, nominal, changed)
+    # just inside and just past the limit, on either side of the fitted head coefficient
+    head = fits["res_xhigh_po"].fit.head
+    for sign in (1, -1):
+        inside = head / (1 + sign * 0.98 * size.STALE_COEFFICIENT)
+        size.check_fresh(fits, version, nominal,
+                         dict(stated, res_xhigh_po=(stated["res_xhigh_po"][0], inside)))
+        past = head / (1 + sign * 1.02 * size.STALE_COEFFICIENT)
+        with pytest.raises(SizeError, match="res_xhigh_po.toml is stale: its head coefficient"):
+            size.check_fresh(fits, version, nominal,
+                             dict(stated, res_xhigh_po=(stated["res_xhigh_po"][0], past)))
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("+ sw_mm_sky130_fd_pr__res_high_po = \n")
+    with pytest.raises(SizeError, match="gives no sw_mm_sky130_fd_pr__res_high_po"):
+        size.kit_coefficients("res_high_po", garbled)
+    with pytest.raises(SizeError, match="cannot read"):
+        size.kit_coefficients("res_high_po", tmp_path / "none.spice")
 
 
 def test_kit_widths_and_spacing():
@@ -236,6 +298,17 @@ def test_committed_sizing_meets_every_row(name):
     assert len(data["point"]) == 4 * 3 * 2
     assert sorted({point["vref_v"] for point in data["point"]}) == [1.4, 1.62, 1.8, 1.98]
     assert {entry["device"] for entry in data["study"]} == {"res_high_po", "res_xhigh_po"}
+
+
+@pytest.mark.parametrize("name", ["dac10", "trim8"])
+def test_committed_sizing_is_the_least_area_candidate_that_misses_nothing(name):
+    data = sizing(name)
+    feasible = [c for c in data["search"]["candidates"] if not c["over"]]
+    least = min(feasible, key=lambda c: c["area_um2"])
+    assert (least["device"], least["w_um"], least["l_um"]) == (
+        data["unit"]["device"], data["unit"]["w_um"], data["unit"]["l_um"])
+    assert least["branch_units"] == data["allocation"]["branch_units"]
+    assert least["nmos_fingers"] == data["switch"]["nmos_fingers"]
 
 
 def test_dac10_sizing_names_its_fits():
@@ -279,8 +352,16 @@ def test_switch_runs_against_the_switch_bench(netlists, tmp_path):
         if line.startswith("set "):
             _, name, value = line.split()
             sizes[name] = float(value)
-    corner = kit.CORNERS[1]
+    corner = kit.CORNERS[0]
     table = kit.switch_table(corner, tmp_path / "table")
+    # every finger count is there, three NMOS fingers included, and more fingers conduct better
+    for temp in kit.TEMPS:
+        for values, fingers in ((table.ron_n[temp], kit.NMOS_FINGERS),
+                                (table.ron_p[temp], kit.PMOS_FINGERS),
+                                (table.ron_p_low[temp], kit.PMOS_FINGERS)):
+            assert len(values) == len(fingers) and np.all(np.isfinite(values))
+            assert np.all(np.diff(values) < 0)
+            assert values[0] / values[2] == pytest.approx(3, rel=0.02)
     bench = (ROOT / "benches" / "switch_char.sp").read_text().splitlines()
     deck = "\n".join(kit.header(corner) + [f".param vdd = {corner.vdd}",
                                            f".include {netlists['dac10_switch']}"] + bench[1:])

@@ -3,9 +3,9 @@
 
 # leg switch, one finger width each
 set switch_l 0.15
-set switch_nmos_nf 9
+set switch_nmos_nf 11
 set switch_nmos_wf 2
-set switch_pmos_nf 12
+set switch_pmos_nf 13
 set switch_pmos_wf 6
 
 # gate driver on vdd
@@ -17,4 +17,4 @@ set driver_pmos_wf 4
 
 # resistor unit, res_high_po
 set unit_w 1.41
-set unit_l 110.5
+set unit_l 93.6

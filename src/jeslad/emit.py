@@ -1,4 +1,4 @@
-"""Views written from a sizing. So far only the sizes that the hand-written layout and schematics read."""
+"""Views written from a sizing, so far the sizes that the layout and schematics read."""
 
 import hashlib
 from pathlib import Path

@@ -74,7 +74,8 @@ def run(text, folder):
 def header(corner, temp=27):
     """Title and model files of a corner, as sign-off writes them."""
     root = combined()
-    rescap = "res_typical__cap_typical" if corner.res == "nom" else f"res_{corner.res}__cap_{corner.cap}"
+    rescap = ("res_typical__cap_typical" if corner.res == "nom"
+              else f"res_{corner.res}__cap_{corner.cap}")
     lines = [f"* jeslad size: {corner.name}",
              ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",

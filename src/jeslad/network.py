@@ -28,6 +28,11 @@ class Switch:
     copies: int
     # ("therm", j), ("ladder", k) or ("on",) for the always-on termination NMOS
     driven_by: tuple
+    # wiring in series with the switch, ohm
+    wire: float = 0.0
+
+    def conductance(self, ron):
+        return 1.0 / (ron / self.copies + self.wire)
 
 
 @dataclass
@@ -49,8 +54,8 @@ class Network:
         self.ends.append((self.node(a), self.node(b)))
         self.labels.append(label)
 
-    def switch(self, node, copies, driven_by):
-        self.switches.append(Switch(self.node(node), copies, driven_by))
+    def switch(self, node, copies, driven_by, wire=0.0):
+        self.switches.append(Switch(self.node(node), copies, driven_by, wire))
 
     @property
     def ladder_bits(self):
@@ -82,30 +87,34 @@ class Network:
         return np.stack(columns, axis=1)
 
 
+def groups(network, a, b, count, parallel, label):
+    """count series groups of parallel units from a to b."""
+    nodes = [a] + [f"{label}.n{k}" for k in range(1, count)] + [b]
+    for group in range(count):
+        for side in range(parallel):
+            network.unit(nodes[group], nodes[group + 1], f"{label}.u{parallel * group + side + 1}")
+
+
+def side(units, per_group):
+    """k where units = per_group·k², so that k series groups of k parallel hold them."""
+    k = math.isqrt(units // per_group) if units % per_group == 0 else 0
+    return k if k and per_group * k * k == units else 0
+
+
 def leg(network, top, bottom, units, label):
-    """A 2R leg: 8 units as four series groups of two parallel, or 2 units in series."""
-    if units == 8:
-        nodes = [top] + [f"{label}.n{k}" for k in range(1, 4)] + [bottom]
-        for group in range(4):
-            for side in range(2):
-                network.unit(nodes[group], nodes[group + 1], f"{label}.u{2 * group + side + 1}")
-    elif units == 2:
-        network.unit(top, f"{label}.n1", f"{label}.u1")
-        network.unit(f"{label}.n1", bottom, f"{label}.u2")
-    else:
-        raise NetworkError(f"a 2R leg is 8 or 2 units, not {units}")
+    """A 2R leg of 2k² units, as 2k series groups of k parallel: 2, 8, 18 and so on."""
+    k = side(units, 2)
+    if not k:
+        raise NetworkError(f"a 2R leg is 2k² units (2, 8, 18 ...), not {units}")
+    groups(network, top, bottom, 2 * k, k, label)
 
 
 def series(network, a, b, units, label):
-    """An R: 4 units as two series groups of two parallel, or a single unit."""
-    if units == 4:
-        for group, (x, y) in enumerate(((a, f"{label}.n1"), (f"{label}.n1", b))):
-            for side in range(2):
-                network.unit(x, y, f"{label}.u{2 * group + side + 1}")
-    elif units == 1:
-        network.unit(a, b, f"{label}.u1")
-    else:
-        raise NetworkError(f"an R is 4 units or 1, not {units}")
+    """An R of k² units, as k series groups of k parallel: 1, 4, 9 and so on."""
+    k = side(units, 1)
+    if not k:
+        raise NetworkError(f"an R is k² units (1, 4, 9 ...), not {units}")
+    groups(network, a, b, k, k, label)
 
 
 @dataclass(frozen=True)
@@ -119,11 +128,11 @@ class Allocation:
         return f"top bit {self.top_bit}, branch {self.branch}"
 
 
-def segmented(bits, therm, allocation=Allocation(), copies=3):
+def segmented(bits, therm, allocation=Allocation(), copies=3, leg_wire=0.0):
     """The block: 2^therm − 1 thermometer legs and an R-2R ladder of the other bits, all to OUT.
 
     With therm = 0 the ladder alone drives OUT through its branch R, which is how the tests build
-    a plain R-2R.
+    a plain R-2R. leg_wire puts wiring in series with each thermometer leg's switch.
     """
     ladder = bits - therm
     if not (isinstance(bits, int) and isinstance(therm, int)) or therm < 0 or ladder < 1:
@@ -133,7 +142,7 @@ def segmented(bits, therm, allocation=Allocation(), copies=3):
 
     # thermometer legs
     for j in range(2 ** therm - 1):
-        network.switch(f"leg{j}.sw", copies, ("therm", j))
+        network.switch(f"leg{j}.sw", copies, ("therm", j), leg_wire)
         leg(network, f"leg{j}.sw", "OUT", 8, f"leg{j}")
 
     # ladder legs and series units
@@ -230,8 +239,8 @@ def solve(network, r_unit, ron_p, ron_n, vref, codes=None, adjoint=True):
     k, a_out = reach[:, :-1], reach[:, -1]
 
     states = network.states(codes)
-    copies = np.array([switch.copies for switch in network.switches], dtype=float)
-    g = np.where(states, copies / ron_p, copies / ron_n)
+    g = np.where(states, [switch.conductance(ron_p) for switch in network.switches],
+                 [switch.conductance(ron_n) for switch in network.switches])
     reduced = (d - b.T @ k)[None] + g[:, :, None] * np.eye(len(switched))[None]
     rhs = np.where(states, g * vref, 0.0)
     columns = [rhs] + ([np.broadcast_to(-k.T @ out, rhs.shape)] if adjoint else [])
@@ -258,7 +267,8 @@ def vref_current(solution, ron_p):
     for s, switch in enumerate(network.switches):
         k = network.nodes.index(switch.node)
         current += np.where(states[:, s],
-                            (solution.vref - solution.voltages[:, k]) * switch.copies / ron_p, 0.0)
+                            (solution.vref - solution.voltages[:, k]) * switch.conductance(ron_p),
+                            0.0)
     return current
 
 
@@ -324,7 +334,11 @@ def settling_time(network, r_unit, ron_p, ron_n, vref, capacitance, start, end, 
     solution = solve(network, r_unit, ron_p, ron_n, vref, codes=[start, end], adjoint=False)
     matrix = conductance_matrix(network, r_unit, ron_p, ron_n, end)
     c = capacitances(network, capacitance)
-    rates, modes = eigh(matrix, np.diag(c))
+    # G x = s C x with a diagonal C is the ordinary symmetric problem of C^-1/2 G C^-1/2, which
+    # LAPACK's generalised solver sometimes refuses at femtofarad scale
+    scale = 1.0 / np.sqrt(c)
+    rates, vectors = eigh(scale[:, None] * matrix * scale[None, :])
+    modes = scale[:, None] * vectors
     if np.any(rates <= 0):
         raise NetworkError("the network has a pole that does not decay")
     offset = solution.voltages[0] - solution.voltages[1]
@@ -373,5 +387,6 @@ def conductance_matrix(network, r_unit, ron_p, ron_n, code):
     matrix = base_matrix(network, r_unit)
     states = network.states([code])[0]
     for high, switch in zip(states, network.switches):
-        matrix[nodes[switch.node], nodes[switch.node]] += switch.copies / (ron_p if high else ron_n)
+        matrix[nodes[switch.node], nodes[switch.node]] += switch.conductance(ron_p if high
+                                                                             else ron_n)
     return matrix

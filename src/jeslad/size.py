@@ -12,7 +12,7 @@ import math
 import re
 import shutil
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,15 +33,18 @@ SIGMA_SHARE = 0.2
 SWITCH_DNL_SHARE = 0.16
 SWITCH_INL_SHARE = 0.25
 
-ALLOCATIONS = (network.Allocation(8, 4), network.Allocation(2, 4), network.Allocation(8, 1),
-               network.Allocation(2, 1))
+ALLOCATIONS = tuple(network.Allocation(top, branch) for branch in (4, 1, 9) for top in (8, 2))
 LENGTHS = (10.0, 100.0)
 L_STEP = 0.1
 L_MAX = 2000.0
 DUMMIES = 4
+# fingers either side of the equal on-resistance switch that the switch search tries
+SWITCH_REACH = 3
 THERM_COPIES = 3
 FILTER_MAX = 1e-9
 FILTER_STEP = 1e-3
+# the filter leaves this share of the settling row for the layout's own wiring
+FILTER_SETTLING = 0.9
 
 # layout estimate, um: heads and ring at each strip end, each routing channel, the ring beside
 # the row, the drawn switch cell, and the decoder with its drivers
@@ -92,7 +95,8 @@ class Request:
 
     def limits(self):
         return {"sigma_dnl": SIGMA_SHARE * self.dnl, "sigma_inl": SIGMA_SHARE * self.inl,
-                "switch_dnl": SWITCH_DNL_SHARE * self.dnl, "switch_inl": SWITCH_INL_SHARE * self.inl,
+                "switch_dnl": SWITCH_DNL_SHARE * self.dnl,
+                "switch_inl": SWITCH_INL_SHARE * self.inl,
                 "iref": self.iref, "settling": self.settle, "area": self.area}
 
 
@@ -153,14 +157,40 @@ def load_fits(folder):
 
 
 STALE_MATCH = 1e-4
+STALE_COEFFICIENT = 0.05
 
 
-def check_fresh(fits, version, nominal):
-    """A fit made by another ngspice, or on a kit whose resistance has moved since, is stale.
+def kit_coefficients(device, path=None):
+    """The body and head mismatch coefficients that the kit's model states for a device."""
+    path = Path(path) if path else kit.combined() / "continuous" / "models_global.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizeError(f"cannot read the kit's mismatch parameters from {path}: "
+                        f"{error.strerror}")
+    values = []
+    for name in (f"sw_mm_{DEVICES[device].model}", "sw_mm_sky130_fd_pr__res_generic_po_head"):
+        found = re.search(rf"^\+?\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not found:
+            raise SizeError(f"{path} gives no {name}")
+        values.append(float(found.group(1)))
+    return tuple(values)
 
-    nominal maps each device to the resistance of its fit's first size now, at tt and 27 C.
+
+def check_fresh(fits, version, nominal, coefficients):
+    """A fit made by another ngspice, or on a kit that has moved since, is stale.
+
+    nominal maps each device to the resistance of its fit's first size now, at tt and 27 C,
+    and coefficients to the body and head mismatch coefficients that the kit now states. The
+    fit measures them for itself, so they only tell whether the kit changed under it.
     """
     for name, entry in fits.items():
+        for part, fitted, stated in (("body", entry.fit.body, coefficients[name][0]),
+                                     ("head", entry.fit.head, coefficients[name][1])):
+            if not abs(fitted - stated) <= STALE_COEFFICIENT * stated:
+                raise SizeError(f"the fit {entry.path} is stale: its {part} coefficient is "
+                                f"{100 * fitted:.4g} %, and the kit now states "
+                                f"{100 * stated:.4g} %")
         if entry.data.get("ngspice") != version:
             raise SizeError(f"the fit {entry.path} is stale: it was made with "
                             f"{entry.data.get('ngspice')}, and this machine runs {version}")
@@ -205,14 +235,28 @@ def res_spacing(device):
 
 @dataclass
 class Kit:
-    """Everything measured in the kit: units by (device, w), switches and delays by corner."""
+    """Everything measured in the kit: units by (device, w), switches by corner, and the
+    driver delay of each switch that a sizing chose, by (nmos, pmos), corner and temperature."""
     units: dict
     switches: dict
-    delays: dict
-    pairs: list
     spacing: dict
     widths: dict
     nominal: dict
+    coefficients: dict
+    delays: dict = field(default_factory=dict)
+
+    def measure_delays(self, pairs, work, jobs=1):
+        pairs = sorted(set(pairs) - set(self.delays))
+        if not pairs:
+            return
+        try:
+            found = kit.run_corners(work, lambda corner, folder: kit.switch_delays(
+                corner, pairs, folder / "delay"), jobs)
+        except FitError as error:
+            raise SizeError(str(error))
+        for k, pair in enumerate(pairs):
+            self.delays[pair] = {corner.name: {temp: float(table[temp][k]) for temp in TEMPS}
+                                 for corner, table in zip(CORNERS, found)}
 
 
 def measure(fits, work, jobs=1, report=progress):
@@ -238,14 +282,10 @@ def measure(fits, work, jobs=1, report=progress):
             table = kit.unit_tables(CORNERS[0], [name], {name: [w]}, (l, 2 * l),
                                     Path(work) / f"fresh_{name}")[0]
             nominal[name] = table.resistance(l, 27)
-        typical = switches["tt"]
-        pairs = [(n, matching_pmos(typical, n)) for n in kit.NMOS_FINGERS]
-        report("  driver delay runs")
-        delays = dict(zip((corner.name for corner in CORNERS), kit.run_corners(
-            work, lambda corner, folder: kit.switch_delays(corner, pairs, folder / "delay"), jobs)))
     except FitError as error:
         raise SizeError(str(error))
-    return Kit(units, switches, delays, pairs, spacing, widths, nominal)
+    return Kit(units, switches, spacing, widths, nominal,
+               {name: kit_coefficients(name) for name in devices})
 
 
 def matching_pmos(table, nmos):
@@ -295,6 +335,7 @@ class Candidate:
     sigma_dnl: np.ndarray = None
     sigma_inl: np.ndarray = None
     points: list = field(default_factory=list)
+    settling: list = field(default_factory=list)
     filter: float = None
 
     @property
@@ -325,35 +366,33 @@ class Sizer:
         return self.fits[candidate.device].sigma_relative(candidate.w, l,
                                                           self.tables(candidate)["tt"])
 
-    def typical(self, net, candidate, l, nmos, pmos):
-        """Output and sensitivity at tt and 27 C, at the requested VREF."""
+    def sigma_factors(self, net, candidate, l, nmos, pmos):
+        """sigma(DNL) of each step and sigma(INL) of each code per unit of sigma_u, tt 27 C."""
         r = self.tables(candidate)["tt"].resistance(l, 27)
         ron_p, ron_n, _ = self.kit.switches["tt"].at(27, nmos, pmos)
         solution = network.solve(net, r, ron_p, ron_n, self.request.vref)
-        return solution.out, solution.sensitivity(1.0 / r)
+        return network.linearity_sigma(solution.out, solution.sensitivity(1.0 / r), 1.0)
 
-    def sigma_factors(self, net, candidate, l, nmos, pmos):
-        out, sensitivity = self.typical(net, candidate, l, nmos, pmos)
-        dnl, inl = network.linearity_sigma(out, sensitivity, 1.0)
-        return dnl, inl
+    def systematic(self, net, candidate, l, nmos, pmos, lowest=True):
+        """(point, DNL min, DNL max, INL min, INL max, iref) at every point.
 
-    def systematic(self, net, candidate, l, nmos, pmos):
-        """(point, DNL min, DNL max, INL min, INL max, iref) at every point."""
-        rows = []
-        for corner in CORNERS:
-            table = self.kit.switches[corner.name]
+        Every corner and temperature runs at VREF = vdd, and with lowest also at VREF_LOW.
+        """
+        return list(self.points(net, candidate, l, nmos, pmos, lowest))
+
+    def points(self, net, candidate, l, nmos, pmos, lowest=True, order=None):
+        for corner, temp, low in order or [(corner, temp, low) for corner in CORNERS
+                                           for temp in TEMPS
+                                           for low in ((False, True) if lowest else (False,))]:
             units = self.tables(candidate)[corner.name]
-            for temp in TEMPS:
-                r = units.resistance(l, temp)
-                for low in (False, True):
-                    vref = VREF_LOW if low else corner.vdd
-                    ron_p, ron_n, _ = table.at(temp, nmos, pmos, low=low)
-                    solution = network.solve(net, r, ron_p, ron_n, vref, adjoint=False)
-                    dnl, inl = network.dnl_inl(solution.out)
-                    current = network.vref_current(solution, ron_p).max()
-                    rows.append((Point(corner.name, temp, vref), dnl.min(), dnl.max(),
-                                 inl.min(), inl.max(), current))
-        return rows
+            r = units.resistance(l, temp)
+            vref = VREF_LOW if low else corner.vdd
+            ron_p, ron_n, _ = self.kit.switches[corner.name].at(temp, nmos, pmos, low=low)
+            solution = network.solve(net, r, ron_p, ron_n, vref, adjoint=False)
+            dnl, inl = network.dnl_inl(solution.out)
+            current = network.vref_current(solution, ron_p).max()
+            yield (Point(corner.name, temp, vref), dnl.min(), dnl.max(), inl.min(), inl.max(),
+                   current)
 
     def switch_figures(self, rows):
         dnl = worst((str(p), max(-low, high)) for p, low, high, _, _, _ in rows)
@@ -361,16 +400,14 @@ class Sizer:
         iref = worst((str(p), current) for p, _, _, _, _, current in rows if p.vref != VREF_LOW)
         return dnl, inl, iref
 
-    def settling(self, net, candidate, l, nmos, pmos, extra=0.0):
-        """Worst (point, seconds) over corners, temperatures and both edges, delay included."""
+    def settling_points(self, net, candidate, l, nmos, pmos, extra=0.0):
+        """(corner, temp, seconds) of the worse edge at every corner and temperature."""
         start, end = self.codes // 4, 3 * self.codes // 4
         width = self.row_width(candidate.device, candidate.w, net.units)
-        results = []
+        found = []
         for corner in CORNERS:
             table = self.kit.switches[corner.name]
             units = self.tables(candidate)[corner.name]
-            delays = self.kit.delays[corner.name]
-            pair = self.kit.pairs.index((nmos, pmos))
             for temp in TEMPS:
                 ron_p, ron_n, c_switch = table.at(temp, nmos, pmos)
                 caps = network.Capacitance(unit=units.capacitance(l, temp), switch=c_switch,
@@ -380,9 +417,18 @@ class Sizer:
                 r = units.resistance(l, temp)
                 edges = [network.settling_time(net, r, ron_p, ron_n, corner.vdd, caps, a, b, band)
                          for a, b in ((start, end), (end, start))]
-                results.append((str(Point(corner.name, temp, corner.vdd)),
-                                max(edges) + delays[temp][pair]))
-        return worst(results)
+                found.append((corner, temp, max(edges)))
+        return found
+
+    def settling(self, candidate, points):
+        """Worst (point, seconds) of the settling points with the driver delay added.
+
+        Without the delay of this switch measured yet, the delay counts as zero.
+        """
+        delays = self.kit.delays.get((candidate.nmos, candidate.pmos))
+        return worst((str(Point(corner.name, temp, corner.vdd)),
+                      seconds + (delays[corner.name][temp] if delays else 0.0))
+                     for corner, temp, seconds in points)
 
     def row_width(self, device, w, units):
         return (units + DUMMIES) * (w + self.kit.spacing[device]) + 2 * RING_SIDE
@@ -392,15 +438,14 @@ class Sizer:
         height = l + 2 * STRIP_END + 2 * CHANNEL
         cells = (2 ** self.request.therm - 1) * THERM_COPIES + (self.request.bits
                                                                  - self.request.therm) + 1
-        cell = SWITCH_BASE + SWITCH_FINGER * max(nmos, pmos)
-        rows = math.ceil(cells * cell / width)
+        rows = math.ceil(cells * switch_width(nmos, pmos) / width)
         height += rows * SWITCH_HEIGHT
         return (width + DECODER[0]) * max(height, DECODER[1])
 
     # the search
 
     def shortest(self, candidate, target):
-        """Shortest l on the grid whose unit sigma meets target."""
+        """Shortest l on the grid whose unit sigma meets target, or None."""
         _, lmin = kit_minimum(DEVICES[candidate.device])
         low, high = lmin, L_MAX
         if self.sigma_unit(candidate, high) > target:
@@ -418,40 +463,64 @@ class Sizer:
             l = round(l + L_STEP, 6)
         return l
 
+    def switch_meets(self, net, candidate, l, nmos, pmos):
+        """Whether the systematic DNL and INL meet their share at every point.
+
+        The points where the switch is weakest against the unit come first, so that most
+        switches that miss are seen to miss after one or two solves.
+        """
+        for _, dnl_low, dnl_high, inl_low, inl_high, _ in self.points(
+                net, candidate, l, nmos, pmos, order=SWITCH_ORDER):
+            if (max(-dnl_low, dnl_high) > self.limits["switch_dnl"]
+                    or max(-inl_low, inl_high) > self.limits["switch_inl"]):
+                return False
+        return True
+
     def smallest_switch(self, net, candidate, l):
-        """Fewest NMOS fingers, with the matching PMOS, whose systematic DNL and INL meet."""
+        """The narrowest switch whose systematic DNL and INL meet their share.
+
+        The fewest NMOS fingers with the PMOS of equal on-resistance at tt give a start, and
+        the NMOS and PMOS counts around it are then tried apart, since an unequal pair can be
+        narrower. The narrowest cell wins, then the least gate width.
+        """
         fingers = list(kit.NMOS_FINGERS)
-
-        def meets(nmos):
-            pmos = self.pmos(nmos)
-            rows = self.systematic(net, candidate, l, nmos, pmos)
-            (_, dnl), (_, inl), _ = self.switch_figures(rows)
-            return dnl <= self.limits["switch_dnl"] and inl <= self.limits["switch_inl"]
-
-        if not meets(fingers[-1]):
-            return fingers[-1]
+        if not self.switch_meets(net, candidate, l, fingers[-1], self.pmos(fingers[-1])):
+            return fingers[-1], self.pmos(fingers[-1])
         low, high = 0, len(fingers) - 1
         while low < high:
             middle = (low + high) // 2
-            if meets(fingers[middle]):
+            if self.switch_meets(net, candidate, l, fingers[middle], self.pmos(fingers[middle])):
                 high = middle
             else:
                 low = middle + 1
-        return fingers[low]
+        start = (fingers[low], self.pmos(fingers[low]))
+        best = start
+        for nmos in range(max(fingers[0], start[0] - SWITCH_REACH), start[0] + 2):
+            if nmos not in kit.NMOS_FINGERS:
+                continue
+            for pmos in range(max(kit.PMOS_FINGERS[0], start[1] - SWITCH_REACH),
+                              start[1] + SWITCH_REACH):
+                if pmos not in kit.PMOS_FINGERS or switch_cost(nmos, pmos) >= switch_cost(*best):
+                    continue
+                if self.switch_meets(net, candidate, l, nmos, pmos):
+                    best = (nmos, pmos)
+                    break
+        return best
 
     def evaluate(self, device, w, allocation):
-        """Length for the random budget, switch for the systematic one, then the VREF current.
+        """The length for the random budget and the VREF current, then the switch.
 
-        Each step can only lengthen the unit or shrink the switch, and the loop ends once the
-        random budget still holds with the switch that was chosen last.
+        The length is taken afresh from both rows with the switch of the last pass, and the
+        switch afresh at that length, until neither moves. Settling and area are judged on the
+        result.
         """
         candidate = Candidate(device, w, allocation)
         net = network.segmented(self.request.bits, self.request.therm, allocation, THERM_COPIES)
         candidate.units = net.units
         nmos = kit.NMOS_FINGERS[-1]
-        l = 0.0
+        pmos = self.pmos(nmos)
+        l = None
         for _ in range(8):
-            pmos = self.pmos(nmos)
             dnl, inl = self.sigma_factors(net, candidate, l or LENGTHS[-1], nmos, pmos)
             target = min(self.limits["sigma_dnl"] / dnl.max(),
                          self.limits["sigma_inl"] / inl.max())
@@ -459,30 +528,21 @@ class Sizer:
             if shortest is None:
                 candidate.l = L_MAX
                 return self.judge(candidate, net, nmos, pmos)
-            if shortest <= l:
+            length = self.iref_length(net, candidate, shortest, nmos, pmos)
+            pair = self.smallest_switch(net, candidate, length)
+            if (length, pair) == (l, (nmos, pmos)):
                 break
-            l = shortest
-            nmos = self.smallest_switch(net, candidate, l)
-            l = self.iref_length(net, candidate, l, nmos, self.pmos(nmos))
-            nmos = self.smallest_switch(net, candidate, l)
+            l, (nmos, pmos) = length, pair
         candidate.l = l
-        return self.judge(candidate, net, nmos, self.pmos(nmos))
+        return self.judge(candidate, net, nmos, pmos)
 
     def pmos(self, nmos):
-        return dict(self.kit.pairs)[nmos]
+        return matching_pmos(self.kit.switches["tt"], nmos)
 
     def iref(self, net, candidate, l, nmos, pmos):
         """Worst (point, amperes) of the VREF current, VREF at each corner's vdd."""
-        found = []
-        for corner in CORNERS:
-            units = self.tables(candidate)[corner.name]
-            for temp in TEMPS:
-                ron_p, ron_n, _ = self.kit.switches[corner.name].at(temp, nmos, pmos)
-                solution = network.solve(net, units.resistance(l, temp), ron_p, ron_n,
-                                         corner.vdd, adjoint=False)
-                found.append((str(Point(corner.name, temp, corner.vdd)),
-                              float(network.vref_current(solution, ron_p).max())))
-        return worst(found)
+        rows = self.systematic(net, candidate, l, nmos, pmos, lowest=False)
+        return self.switch_figures(rows)[2]
 
     def iref_length(self, net, candidate, l, nmos, pmos):
         """l, or the shortest longer l on the grid whose VREF current meets its row."""
@@ -514,7 +574,8 @@ class Sizer:
         rows = self.systematic(net, candidate, l, nmos, pmos)
         candidate.points = rows
         (dnl_at, dnl_worst), (inl_at, inl_worst), (iref_at, iref_worst) = self.switch_figures(rows)
-        settle_at, settle_worst = self.settling(net, candidate, l, nmos, pmos)
+        candidate.settling = self.settling_points(net, candidate, l, nmos, pmos)
+        settle_at, settle_worst = self.settling(candidate, candidate.settling)
         candidate.figures = {
             "sigma_dnl": float(candidate.sigma_dnl.max()),
             "sigma_inl": float(candidate.sigma_inl.max()),
@@ -529,30 +590,58 @@ class Sizer:
             "settling": settle_at, "area": ""}
         return candidate
 
+    def add_delay(self, candidate):
+        """Settling with the measured delay of the candidate's switch."""
+        at, seconds = self.settling(candidate, candidate.settling)
+        candidate.where["settling"] = at
+        candidate.figures["settling"] = float(seconds)
+
     def largest_filter(self, candidate):
-        """Largest capacitance at OUT for which the worst settling still meets its row."""
+        """Largest capacitance at OUT that settles within FILTER_SETTLING of the row and whose
+        cap_mim_m3_1 fits in the area row beside the block."""
         net = network.segmented(self.request.bits, self.request.therm, candidate.allocation,
                                 THERM_COPIES)
-        limit = self.limits["settling"]
+        limit = FILTER_SETTLING * self.limits["settling"]
+        room = (self.limits["area"] - candidate.figures["area"]) * MIM_PER_UM2
 
-        def settles(extra):
-            return self.settling(net, candidate, candidate.l, candidate.nmos, candidate.pmos,
-                                 extra)[1] <= limit
+        def fits(extra):
+            if extra > room:
+                return False
+            points = self.settling_points(net, candidate, candidate.l, candidate.nmos,
+                                          candidate.pmos, extra)
+            return self.settling(candidate, points)[1] <= limit
 
-        if not settles(0.0):
+        if not fits(0.0):
             return 0.0
         low, high = 0.0, 1e-12
-        while settles(high):
+        while fits(high):
             low, high = high, 2 * high
             if high > FILTER_MAX:
                 return low
         while high - low > FILTER_STEP * high:
             middle = (low + high) / 2
-            if settles(middle):
+            if fits(middle):
                 low = middle
             else:
                 high = middle
         return low
+
+
+# every point, the slow corner with low-resistance passives, cold and at the lowest VREF first
+SWITCH_ORDER = sorted(((corner, temp, low) for corner in CORNERS for temp in TEMPS
+                       for low in (False, True)),
+                      key=lambda point: (not point[2], point[0].name != "ss_lowres",
+                                         point[0].process != "ss", point[1]))
+
+
+def switch_width(nmos, pmos):
+    """Width of a drawn switch cell, um: both devices' fingers run along it."""
+    return SWITCH_BASE + SWITCH_FINGER * max(nmos, pmos)
+
+
+def switch_cost(nmos, pmos):
+    """Cell width first, then gate width, of a switch."""
+    return (max(nmos, pmos), nmos * kit.NMOS_FINGER + pmos * kit.PMOS_FINGER)
 
 
 def grid(l):
@@ -578,6 +667,17 @@ def closest(candidates, limits):
     return best
 
 
+SHARED = {}
+
+
+def share(sizer):
+    SHARED["sizer"] = sizer
+
+
+def evaluate_case(case):
+    return SHARED["sizer"].evaluate(*case)
+
+
 @dataclass
 class Result:
     request: Request
@@ -598,13 +698,26 @@ def size(request, report=progress):
         measured = measure(fits, work, request.jobs, report)
     finally:
         shutil.rmtree(work, ignore_errors=True)
-    check_fresh(fits, version, measured.nominal)
+    check_fresh(fits, version, measured.nominal, measured.coefficients)
     sizer = Sizer(request, fits, measured)
     cases = [(device, w, allocation) for device in sorted(fits)
              for w in measured.widths[device] for allocation in ALLOCATIONS]
     report(f"  {len(cases)} candidates")
-    with ThreadPoolExecutor(max_workers=max(1, request.jobs)) as pool:
-        candidates = list(pool.map(lambda case: sizer.evaluate(*case), cases))
+    if request.jobs > 1:
+        # processes, since the small solves hold the interpreter lock for much of their time
+        with ProcessPoolExecutor(max_workers=request.jobs, initializer=share,
+                                 initargs=(sizer,)) as pool:
+            candidates = list(pool.map(evaluate_case, cases))
+    else:
+        candidates = [sizer.evaluate(*case) for case in cases]
+    report("  driver delay runs")
+    work = Path(tempfile.mkdtemp(prefix="jeslad-size-"))
+    try:
+        measured.measure_delays([(c.nmos, c.pmos) for c in candidates], work, request.jobs)
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    for candidate in candidates:
+        sizer.add_delay(candidate)
     study = {}
     for device in sorted(fits):
         mine = [c for c in candidates if c.device == device]
@@ -703,10 +816,12 @@ def sizing_file(result, command):
                      f"{number(limits[row.name] * row.scale)}, unit = {quote(row.unit)}, at = "
                      f"{quote(chosen.where[row.name])} }}")
     lines += ["",
-              "# the largest cap_mim_m3_1 at OUT that still meets settling",
+              "# the largest cap_mim_m3_1 at OUT that settles within a share of the row and",
+              "# fits beside the block in the area row",
               "[filter]",
               f"c_max_f = {number(chosen.filter)}",
               f"area_um2 = {number(chosen.filter / MIM_PER_UM2)}",
+              f"settling_share = {number(FILTER_SETTLING)}",
               "",
               "# first-order sigma at tt and 27 C, LSB: DNL of each step, INL of each code",
               "[sigma]",
@@ -723,6 +838,18 @@ def sizing_file(result, command):
                   f"iref_ua = {number(current * 1e6)}"]
     for device, found in sorted(result.study.items()):
         lines += ["", "[[study]]"] + study_lines(device, found, limits)
+    lines += ["", "# every candidate that the search judged, with the rows it misses",
+              "[search]", "candidates = ["]
+    for candidate in result.candidates:
+        over = misses(candidate.figures, limits)
+        lines.append(f"  {{ device = {quote(candidate.device)}, w_um = {number(candidate.w)}, "
+                     f"l_um = {number(candidate.l)}, top_bit_units = "
+                     f"{candidate.allocation.top_bit}, branch_units = "
+                     f"{candidate.allocation.branch}, nmos_fingers = {candidate.nmos}, "
+                     f"pmos_fingers = {candidate.pmos}, area_um2 = "
+                     f"{number(candidate.figures['area'])}, over = "
+                     f"[{', '.join(map(quote, sorted(over)))}] }},")
+    lines.append("]")
     return "\n".join(lines) + "\n"
 
 
@@ -764,7 +891,9 @@ def report(result):
         lines.append(f"{row.name:<11} {chosen.figures[row.name] * row.scale:>10{digits}} "
                      f"{limits[row.name] * row.scale:>9{digits}}  {row.unit:<5} "
                      f"{chosen.where[row.name]}".rstrip())
-    lines.append(f"largest output filter: {chosen.filter * 1e12:.3g} pF of cap_mim_m3_1")
+    lines.append(f"largest output filter: {chosen.filter * 1e12:.3g} pF of cap_mim_m3_1, "
+                 f"{chosen.filter / MIM_PER_UM2:.0f} um2, settling within "
+                 f"{100 * FILTER_SETTLING:.0f} % of its row")
     lines.append("device study:")
     for device, found in sorted(result.study.items()):
         if isinstance(found, Candidate):

@@ -63,28 +63,28 @@ not vary, and a failed or garbled ngspice run. It then writes nothing.
 `jeslad size` reads the fits in design/fits and sizes a segmented DAC against its rows. It
 runs the kit in ngspice at the four corners of the specification and three temperatures,
 solves the DAC as a network of its units and switches, and tries every fitted device, each
-of the kit's fixed widths and four ways to build the ladder's top bit and branch. It prints
+of the kit's fixed widths and six ways to build the ladder's top bit and branch. It prints
 the chosen sizing with each predicted figure at its worst case, the largest output filter
 that still settles, and the best candidate of every device.
 
     $ jeslad size --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
-    dac10: 10 bits, 3 thermometer, 88 units of res_high_po 1.41 x 110.5 um, top bit 8, branch 4
-    switch: NMOS 9 x 2 um, PMOS 12 x 6 um, L 0.15 um; thermometer legs three in parallel
+    dac10: 10 bits, 3 thermometer, 93 units of res_high_po 1.41 x 93.6 um, top bit 8, branch 9
+    switch: NMOS 11 x 2 um, PMOS 13 x 6 um, L 0.15 um; thermometer legs three in parallel
     row          predicted     limit  unit  worst case
     sigma_dnl      0.09995       0.1  LSB   step 895 to 896, tt 27 C
-    sigma_inl       0.1067       0.2  LSB   code 576, tt 27 C
-    switch_dnl      0.0745      0.08  LSB   ss_lowres -40 C, VREF 1.4 V
-    switch_inl      0.1177      0.25  LSB   ss_lowres -40 C, VREF 1.4 V
-    iref             163.1       200  uA    ff -40 C, VREF 1.98 V
-    settling         86.77       200  ns    ss 125 C, VREF 1.62 V
-    area             39022     60000  um2
-    largest output filter: 2.14 pF of cap_mim_m3_1
+    sigma_inl       0.1165       0.2  LSB   code 576, tt 27 C
+    switch_dnl      0.0792      0.08  LSB   ss_lowres -40 C, VREF 1.4 V
+    switch_inl      0.1408      0.25  LSB   ss_lowres -40 C, VREF 1.4 V
+    iref             192.2       200  uA    ff -40 C, VREF 1.98 V
+    settling         73.22       200  ns    ss 125 C, VREF 1.62 V
+    area             37174     60000  um2
+    largest output filter: 2.38 pF of cap_mim_m3_1, 1189 um2, settling within 90 % of its row
     device study:
-      res_high_po: 1.41 x 110.5 um, top bit 8, branch 4, 39022 um2, meets every row
-      res_xhigh_po: no sizing meets every row; area binds, 98.5 % over at 5.73 x 129.6 um, top bit 8, branch 4 (also over: settling 79.0 %)
+      res_high_po: 1.41 x 93.6 um, top bit 8, branch 9, 37174 um2, meets every row
+      res_xhigh_po: no sizing meets every row; area binds, 86.6 % over at 5.73 x 108.6 um, top bit 8, branch 9 (also over: settling 47.1 %)
     wrote design/dac10/sizing.toml
 
-That run wrote the committed design/dac10/sizing.toml on 2026-12-24, in 65 s of wall time
+That run wrote the committed design/dac10/sizing.toml on 2026-12-24, in 37 s of wall time
 on an 8-core machine (progress lines on standard error left out). `--bits 8 --therm 2`
 sizes trim8 the same way. The limits of the VREF current, settling and area rows are
 options (`--iref 200u`, `--settle 200n`, `--area 60000`), and the random and switch budgets
@@ -94,8 +94,9 @@ figures at every corner, temperature and VREF, and the device study.
 
 The command fails when no candidate meets every row, and names the row that binds and by
 how much. It also fails on a missing or garbled fit, and on a stale one: a fit made by
-another ngspice, or one whose first size the kit no longer simulates to the recorded
-resistance. `make` sizes dac10 and trim8 into build/design, and sign-off fails when a
+another ngspice, one whose first size the kit no longer simulates to the recorded
+resistance, or one whose coefficients are more than 5 % from those that the kit's model now
+states. `make` sizes dac10 and trim8 into build/design, and sign-off fails when a
 committed sizing differs from its rebuilt copy. `make update-sizing` copies new sizings into
 design/ and writes layout/dac10/sizes.tcl with `jeslad emit --magic`, which refuses a sizing
 whose fits have changed since. doc/design.rst describes the model and the results.
