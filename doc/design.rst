@@ -360,7 +360,7 @@ saves 5 % of the block for 5 more units. The plan's allocation, an 8-unit top bi
 4-unit branch, gives 39000 um² with 110.5 um units in the candidate table of the same
 sizing file. The cost is the VREF current, which rises to 192 uA at the fast, cold corner. The other departure is
 that the unit is shorter than the plan's 124 um at all, because the worst σ(DNL) of the
-network is 54 to 59 σ_u, below the 64 σ_u of the hand estimate. The worst systematic DNL
+network is 54 to 59 σ_u, below the 64 σ_u of the plan's first pass. The worst systematic DNL
 sits at the slow corner with low-resistance passives, cold, at the lowest VREF, where the
 PMOS is weakest against the smallest unit.
 

@@ -269,7 +269,7 @@ every finding below.
        plan's split, 0.08 LSB for the switches and 0.02 LSB for wiring and heads, and the
        design notes say that the ladder branch must carry wiring matched to a leg within
        10 Ω. The total is held by our own budget rows on the extracted top cell.
-     - test_wiring_in_series_with_the_legs (the leg step moves by the hand figure, about
+     - test_wiring_in_series_with_the_legs (the leg step moves by the closed-form figure, about
        −128 times the relative wiring). Pending: the budget rows (jeslad:rows:budget) on the
        extracted top cell.
    * - S3

@@ -149,14 +149,14 @@ def test_linearity_sigma_counts_the_lsb():
     assert inl[4] == pytest.approx(0.01) and inl[5] == 0.0
 
 
-def test_sigma_of_a_thermometer_step_by_hand():
+def test_sigma_of_a_thermometer_step_in_closed_form():
     """At a leg step sigma(DNL) = 128 sqrt(sigma_leg^2 + sigma_branch^2) with 8-unit branches."""
     net = network.segmented(10, 3)
     solution = network.solve(net, R, 1e-6, 1e-6, 1.8)
     dnl, _ = network.linearity_sigma(solution.out, solution.sensitivity(1 / R), 0.001)
     # an 8-unit leg varies by sigma_u / sqrt(8); a step changes one leg and the ladder branch
-    by_hand = 128 * math.sqrt(2 * 0.001 ** 2 / 8)
-    assert dnl[511] == pytest.approx(by_hand, rel=0.1)
+    closed = 128 * math.sqrt(2 * 0.001 ** 2 / 8)
+    assert dnl[511] == pytest.approx(closed, rel=0.1)
 
 
 def test_bad_inputs():
@@ -206,8 +206,8 @@ def test_wiring_in_series_with_the_legs():
     wired = network.dnl_inl(network.solve(network.segmented(10, 3, leg_wire=40.0), 28836.0,
                                           ron_p, ron_n, 1.8).out)[0]
     assert np.abs(wired).max() - np.abs(clean).max() > 0.04
-    # by hand: a leg weaker by d = 40/57.7k against the ladder branch weighs (1 - d/8)/8 and the
+    # closed form: a leg weaker by d = 40/57.7k against the ladder branch weighs (1 - d/8)/8 and the
     # branch (1 + 7d/8)/8, so each leg step moves by 1024·(-d/64 - 127/128·7d/64), about -128 d
-    by_hand = -1024 * (40 / 57672) * (1 / 64 + 127 / 128 * 7 / 64)
+    closed = -1024 * (40 / 57672) * (1 / 64 + 127 / 128 * 7 / 64)
     change = wired[127::128] - clean[127::128]
-    assert change == pytest.approx(np.full(7, by_hand), rel=0.05)
+    assert change == pytest.approx(np.full(7, closed), rel=0.05)

@@ -64,18 +64,13 @@ MIM_PER_UM2 = 2e-15
 @dataclass(frozen=True)
 class Row:
     name: str
-    about: str
     unit: str
     scale: float
 
 
-ROWS = (Row("sigma_dnl", "random DNL, sigma at the worst step", "LSB", 1.0),
-        Row("sigma_inl", "random INL, sigma at the worst code", "LSB", 1.0),
-        Row("switch_dnl", "systematic DNL from switches and heads, worst corner", "LSB", 1.0),
-        Row("switch_inl", "systematic INL from switches and heads, worst corner", "LSB", 1.0),
-        Row("iref", "VREF current, worst code and corner", "uA", 1e6),
-        Row("settling", "half-scale step to 0.5 LSB, worst edge and corner", "ns", 1e9),
-        Row("area", "block area estimate", "um2", 1.0))
+ROWS = (Row("sigma_dnl", "LSB", 1.0), Row("sigma_inl", "LSB", 1.0), Row("switch_dnl", "LSB", 1.0),
+        Row("switch_inl", "LSB", 1.0), Row("iref", "uA", 1e6), Row("settling", "ns", 1e9),
+        Row("area", "um2", 1.0))
 
 
 @dataclass

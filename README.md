@@ -122,4 +122,8 @@ time on an 8-core machine: `ngspice -b run.sp` in build/signoff/dac10/spec/switc
 the deck that `signoff run signoff/dac10.toml` wrote on 2026-12-24, run twice (5.57 s and
 5.35 s). Most of it is the model load. The same run of the leg bench took 0.17 s. The
 whole sign-off, twelve corners of both benches with DRC, LVS and extraction, took 14 s on
-that machine, and a full `bash .ci/run` in a fresh clone about one minute.
+that machine.
+
+A full `bash .ci/run` in a fresh clone took 360 s on 2026-12-24 on the 8-core machine: 24 s
+to install, 84 s to build (both fits, both sizings, the layouts and netlists), 234 s of tests
+and 18 s of sign-off.
