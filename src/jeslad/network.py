@@ -44,6 +44,8 @@ class Network:
     ends: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     switches: list = field(default_factory=list)
+    # the elimination of the inner nodes at equal units, kept by the first solve that needs it
+    reduced: tuple = field(default=None, repr=False, compare=False)
 
     def node(self, name):
         if name not in FIXED and name not in self.nodes:
@@ -51,10 +53,12 @@ class Network:
         return name
 
     def unit(self, a, b, label):
+        self.reduced = None
         self.ends.append((self.node(a), self.node(b)))
         self.labels.append(label)
 
     def switch(self, node, copies, driven_by, wire=0.0):
+        self.reduced = None
         self.switches.append(Switch(self.node(node), copies, driven_by, wire))
 
     @property
@@ -218,30 +222,27 @@ def solve(network, r_unit, ron_p, ron_n, vref, codes=None, adjoint=True):
     each code solves a system the size of the switch count. The adjoint, which only the
     sensitivities need, can be left out.
     """
+    equal = np.ndim(r_unit) == 0
     r_unit = unit_values(network, r_unit)
     ron_p, ron_n = check_values("Ron_p", ron_p)[0], check_values("Ron_n", ron_n)[0]
     if not (math.isfinite(vref) and vref > 0):
         raise NetworkError(f"VREF must be positive, not {vref}")
     codes = np.arange(network.codes) if codes is None else np.asarray(codes)
     nodes = {name: k for k, name in enumerate(network.nodes)}
-    matrix = base_matrix(network, r_unit)
-    switched = [nodes[switch.node] for switch in network.switches]
-    inner = [k for k in range(len(nodes)) if k not in switched]
-    a = matrix[np.ix_(inner, inner)]
-    b = matrix[np.ix_(inner, switched)]
-    d = matrix[np.ix_(switched, switched)]
+    # with equal units the elimination scales with 1/R, so one at R = 1 serves every R
+    if equal and network.reduced is None:
+        network.reduced = eliminate(network, np.ones(network.units))
+    switched, inner, k, a_out, schur = (network.reduced if equal
+                                        else eliminate(network, r_unit))
+    if equal:
+        a_out, schur = a_out * r_unit[0], schur / r_unit[0]
     out = np.zeros(len(inner))
     out[inner.index(nodes["OUT"])] = 1.0
-    try:
-        reach = np.linalg.solve(a, np.column_stack([b, out]))
-    except np.linalg.LinAlgError:
-        raise NetworkError("the network has a floating node")
-    k, a_out = reach[:, :-1], reach[:, -1]
 
     states = network.states(codes)
     g = np.where(states, [switch.conductance(ron_p) for switch in network.switches],
                  [switch.conductance(ron_n) for switch in network.switches])
-    reduced = (d - b.T @ k)[None] + g[:, :, None] * np.eye(len(switched))[None]
+    reduced = schur[None] + g[:, :, None] * np.eye(len(switched))[None]
     rhs = np.where(states, g * vref, 0.0)
     columns = [rhs] + ([np.broadcast_to(-k.T @ out, rhs.shape)] if adjoint else [])
     try:
@@ -257,6 +258,26 @@ def solve(network, r_unit, ron_p, ron_n, vref, codes=None, adjoint=True):
         lam[:, switched] = found[..., 1]
         lam[:, inner] = a_out[None] - found[..., 1] @ k.T
     return Solution(network, codes, voltages, lam, vref)
+
+
+def eliminate(network, r_unit):
+    """Switch and inner node indices, A^-1 B, A^-1 e_out and the Schur complement on the
+    switch nodes, of the units alone."""
+    nodes = {name: k for k, name in enumerate(network.nodes)}
+    matrix = base_matrix(network, r_unit)
+    switched = [nodes[switch.node] for switch in network.switches]
+    inner = [k for k in range(len(nodes)) if k not in switched]
+    a = matrix[np.ix_(inner, inner)]
+    b = matrix[np.ix_(inner, switched)]
+    d = matrix[np.ix_(switched, switched)]
+    out = np.zeros(len(inner))
+    out[inner.index(nodes["OUT"])] = 1.0
+    try:
+        reach = np.linalg.solve(a, np.column_stack([b, out]))
+    except np.linalg.LinAlgError:
+        raise NetworkError("the network has a floating node")
+    k = reach[:, :-1]
+    return switched, inner, k, reach[:, -1], d - b.T @ k
 
 
 def vref_current(solution, ron_p):

@@ -741,7 +741,10 @@ def quote(text):
 
 
 def array(values, digits=4):
-    return "[" + ", ".join(f"{value:.{digits}g}" for value in values) + "]"
+    """Values to a few digits. Rounding noise far below the smallest figure is written as 0,
+    so that a rebuilt file does not differ from the committed one in it."""
+    return "[" + ", ".join("0" if abs(value) < 1e-12 else f"{value:.{digits}g}"
+                           for value in values) + "]"
 
 
 def allocation_counts(request, allocation):
