@@ -124,6 +124,6 @@ the deck that `signoff run signoff/dac10.toml` wrote on 2026-12-24, run twice (5
 whole sign-off, twelve corners of both benches with DRC, LVS and extraction, took 14 s on
 that machine.
 
-A full `bash .ci/run` in a fresh clone took 360 s on 2026-12-24 on the 8-core machine: 24 s
-to install, 84 s to build (both fits, both sizings, the layouts and netlists), 234 s of tests
-and 18 s of sign-off.
+A full `bash .ci/run` in a fresh clone took 203 s on 2026-12-24 on the 8-core machine: 19 s
+to install, 54 s to build (both fits, both sizings, the layouts and netlists), 118 s of tests
+and 12 s of sign-off.
