@@ -126,4 +126,5 @@ that machine.
 
 A full `bash .ci/run` in a fresh clone took 203 s on 2026-12-24 on the 8-core machine: 19 s
 to install, 54 s to build (both fits, both sizings, the layouts and netlists), 118 s of tests
-and 12 s of sign-off.
+and 12 s of sign-off. The same run limited to two cores (`taskset -c 0,1`) took 1180 s: 19 s
+to install, 709 s to build, 421 s of tests and 31 s of sign-off.
