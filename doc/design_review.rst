@@ -64,9 +64,10 @@ First review
      - Split each strip's capacitance between its ends in the network solve and take the
        step response from its slowest poles.
      - The model part: tests/test_network_spice.py test_settling_matches_transient holds
-       the network's settling of the 88-unit dac10 network, 256 to 768 into 1 pF, to an
-       ngspice transient of the same network typed out by tests/cases/dac_network_netlist.py
-       with kit units, within 5 % (53.163 ns against 53.156 ns, 0.012 % apart).
+       the network's settling of the 93-unit dac10 network of the committed sizing, 256 to
+       768 into 1 pF, to an ngspice transient of the same network typed out by
+       tests/cases/dac_network_netlist.py with kit units, within 5 % (53.163 ns against
+       53.156 ns, 0.012 % apart, in a run of that test on 2026-12-24).
        tests/test_network.py test_single_pole_settling holds one pole to ln(1024)·τ.
        Pending: `jeslad verify` (settling within 20 % of the transient bench on dac10 and
        trim8, jeslad:proof:settling).
