@@ -27,11 +27,12 @@ BLOCKS := dac10 trim8
 SIZE_dac10 := --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 SIZE_trim8 := --bits 8 --therm 2 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 
-.PHONY: all views fits update-fits sizing update-sizing layouts netlists signoff venv test clean
+.PHONY: all views fits update-fits sizing update-sizing placement update-placement layouts netlists \
+	signoff venv test clean
 
 all: views signoff
 
-views: fits sizing layouts netlists
+views: fits sizing placement layouts netlists
 
 fits: $(FITS:%=build/fits/%.toml)
 
@@ -56,6 +57,17 @@ build/layout/dac10/sizes.tcl: build/design/dac10/sizing.toml $(TOOL) | $(VENV)/i
 update-sizing: sizing
 	for block in $(BLOCKS); do mkdir -p design/$$block && cp build/design/$$block/sizing.toml design/$$block/; done
 	cp build/layout/dac10/sizes.tcl $(SIZES)
+
+# every unit of each committed sizing placed in its row; sign-off holds the committed placements
+# to these
+placement: $(BLOCKS:%=build/design/%/placement.toml)
+
+build/design/%/placement.toml: design/%/sizing.toml $(TOOL) | $(VENV)/installed
+	$(JESLAD) order --place design/$*/sizing.toml --out $@
+
+# after a change that moves a placement, commit the new one
+update-placement: placement
+	for block in $(BLOCKS); do cp build/design/$$block/placement.toml design/$$block/; done
 
 layouts: $(CELLS:%=build/gds/%.gds)
 

@@ -389,3 +389,92 @@ carry matching wiring. The
 on-resistance is the schematic's, which the breakdown above puts close to the real switch.
 The extracted netlist reads it higher (jeslad:switch:ron_extracted in signoff/pending), so
 our own budget rows on the extracted top cell will see more than 0.08 LSB from the switches.
+
+Placement
+---------
+
+`jeslad order` places every unit of a sizing in the one row of strips that the architecture
+plans, with two dummies at each end, and scores the placement in the network model of the
+sizing. It also prints the ordering table of the reference paper ("Design and Implementation
+of a High-Precision, Low-Cost 10-bit Digital-to-Analog Converter", section 3, table 2) from
+recomputed figures.
+
+The paper's table takes eight units with errors of −7 to +7 % in 2 % steps, one unit to a
+segment, and gives the INL after each segment as the running sum of the errors. The
+command recomputes it: 16 % for the consecutive order, 7 % for the symmetric order and 4 %
+for the paper's order +3 −7 +7 −3 +1 −5 +5 −1. Its search over every permutation finds no
+order below 4 % under the linear gradient (`jeslad order --units 8 --gradient linear`).
+Under a linear and a quadratic gradient at once (`jeslad order --gradient both`) the paper's
+order reaches 6.29 %, and the search finds 4.00 % with 3 7 2 4 8 5 1 6, the positions in the
+order that segments take them. The paper prints 0.5049495R for 0.99R in parallel with
+1.01R, where the pair gives 0.49995R, and the command shows both.
+
+We score a placement as the architecture asks. Every unit at strip x gets the error
+g·(x/x_max) or g·(x/x_max)², with g = 0.3 %, x from the centre of the row and x_max at the
+outer dummy. With ideal switches the output at each code is the sum over the high switches
+of each switch node's transfer to OUT, which one elimination of the inner nodes gives for
+every code at once. The figures are the peak |DNL| and |INL| over every code, with their
+RMS as a tie-break, under each gradient on its own.
+
+The score also holds the wiring that the placement needs. The wiring estimate follows the
+layout plan of section 1.5. Each unit is a vertical strip with a head in the channel above
+and one in the channel below, so an element's chain of series groups alternates between the
+channels. A thermometer leg of four series groups has both of its ends in the same channel,
+the bottom one where the switch row lies, so OUT runs as a met3 spine along the bottom
+channel, not the top one as the architecture first drew it. The branch R, three series
+groups, is turned so that its OUT end lands there as well. Every other net runs one met2
+track in each channel in which it has heads, from its leftmost to its rightmost head. The
+ladder nodes n1 to n6 have heads in both channels, and a met3 strap over the array joins
+the two tracks. An element's series wiring is the track resistance that its own current
+sees, with the current split equally between parallel units, plus the strap where its
+current crosses one. Sheet resistances come from the kit's Magic tech file (met2 0.125 and
+met3 0.047 Ω per square), the track width is 1 um by default, and the spacing is the kit's
+met2 rule. A strap is as wide as a track and as long as a strip with its heads, 4.7 Ω for
+dac10.
+
+The score is compared in this order: tracks above what a 25 um channel holds (22 tracks of
+1 um), ohms above the wiring budget of 20 Ω on any element and 10 Ω of spread between the
+legs, then the largest figure against its aim, then the RMS. The figures are those under
+each gradient and the DNL and INL that the wiring estimate causes on its own, each against
+the aims of 0.01 LSB of DNL and 0.02 LSB of INL. The wiring figures are in the score because
+the budget in ohms alone passes wiring that spends the whole 0.02 LSB that the sizing leaves
+to the layout (review P1).
+
+The search anneals swaps of two units of different elements from a seeded random order,
+30000 steps at seed 1, and then passes over every such pair, keeping each swap that lowers
+the score, until a whole pass keeps none. A swap inside one element leaves the element's
+resistance under a gradient the same to first order, so we do not try it. It can still
+change the element's wiring, which the search leaves as it finds it. Forty passes bound the
+descent, and the command fails if they run out.
+
+The committed design/dac10/placement.toml comes from `jeslad order --place
+design/dac10/sizing.toml`, run on 2026-12-24, and `make views` rebuilds the same file. Its
+descent ended after 17 passes, and all 4011 swaps of two units of different elements raise
+its score. Its figures:
+
+=============  ==========  ==========
+source         peak |DNL|  peak |INL|
+=============  ==========  ==========
+linear         0.0020 LSB  0.0035 LSB
+quadratic      0.0020 LSB  0.0038 LSB
+wiring alone   0.0021 LSB  0.0037 LSB
+=============  ==========  ==========
+
+The legs carry 12.4 to 13.5 Ω of wiring, the most on any element is 15.1 Ω (bit 6, with its
+strap), and the channels need 19 and 16 tracks. trim8 (design/trim8/placement.toml, the same
+command) reaches 0.0010 LSB of DNL and 0.0019 LSB of INL under the gradients, 0.0011 LSB of
+DNL from its wiring, legs of 3.7 to 4.5 Ω and 15 and 10 tracks.
+
+Placing bit 6 and the branch R on the 17 central strips, with the legs dealt in mirrored
+pairs outside them, gives 0.162 LSB of DNL under the quadratic gradient against 0.0020 LSB
+for the committed placement (review case C2). Sign-off rebuilds both placements and holds
+the committed files to them, and `jeslad order --check` rescores a placement against the
+score recorded in it. The planted fault swapped_pair swaps a unit of leg 5 with one of
+leg 0 in a copy of the committed file, and the check fails there.
+
+Parts of the wiring estimate stand until the array is drawn. The switch is assumed to join
+its first group's track at the middle of that group's span. Vias are not counted, because
+every leg's path has the same number, and a strap is one fixed figure. A strap shared by
+several elements on both sides is counted in each element of the side with fewer. The
+estimate has no test against an extracted layout, which waits for the array (jeslad:emit and
+jeslad:rows:budget in signoff/pending).

@@ -128,8 +128,14 @@ Each was checked with the shortest run that could show it.
      - Held. A scratch numpy solve of the full 88-unit network, with one placement of that
        kind and e(x) = 0.3 %·(x/xmax)², gave DNL from −0.036 to −0.114 LSB at the seven
        thermometer steps, and a worst DNL of 0.137 LSB, above the 0.10 LSB budget.
-     - `jeslad order` must place the ladder units too and score a placement by its DNL and
-       INL over all 1024 codes in the network model (pending, jeslad:order).
+     - `jeslad order` places all 93 units of the sizing (93 since review S4) and scores a
+       placement by its DNL and INL over all 1024 codes in the network model, under each
+       gradient. test_review_c2_centre_placement_against_the_committed_one in
+       tests/test_order.py puts bit 6 and the branch R on the 17 central strips, with the
+       legs dealt in mirrored pairs outside them, and asserts more than 0.1 LSB of DNL under
+       the quadratic gradient: it gives 0.162 LSB. The committed placement gives 0.0020 LSB
+       and is asserted below 0.1 LSB. The centre placement is one fixed construction, and
+       another order of the outer pairs can bring it below 0.1 LSB (review P3).
 
 Third review, the mismatch fit
 ------------------------------
@@ -326,3 +332,92 @@ the first-order σ(DNL) against a 3000-sample nonlinear Monte Carlo (within 1 %)
 settling of the network's poles against an ngspice transient of the same network (100.39 ns
 both), `option temp` inside .control against separate decks, and the 3.7 σ budget
 (1.7e-4 failures per sample). Those runs were the reviewer's own and are not kept.
+
+Fifth review, the placement
+---------------------------
+
+A fresh review pass was given the requirement of `jeslad order` and its planned score,
+wiring estimate and search, with a prototype of the score. It worked cases in numpy on the
+93-unit network of the committed sizing and ran the prototype's search. The plan was changed
+for every finding below before the placements were committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The score cannot see wiring inside the budget. A placement that the plan's search
+       reached had 8.1 Ω of spread between the legs, inside the 10 Ω rule, and its own wiring
+       estimate gave 0.044 LSB of DNL at step 511, past the 0.02 LSB that the sizing leaves
+       for wiring and heads.
+     - high
+     - Each element's wiring is added to its units, and the DNL and INL that it causes on
+       its own count in the score against the same aims as a gradient. The committed dac10
+       placement gives 0.0021 LSB of DNL and 0.0037 LSB of INL from its wiring.
+     - test_wire_share_adds_the_wire_in_series_with_each_element, and
+       test_committed_dac10_placement_meets_its_aims (every figure, the wiring's included,
+       within its aim).
+   * - P2
+     - With four series groups a leg's OUT end lands in the same channel as its switch, the
+       bottom one, while the plan ran the OUT spine along the top channel. The ladder nodes
+       also have heads in both channels. Neither crossing was counted, and a met3 strap over
+       the array is about 5 Ω.
+     - high
+     - The OUT spine runs along the bottom channel, and the branch R is turned so that its
+       OUT end lands there too. A net with heads in both channels has a met3 strap, 4.7 Ω for
+       dac10, counted in the elements whose current crosses it.
+     - test_wiring_of_a_leg_by_hand (track resistance of a leg by hand) and
+       test_channels_and_straps_of_dac10 (the channel of every end, the straps of series 1 to
+       5 and bit 6, and 4.7 Ω a strap). The estimate waits for the drawn array to be checked
+       (pending, jeslad:rows:budget).
+   * - P3
+     - Case C2 was not one placement. Over 300 orders of the outer pairs the quadratic DNL
+       ran from 0.108 to 0.282 LSB, and a descent on the pair order alone reached 0.0885 LSB.
+     - medium
+     - The test builds one fixed placement, written out in order.centre_placement: bit 6
+       and the branch in the centre, then the legs dealt a mirrored pair at a time, the turn
+       reversed each round, then the other ladder units.
+     - test_review_c2_centre_placement_against_the_committed_one (0.162 LSB). C2's claim
+       holds for that construction and not for every placement with bit 6 and the branch at
+       the centre.
+   * - P4
+     - Under the quadratic gradient 288 orders of eight units lie within 1e-9 of the least
+       peak, but only 32 are exactly equal, so the order printed as best turns on rounding.
+     - low
+     - The search over every permutation takes the first order in lexicographic order whose
+       peak lies within a relative 1e-8 of the least.
+     - test_least_in_both_orders (ties go to the first) and
+       test_best_of_eight_is_the_least_over_every_permutation.
+   * - P5
+     - The smallest rise of a swap in the reviewed placement was 8.0e-8 of the score. Six
+       significant digits, as the sizings are written, would hide it from `--check`.
+     - medium
+     - The score is written with nine significant digits and compared with a relative
+       tolerance of 1e-8.
+     - test_every_swap_of_different_elements_in_the_committed_dac10_placement compares every
+       swap with the recorded score as `--check` does: 4011 of 4011 raise it.
+   * - P6
+     - The score was only partly defined: annealing needs one number, the plan added ohms to
+       a count of tracks, it gave no track spacing and no bound on the descent passes.
+     - medium
+     - The score is compared part by part (tracks over, ohms over, largest figure, RMS). The
+       annealing uses one number in which the budget weighs a hundred times the figures,
+       and only the descent, which decides the result, uses the comparison. The track pitch
+       is the width plus the kit's met2 spacing, and forty passes bound the descent.
+     - test_compare_in_both_orders, test_just_past_the_wiring_budget_and_the_channel,
+       test_search_ends_where_no_swap_lowers_the_score and
+       test_search_that_runs_out_of_passes_fails.
+   * - P7
+     - Parts of the issue were missing from the plan: the section 3.2 pairs, trim8, the
+       errors of `--order`, `--errors` and the gradient name, the pending rows, the fault
+       patch's first lines and the tests of the ideal switches.
+     - low
+     - All are built.
+     - test_parallel_pairs_of_section_3_2, test_committed_placement_holds_its_score[trim8],
+       test_bad_table_inputs_fail, test_planted_swapped_pair_is_caught and
+       test_ideal_switches_against_a_network_solve.

@@ -73,3 +73,19 @@ def run_ngspice(deck, folder, timeout=300):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures, output
+
+
+# lines that tests leave for the end of the run, such as counts and listed misses
+NOTES = []
+
+
+@pytest.fixture
+def note():
+    return NOTES.append
+
+
+def pytest_terminal_summary(terminalreporter):
+    if NOTES:
+        terminalreporter.section("notes of the tests")
+        for line in NOTES:
+            terminalreporter.write_line(line)

@@ -12,10 +12,11 @@ import shlex
 import sys
 from pathlib import Path
 
-from jeslad import __version__, emit, mismatch, size
+from jeslad import __version__, emit, mismatch, order, size
 from jeslad.emit import EmitError
 from jeslad.mismatch import FitError
 from jeslad.network import NetworkError
+from jeslad.order import OrderError
 from jeslad.size import SizeError
 
 # name, one-line purpose
@@ -230,7 +231,112 @@ def emit_views(args):
     return 0
 
 
+def add_order_options(parser):
+    parser.add_argument("--units", type=whole,
+                        help="units in the row of the paper's table (default 8, or the count "
+                             "of --errors)")
+    parser.add_argument("--gradient", default=None,
+                        help="linear, quadratic or both (default linear)")
+    parser.add_argument("--g", type=number,
+                        help="gradient at the row's ends, %% (default 7 for a table, which gives "
+                             "the paper's -7 to +7 %% over eight units, and 0.3 for --place)")
+    parser.add_argument("--errors", help="unit errors by position, %%, as in -7,-5,-3,-1,1,3,5,7")
+    parser.add_argument("--order", dest="given",
+                        help="positions, from 1, in the order that segments take them")
+    parser.add_argument("--restarts", type=positive, default=20,
+                        help="seeded restarts of the search for more than eight units "
+                             "(default 20)")
+    parser.add_argument("--place", type=Path, metavar="SIZING",
+                        help="place every unit of this sizing in one row and write the placement")
+    parser.add_argument("--out", type=Path,
+                        help="placement to write (default design/NAME/placement.toml)")
+    parser.add_argument("--seed", type=positive, default=1, help="seed of the search (default 1)")
+    parser.add_argument("--steps", type=positive, default=30000,
+                        help="annealing steps of --place (default 30000)")
+    parser.add_argument("--passes", type=positive, default=40,
+                        help="most swap descent passes of --place (default 40)")
+    parser.add_argument("--track", type=number, default=1.0,
+                        help="met2 track width of the routing channels, um (default 1)")
+    parser.add_argument("--check", type=Path, metavar="FILE",
+                        help="rescore a placement and fail if its score is above the one "
+                             "recorded in it")
+
+
+def order_units(args):
+    if args.place is not None and args.check is not None:
+        raise OrderError("give --place or --check, not both")
+    if args.place is not None or args.check is not None:
+        extra = [name for name, value in (("--units", args.units), ("--gradient", args.gradient),
+                                          ("--errors", args.errors), ("--order", args.given))
+                 if value is not None]
+        if extra:
+            raise OrderError(f"{extra[0]} belongs to the paper's table, not to a placement")
+        return place_units(args) if args.place is not None else check_placement(args)
+    if args.errors is not None and args.gradient is not None:
+        raise OrderError("give --errors or --gradient, not both")
+    if args.errors is not None:
+        errors = order.parse_errors(args.errors, args.units)
+        sets = {"given": errors}
+        about = "errors as given"
+    else:
+        units = 8 if args.units is None else args.units
+        gradient = args.gradient or "linear"
+        names = order.GRADIENTS if gradient == "both" else (gradient,)
+        g = order.PAPER_G if args.g is None else args.g / 100
+        sets = {name: order.gradient_errors(units, name, g) for name in names}
+        about = (f"{' and '.join(names)} gradient{'s' if len(names) > 1 else ''}, "
+                 f"g {g * 100:g} % at the ends")
+    units = len(next(iter(sets.values())))
+    given = order.parse_order(args.given, units) if args.given is not None else None
+    print(order.table(sets, about, given, args.seed, args.restarts))
+    print()
+    print(order.combinations())
+    return 0
+
+
+def place_command(args, out):
+    words = ["jeslad", "order", "--place", args.place.as_posix()]
+    for option, value, default in (("--seed", args.seed, 1), ("--steps", args.steps, 30000),
+                                   ("--passes", args.passes, 40), ("--track", args.track, 1.0),
+                                   ("--g", args.g, None)):
+        if value != default:
+            words += [option, f"{value:g}"]
+    return shlex.join(words)
+
+
+def place_units(args):
+    scorer, sizing = order.place_inputs(args.place, args.track,
+                                        g=order.PLACE_G if args.g is None else args.g / 100)
+    name = sizing.get("name", args.place.parent.name)
+    out = args.out or Path("design") / name / "placement.toml"
+    mismatch.progress(f"jeslad order: placing {scorer.units} units of {name}, "
+                      f"{args.steps} annealing steps, seed {args.seed}")
+    slot, found = order.search(scorer, args.seed, args.steps, args.passes, mismatch.progress)
+    score = scorer.score(slot)
+    text = order.placement_file(scorer, slot, score, found, place_command(args, out), name,
+                                args.place)
+    print(order.report(score, found))
+    mismatch.write_atomic(out, text)
+    print(f"wrote {out}")
+    return 0
+
+
+def check_placement(args):
+    data, scorer, slot, recorded = order.load_placement(args.check)
+    score = scorer.score(slot)
+    print(order.report(score))
+    now = score.key()
+    names = ("tracks over", "ohm over", "primary", "rms")
+    print("score now " + ", ".join(f"{n} {v:.6g}" for n, v in zip(names, now)))
+    print("recorded  " + ", ".join(f"{n} {v:.6g}" for n, v in zip(names, recorded)))
+    if order.compare(now, recorded) > 0:
+        raise OrderError(f"the score of {args.check} rose above the one recorded in it")
+    print(f"{args.check}: the score is not above the recorded one")
+    return 0
+
+
 RUNNERS = {"fit-mismatch": (add_fit_options, fit_mismatch),
+           "order": (add_order_options, order_units),
            "size": (add_size_options, size_block),
            "emit": (add_emit_options, emit_views)}
 
@@ -265,7 +371,7 @@ def main(argv=None):
         parser.error(f"unrecognized arguments: {' '.join(rest)}")
     try:
         return RUNNERS[args.command][1](args)
-    except (FitError, SizeError, NetworkError, EmitError) as error:
+    except (FitError, SizeError, NetworkError, EmitError, OrderError) as error:
         print(f"jeslad {args.command}: error: {error}", file=sys.stderr)
         return FAILED
 

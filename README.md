@@ -9,9 +9,9 @@ R-2R ladder, built from res_high_po units.
 
 So far the central cells of dac10 are built: the leg switch with its gate driver
 (dac10_switch) and one thermometer leg of eight resistor units with end dummies and a guard
-ring (dac10_leg), both sized by the tool. Of the tool, `fit-mismatch` and `size` are built,
-and `emit --magic` writes the sizes that the cells read. The other commands are not built
-yet and say so. signoff/pending lists everything of the specification that is still open.
+ring (dac10_leg), both sized by the tool. Of the tool, `fit-mismatch`, `size` and `order`
+are built, and `emit --magic` writes the sizes that the cells read. The other commands are
+not built yet and say so. signoff/pending lists everything of the specification that is still open.
 
 ## Set-up
 
@@ -101,13 +101,55 @@ committed sizing differs from its rebuilt copy. `make update-sizing` copies new 
 design/ and writes layout/dac10/sizes.tcl with `jeslad emit --magic`, which refuses a sizing
 whose fits have changed since. doc/design.rst describes the model and the results.
 
+## Ordering and placing the units
+
+`jeslad order` prints the ordering table of the reference paper, recomputed: eight units
+with errors of −7 to +7 %, the consecutive, symmetric and the paper's order with the INL
+after each segment, and the best order that it finds. `--gradient quadratic` or `both`
+changes the errors, `--errors` and `--order` give them or an order directly, in % and as
+positions from 1.
+
+    $ jeslad order --units 8 --gradient linear
+    8 units, linear gradient, g 7 % at the ends
+    errors by position (linear), %: -7.00 -5.00 -3.00 -1.00 +1.00 +3.00 +5.00 +7.00
+    best order by every permutation; peaks are the largest |INL| of every error set
+    consecutive  order 1 2 3 4 5 6 7 8   peak 16.00 %
+    ...
+    paper's new  order 6 1 8 3 5 2 7 4   peak 4.00 %
+                 linear    taken +3.00 -7.00 +7.00 -3.00 +1.00 -5.00 +5.00 -1.00   INL +3.00 -4.00 +3.00 +0.00 +1.00 -4.00 +1.00 +0.00
+
+It ends with the parallel and series pairs of the paper's section 3.2.
+
+`jeslad order --place design/dac10/sizing.toml` places every unit of the sizing in one row
+with two dummies at each end. It scores a placement in the DAC's network model by the peak
+DNL and INL over every code under a linear and a quadratic gradient of 0.3 % and under its
+own wiring estimate, searches from seed 1 and writes design/NAME/placement.toml. The run
+that made the committed dac10 placement, with `--out build/design/dac10/placement.toml`,
+printed this before the file was copied into design/dac10:
+
+    search: seeded annealing of pair swaps, then swap descent, seed 1, 30000 steps, 17 descent passes; of 4011 swaps of units of different elements, 4011 raise the score and none lowers it
+    gradient    peak DNL  at step  peak INL  at code  LSB, aims 0.01 and 0.02
+    linear        0.0020      511    0.0035      433
+    quadratic     0.0020      647    0.0038      691
+    wiring        0.0021      671    0.0037      428
+    wiring: most 15.1 ohm (bit6), legs 12.4 to 13.5 ohm; budget 20 ohm, legs within 10
+    tracks: top 19, bottom 16, a channel holds 22
+    wrote build/design/dac10/placement.toml
+
+`jeslad order --check design/dac10/placement.toml` rescores a placement and fails when its
+score is above the one recorded in it. An order that is not a permutation, errors that
+disagree with the unit count, an unknown gradient and a placement with a missing, repeated
+or unknown unit, misplaced dummies or a garbled line are refused, and nothing is written.
+`make` places dac10 and trim8 into build/design, sign-off holds the committed placements to
+those, and `make update-placement` copies new ones into design/.
+
 ## Layout
 
 | Path | Holds |
 |---|---|
 | src/jeslad/ | the tool |
 | design/fits/ | the kit's mismatch fits, written by `jeslad fit-mismatch` |
-| design/dac10/, design/trim8/ | the sizings, written by `jeslad size` |
+| design/dac10/, design/trim8/ | the sizings, written by `jeslad size`, and the placements, written by `jeslad order --place` |
 | layout/ | Magic Tcl of each cell, and layout/dac10/sizes.tcl with the device sizes, written by `jeslad emit --magic` |
 | xschem/ | schematics, netlisted by xschem for LVS |
 | benches/ | ngspice decks of the characterisation benches |
