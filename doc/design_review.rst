@@ -371,7 +371,7 @@ for every finding below before the placements were committed.
      - The OUT spine runs along the bottom channel, and the branch R is turned so that its
        OUT end lands there too. A net with heads in both channels has a met3 strap, 4.7 Ω for
        dac10, counted in the elements whose current crosses it.
-     - test_wiring_of_a_leg_by_hand (track resistance of a leg by hand) and
+     - test_wiring_of_a_leg_in_closed_form (the track resistance of one leg) and
        test_channels_and_straps_of_dac10 (the channel of every end, the straps of series 1 to
        5 and bit 6, and 4.7 Ω a strap). The estimate waits for the drawn array to be checked
        (pending, jeslad:rows:budget).
@@ -394,8 +394,9 @@ for every finding below before the placements were committed.
      - test_least_in_both_orders (ties go to the first) and
        test_best_of_eight_is_the_least_over_every_permutation.
    * - P5
-     - The smallest rise of a swap in the reviewed placement was 8.0e-8 of the score. Six
-       significant digits, as the sizings are written, would hide it from `--check`.
+     - In the placement that the review's search reached, the smallest rise of a swap was
+       8.0e-8 of the score. Six significant digits, as the sizings are written, would hide it
+       from `--check`.
      - medium
      - The score is written with nine significant digits and compared with a relative
        tolerance of 1e-8.

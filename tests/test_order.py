@@ -159,7 +159,7 @@ def test_ideal_switches_against_a_network_solve():
     assert np.allclose(scorer.out(np.ones(scorer.units)), np.arange(1024) / 1024, atol=1e-12)
 
 
-def test_gradient_shapes_by_hand():
+def test_gradient_shapes_in_closed_form():
     scorer = small_scorer()
     # 19 units and four dummies: 23 strips, the centre strip 11, the ends at +-11 pitches
     assert scorer.strips == 23
@@ -170,7 +170,7 @@ def test_gradient_shapes_by_hand():
     assert quadratic[16] == pytest.approx(0.003 * 25 / 121)
 
 
-def test_line_resistance_by_hand():
+def test_line_resistance_in_closed_form():
     # all the current along 10 um
     assert order.line_resistance([(0.0, 1.0), (10.0, -1.0)]) == pytest.approx(10.0)
     # a mirrored pair at +-6 um to a tap between them: each half carries half over 6 um,
@@ -184,7 +184,7 @@ def test_line_resistance_by_hand():
     assert order.line_resistance(taps[::-1]) == pytest.approx(4.0)
 
 
-def test_overlapping_tracks_by_hand():
+def test_overlapping_tracks_of_worked_cases():
     assert order.most_overlapping([(0, 5), (1, 6), (2, 3)]) == 3
     assert order.most_overlapping([(2, 3), (1, 6), (0, 5)]) == 3
     # spans that only touch share no point of track
@@ -210,7 +210,7 @@ def test_wire_share_adds_the_wire_in_series_with_each_element():
     assert shares["bit2"] == pytest.approx(0.5)
 
 
-def test_wiring_of_a_leg_by_hand():
+def test_wiring_of_a_leg_in_closed_form():
     # leg0's four groups as mirrored pairs at +-2, +-3, +-4 and +-5 strips, the rest
     # of the units elsewhere; pitch 1.89 um, 0.125 ohm per um at 1 um of track
     scorer = small_scorer()
@@ -448,6 +448,21 @@ def test_missing_unit_fails(tmp_path):
     assert "leaves out unit leg0.u1" in result.stderr
 
 
+@pytest.mark.parametrize("args, says", [
+    (["--units", "8", "--steps", "10"], "--steps does not belong with the table"),
+    (["--out", "x.toml"], "--out does not belong with the table"),
+    (["--check", "design/dac10/placement.toml", "--track", "2"],
+     "--track does not belong with --check"),
+    (["--check", "design/dac10/placement.toml", "--restarts", "2"],
+     "--restarts does not belong with --check"),
+])
+def test_options_of_another_mode_fail(tmp_path, args, says):
+    result = run(*args, cwd=ROOT)
+    assert result.returncode == 1
+    assert says in result.stderr
+    assert not (ROOT / "x.toml").exists()
+
+
 def test_missing_placement_file_fails(tmp_path):
     result = run("--check", str(tmp_path / "none.toml"))
     assert result.returncode == 1
@@ -459,7 +474,8 @@ def test_missing_placement_file_fails(tmp_path):
     (["--place", "design/dac10/sizing.toml", "--track", "0.1"], "narrower than the kit's"),
     (["--place", "design/dac10/sizing.toml", "--track", "-1"], "must be positive"),
     (["--place", "design/dac10/sizing.toml", "--g", "0"], "must be positive"),
-    (["--place", "design/dac10/sizing.toml", "--units", "8"], "belongs to the paper's table"),
+    (["--place", "design/dac10/sizing.toml", "--units", "8"], "--units does not belong with "
+                                                               "--place"),
     (["--place", "design/dac10/sizing.toml", "--check", "x.toml"], "not both"),
 ])
 def test_bad_place_inputs_fail_and_write_nothing(tmp_path, args, says):
@@ -470,12 +486,21 @@ def test_bad_place_inputs_fail_and_write_nothing(tmp_path, args, says):
     assert not out.exists()
 
 
-def test_garbled_sizing_fails_and_writes_nothing(tmp_path):
+@pytest.mark.parametrize("old, new, says", [
+    ("branch_units = 9", "branch_units = 5", "an R is k² units"),
+    ("units = 93", "units = 92", "allocates 92 units"),
+    ("r_ohm = ", "r_ohm = -", "r_unit of"),
+    ('device = "res_high_po"', 'device = "nokit_res"', "no device that the tool knows"),
+    ("l_um = 93.6", "", "has no l_um"),
+    ("[allocation]", "[allocations]", "has no allocation"),
+])
+def test_garbled_sizing_fails_and_writes_nothing(tmp_path, old, new, says):
+    text = (ROOT / "design" / "dac10" / "sizing.toml").read_text()
+    assert old in text
     sizing = tmp_path / "sizing.toml"
-    sizing.write_text((ROOT / "design" / "dac10" / "sizing.toml").read_text().replace(
-        "branch_units = 9", "branch_units = 5"))
+    sizing.write_text(text.replace(old, new, 1))
     out = tmp_path / "placement.toml"
     result = run("--place", str(sizing), "--out", str(out))
     assert result.returncode == 1
-    assert "an R is k² units" in result.stderr
+    assert says in result.stderr
     assert not out.exists()

@@ -243,7 +243,7 @@ def add_order_options(parser):
     parser.add_argument("--errors", help="unit errors by position, %%, as in -7,-5,-3,-1,1,3,5,7")
     parser.add_argument("--order", dest="given",
                         help="positions, from 1, in the order that segments take them")
-    parser.add_argument("--restarts", type=positive, default=20,
+    parser.add_argument("--restarts", type=positive,
                         help="seeded restarts of the search for more than eight units "
                              "(default 20)")
     parser.add_argument("--place", type=Path, metavar="SIZING",
@@ -251,26 +251,38 @@ def add_order_options(parser):
     parser.add_argument("--out", type=Path,
                         help="placement to write (default design/NAME/placement.toml)")
     parser.add_argument("--seed", type=positive, default=1, help="seed of the search (default 1)")
-    parser.add_argument("--steps", type=positive, default=30000,
+    parser.add_argument("--steps", type=positive,
                         help="annealing steps of --place (default 30000)")
-    parser.add_argument("--passes", type=positive, default=40,
+    parser.add_argument("--passes", type=positive,
                         help="most swap descent passes of --place (default 40)")
-    parser.add_argument("--track", type=number, default=1.0,
+    parser.add_argument("--track", type=number,
                         help="met2 track width of the routing channels, um (default 1)")
     parser.add_argument("--check", type=Path, metavar="FILE",
                         help="rescore a placement and fail if its score is above the one "
                              "recorded in it")
 
 
+# options of each way to run order, with their defaults
+TABLE_OPTIONS = {"--units": "units", "--gradient": "gradient", "--errors": "errors",
+                 "--order": "given", "--restarts": "restarts"}
+PLACE_OPTIONS = {"--out": "out", "--steps": "steps", "--passes": "passes", "--track": "track"}
+ORDER_DEFAULTS = {"restarts": 20, "steps": 30000, "passes": 40, "track": 1.0}
+
+
 def order_units(args):
+    """The paper's table, a placement of a sizing's units, or the check of a placement."""
     if args.place is not None and args.check is not None:
         raise OrderError("give --place or --check, not both")
-    if args.place is not None or args.check is not None:
-        extra = [name for name, value in (("--units", args.units), ("--gradient", args.gradient),
-                                          ("--errors", args.errors), ("--order", args.given))
-                 if value is not None]
-        if extra:
-            raise OrderError(f"{extra[0]} belongs to the paper's table, not to a placement")
+    placing = args.place is not None or args.check is not None
+    mode = "--place" if args.place is not None else "--check" if placing else "the table"
+    for options, refused in ((TABLE_OPTIONS, placing), (PLACE_OPTIONS, args.place is None)):
+        for option, name in options.items():
+            if refused and getattr(args, name) is not None:
+                raise OrderError(f"{option} does not belong with {mode}")
+    for name, value in ORDER_DEFAULTS.items():
+        if getattr(args, name) is None:
+            setattr(args, name, value)
+    if placing:
         return place_units(args) if args.place is not None else check_placement(args)
     if args.errors is not None and args.gradient is not None:
         raise OrderError("give --errors or --gradient, not both")
@@ -294,10 +306,12 @@ def order_units(args):
     return 0
 
 
-def place_command(args, out):
+def place_command(args):
     words = ["jeslad", "order", "--place", args.place.as_posix()]
-    for option, value, default in (("--seed", args.seed, 1), ("--steps", args.steps, 30000),
-                                   ("--passes", args.passes, 40), ("--track", args.track, 1.0),
+    for option, value, default in (("--seed", args.seed, 1),
+                                   ("--steps", args.steps, ORDER_DEFAULTS["steps"]),
+                                   ("--passes", args.passes, ORDER_DEFAULTS["passes"]),
+                                   ("--track", args.track, ORDER_DEFAULTS["track"]),
                                    ("--g", args.g, None)):
         if value != default:
             words += [option, f"{value:g}"]
@@ -313,7 +327,7 @@ def place_units(args):
                       f"{args.steps} annealing steps, seed {args.seed}")
     slot, found = order.search(scorer, args.seed, args.steps, args.passes, mismatch.progress)
     score = scorer.score(slot)
-    text = order.placement_file(scorer, slot, score, found, place_command(args, out), name,
+    text = order.placement_file(scorer, slot, score, found, place_command(args), name,
                                 args.place)
     print(order.report(score, found))
     mismatch.write_atomic(out, text)

@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, network
+from .emit import load_sizing
 from .mismatch import DEVICES, read_toml
 from .size import CHANNEL, DUMMIES, STRIP_END, res_spacing
 
@@ -705,21 +706,38 @@ def centre_placement(scorer, middle=("bit6", "branch")):
 
 # placement files
 
+@dataclass
+class Sized:
+    """What a placement needs of a sizing: its network, and its unit's resistance, width,
+    length and device."""
+    net: network.Network
+    r_unit: float
+    w_um: float
+    l_um: float
+    device: str
+
+
 def sizing_network(sizing):
-    """The network, unit resistance and strip width of a sizing."""
     try:
         allocation = network.Allocation(int(sizing["allocation"]["top_bit_units"]),
                                         int(sizing["allocation"]["branch_units"]))
         net = network.segmented(int(sizing["bits"]), int(sizing["therm"]), allocation)
-        r_unit, w = float(sizing["unit"]["r_ohm"]), float(sizing["unit"]["w_um"])
+        unit = sizing["unit"]
+        sized = Sized(net, float(unit["r_ohm"]), float(unit["w_um"]), float(unit["l_um"]),
+                      unit["device"])
         units = int(sizing["allocation"]["units"])
     except KeyError as error:
         raise OrderError(f"the sizing has no {error.args[0]}")
-    except (TypeError, ValueError) as error:
+    except (TypeError, ValueError, AttributeError) as error:
         raise OrderError(f"the sizing is garbled: {error}")
     if net.units != units:
         raise OrderError(f"the sizing allocates {units} units, its network holds {net.units}")
-    return net, r_unit, w
+    for name in ("r_unit", "w_um", "l_um"):
+        if not (math.isfinite(getattr(sized, name)) and getattr(sized, name) > 0):
+            raise OrderError(f"the sizing gives its unit a {name} of {getattr(sized, name)!r}")
+    if sized.device not in DEVICES:
+        raise OrderError(f"the sizing names no device that the tool knows: {sized.device!r}")
+    return sized
 
 
 def digest(path):
@@ -732,23 +750,18 @@ def digest(path):
 def place_inputs(sizing_path, track_um, g=PLACE_G):
     """The scorer for a sizing, with the kit's strip spacing and met2 rules, the channel
     height of the sizing's area estimate, and the sizing's data."""
-    sizing = read_toml(sizing_path, "sizing", OrderError)
-    net, r_unit, w = sizing_network(sizing)
+    sizing = load_sizing(sizing_path)
+    sized = sizing_network(sizing)
     if not (math.isfinite(track_um) and track_um > 0):
         raise OrderError(f"the track width must be positive, not {track_um:g} um")
     if not (math.isfinite(g) and g > 0):
         raise OrderError(f"the gradient must be positive, not {g * 100:g} %")
     rules = met2_rules()
-    device = sizing["unit"].get("device")
-    if device not in DEVICES:
-        raise OrderError(f"the sizing {sizing_path} names no device that the tool knows: "
-                         f"{device!r}")
     # a strap as wide as a track, over the strip and its two heads
-    length = float(sizing["unit"]["l_um"]) + 2 * STRIP_END
-    strap = rules["strap_sheet_ohm"] * length / track_um
-    geometry = Geometry(w + res_spacing(device), rules["sheet_ohm"], track_um,
+    strap = rules["strap_sheet_ohm"] * (sized.l_um + 2 * STRIP_END) / track_um
+    geometry = Geometry(sized.w_um + res_spacing(sized.device), rules["sheet_ohm"], track_um,
                         track_spacing(rules, track_um), CHANNEL, strap, g)
-    return Scorer(net, geometry, r_unit), sizing
+    return Scorer(sized.net, geometry, sized.r_unit), sizing
 
 
 def number(value, digits=DIGITS):
@@ -831,12 +844,11 @@ def load_placement(path):
             raise OrderError(f"the placement {path} was made for another {sizing_path}; run "
                              f"jeslad order --place again")
         inputs = data["inputs"]
-        sizing = read_toml(sizing_path, "sizing", OrderError)
-        net, r_unit, _ = sizing_network(sizing)
+        sized = sizing_network(read_toml(sizing_path, "sizing", OrderError))
         geometry = Geometry(*(positive_number(path, "inputs", key, inputs[key]) for key in
                               ("pitch_um", "sheet_ohm", "track_um", "space_um",
                                "channel_um", "strap_ohm", "g")))
-        scorer = Scorer(net, geometry, r_unit)
+        scorer = Scorer(sized.net, geometry, sized.r_unit)
         slot = read_slots(path, data["row"]["strips"], scorer)
         recorded = tuple(positive_number(path, "score", key, data["score"][key], zero=True)
                          for key in ("tracks_over", "wire_over_ohm", "primary", "rms"))
