@@ -307,6 +307,20 @@ def test_search_ends_where_no_swap_lowers_the_score():
     assert list(again) == list(slot)
 
 
+def test_sheet_resistance_scales_the_track_wiring():
+    sizing = ROOT / "design" / "dac10" / "sizing.toml"
+    kit_scorer = order.place_inputs(sizing, 1.0)[0]
+    double = order.place_inputs(sizing, 1.0, sheet_ohm=2 * kit_scorer.geometry.sheet_ohm)[0]
+    assert kit_scorer.geometry.sheet_ohm == pytest.approx(0.125)
+    slot = order.load_placement(DAC10)[2]
+    wire, _ = kit_scorer.wiring(slot)
+    doubled, _ = double.wiring(slot)
+    # legs have no strap, so their track wiring doubles; bit 6 keeps its 4.7 ohm strap
+    assert doubled["leg2"] == pytest.approx(2 * wire["leg2"])
+    strap = kit_scorer.geometry.strap_ohm
+    assert doubled["bit6"] - strap == pytest.approx(2 * (wire["bit6"] - strap))
+
+
 def test_search_that_runs_out_of_passes_fails():
     with pytest.raises(OrderError, match="after 1 passes"):
         order.search(small_scorer(), seed=2, steps=1, passes=1)
@@ -455,6 +469,8 @@ def test_missing_unit_fails(tmp_path):
      "--track does not belong with --check"),
     (["--check", "design/dac10/placement.toml", "--restarts", "2"],
      "--restarts does not belong with --check"),
+    (["--check", "design/dac10/placement.toml", "--sheet", "1"],
+     "--sheet does not belong with --check"),
 ])
 def test_options_of_another_mode_fail(tmp_path, args, says):
     result = run(*args, cwd=ROOT)
@@ -474,6 +490,7 @@ def test_missing_placement_file_fails(tmp_path):
     (["--place", "design/dac10/sizing.toml", "--track", "0.1"], "narrower than the kit's"),
     (["--place", "design/dac10/sizing.toml", "--track", "-1"], "must be positive"),
     (["--place", "design/dac10/sizing.toml", "--g", "0"], "must be positive"),
+    (["--place", "design/dac10/sizing.toml", "--sheet", "0"], "must be positive"),
     (["--place", "design/dac10/sizing.toml", "--units", "8"], "--units does not belong with "
                                                                "--place"),
     (["--place", "design/dac10/sizing.toml", "--check", "x.toml"], "not both"),

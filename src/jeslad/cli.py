@@ -257,6 +257,9 @@ def add_order_options(parser):
                         help="most swap descent passes of --place (default 40)")
     parser.add_argument("--track", type=number,
                         help="met2 track width of the routing channels, um (default 1)")
+    parser.add_argument("--sheet", type=number,
+                        help="sheet resistance of the channel tracks, ohm per square (default "
+                             "the kit's met2 figure)")
     parser.add_argument("--check", type=Path, metavar="FILE",
                         help="rescore a placement and fail if its score is above the one "
                              "recorded in it")
@@ -265,7 +268,8 @@ def add_order_options(parser):
 # options of each way to run order, with their defaults
 TABLE_OPTIONS = {"--units": "units", "--gradient": "gradient", "--errors": "errors",
                  "--order": "given", "--restarts": "restarts"}
-PLACE_OPTIONS = {"--out": "out", "--steps": "steps", "--passes": "passes", "--track": "track"}
+PLACE_OPTIONS = {"--out": "out", "--steps": "steps", "--passes": "passes", "--track": "track",
+                 "--sheet": "sheet"}
 ORDER_DEFAULTS = {"restarts": 20, "steps": 30000, "passes": 40, "track": 1.0}
 
 
@@ -312,7 +316,7 @@ def place_command(args):
                                    ("--steps", args.steps, ORDER_DEFAULTS["steps"]),
                                    ("--passes", args.passes, ORDER_DEFAULTS["passes"]),
                                    ("--track", args.track, ORDER_DEFAULTS["track"]),
-                                   ("--g", args.g, None)):
+                                   ("--g", args.g, None), ("--sheet", args.sheet, None)):
         if value != default:
             words += [option, f"{value:g}"]
     return shlex.join(words)
@@ -320,7 +324,8 @@ def place_command(args):
 
 def place_units(args):
     scorer, sizing = order.place_inputs(args.place, args.track,
-                                        g=order.PLACE_G if args.g is None else args.g / 100)
+                                        g=order.PLACE_G if args.g is None else args.g / 100,
+                                        sheet_ohm=args.sheet)
     name = sizing.get("name", args.place.parent.name)
     out = args.out or Path("design") / name / "placement.toml"
     mismatch.progress(f"jeslad order: placing {scorer.units} units of {name}, "

@@ -747,9 +747,10 @@ def digest(path):
         raise OrderError(f"cannot read {path}: {error.strerror}")
 
 
-def place_inputs(sizing_path, track_um, g=PLACE_G):
+def place_inputs(sizing_path, track_um, g=PLACE_G, sheet_ohm=None):
     """The scorer for a sizing, with the kit's strip spacing and met2 rules, the channel
-    height of the sizing's area estimate, and the sizing's data."""
+    height of the sizing's area estimate, and the sizing's data. sheet_ohm replaces the
+    kit's met2 sheet resistance."""
     sizing = load_sizing(sizing_path)
     sized = sizing_network(sizing)
     if not (math.isfinite(track_um) and track_um > 0):
@@ -757,9 +758,12 @@ def place_inputs(sizing_path, track_um, g=PLACE_G):
     if not (math.isfinite(g) and g > 0):
         raise OrderError(f"the gradient must be positive, not {g * 100:g} %")
     rules = met2_rules()
+    if sheet_ohm is not None and not (math.isfinite(sheet_ohm) and sheet_ohm > 0):
+        raise OrderError(f"the sheet resistance must be positive, not {sheet_ohm:g} ohm")
     # a strap as wide as a track, over the strip and its two heads
     strap = rules["strap_sheet_ohm"] * (sized.l_um + 2 * STRIP_END) / track_um
-    geometry = Geometry(sized.w_um + res_spacing(sized.device), rules["sheet_ohm"], track_um,
+    sheet = rules["sheet_ohm"] if sheet_ohm is None else sheet_ohm
+    geometry = Geometry(sized.w_um + res_spacing(sized.device), sheet, track_um,
                         track_spacing(rules, track_um), CHANNEL, strap, g)
     return Scorer(sized.net, geometry, sized.r_unit), sizing
 

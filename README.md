@@ -123,7 +123,9 @@ It ends with the parallel and series pairs of the paper's section 3.2.
 `jeslad order --place design/dac10/sizing.toml` places every unit of the sizing in one row
 with two dummies at each end. It scores a placement in the DAC's network model by the peak
 DNL and INL over every code under a linear and a quadratic gradient of 0.3 % and under its
-own wiring estimate, searches from seed 1 and writes design/NAME/placement.toml. The run
+own wiring estimate, searches from seed 1 and writes design/NAME/placement.toml. `--track`
+and `--sheet` set the width and sheet resistance of the channel tracks (1 um and the kit's
+met2 figure by default). The run
 that made the committed dac10 placement, with `--out build/design/dac10/placement.toml`,
 printed this before the file was copied into design/dac10:
 
