@@ -428,10 +428,9 @@ ladder nodes n1 to n6 have heads in both channels, and a met3 strap over the arr
 the two tracks. An element's series wiring is the track resistance that its own current
 sees, with the current split equally between parallel units, plus the strap where its
 current crosses one. Sheet resistances come from the kit's Magic tech file (met2 0.125 and
-met3 0.047 Ω per square), the track width is 1 um by default (`--track` and `--sheet` change
-them), and the spacing is the kit's
-met2 rule. A strap is as wide as a track and as long as a strip with its heads, 4.7 Ω for
-dac10.
+met3 0.047 Ω per square), the track width is 1 um by default, and the spacing is the kit's
+met2 rule. `--track` and `--sheet` set the track width and its sheet resistance. A strap is
+as wide as a track and as long as a strip with its heads, 4.7 Ω for dac10.
 
 The score is compared in this order: tracks above what a 25 um channel holds (22 tracks of
 1 um), ohms above the wiring budget of 20 Ω on any element and 10 Ω of spread between the

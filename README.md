@@ -125,9 +125,9 @@ with two dummies at each end. It scores a placement in the DAC's network model b
 DNL and INL over every code under a linear and a quadratic gradient of 0.3 % and under its
 own wiring estimate, searches from seed 1 and writes design/NAME/placement.toml. `--track`
 and `--sheet` set the width and sheet resistance of the channel tracks (1 um and the kit's
-met2 figure by default). The run
-that made the committed dac10 placement, with `--out build/design/dac10/placement.toml`,
-printed this before the file was copied into design/dac10:
+met2 figure by default). The run that made the committed dac10 placement, with
+`--out build/design/dac10/placement.toml`, printed this before the file was copied into
+design/dac10:
 
     search: seeded annealing of pair swaps, then swap descent, seed 1, 30000 steps, 17 descent passes; of 4011 swaps of units of different elements, 4011 raise the score and none lowers it
     gradient    peak DNL  at step  peak INL  at code  LSB, aims 0.01 and 0.02
@@ -168,7 +168,10 @@ the deck that `signoff run signoff/dac10.toml` wrote on 2026-12-24, run twice (5
 whole sign-off, twelve corners of both benches with DRC, LVS and extraction, took 14 s on
 that machine.
 
-A full `bash .ci/run` in a fresh clone took 203 s on 2026-12-24 on the 8-core machine: 19 s
-to install, 54 s to build (both fits, both sizings, the layouts and netlists), 118 s of tests
-and 12 s of sign-off. The same run limited to two cores (`taskset -c 0,1`) took 1180 s: 19 s
-to install, 709 s to build, 421 s of tests and 31 s of sign-off.
+A full `bash .ci/run` in a fresh clone of the commit that added `jeslad order --sheet` took
+498 s on 2026-12-24 on the 8-core machine: 26 s to install, 240 s to build (both fits, both
+sizings, both placements, the layouts and netlists), 211 s of tests and 21 s of sign-off.
+Before the placements it took 203 s, 54 s of it the build. The placements take most of the
+build's growth, because each search scores about 100000 placements on one core. A run of
+that earlier commit limited to two cores (`taskset -c 0,1`) took 1180 s: 19 s to install,
+709 s to build, 421 s of tests and 31 s of sign-off.
