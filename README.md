@@ -172,6 +172,7 @@ A full `bash .ci/run` in a fresh clone of the commit that added `jeslad order --
 498 s on 2026-12-24 on the 8-core machine: 26 s to install, 240 s to build (both fits, both
 sizings, both placements, the layouts and netlists), 211 s of tests and 21 s of sign-off.
 Before the placements it took 203 s, 54 s of it the build. The placements take most of the
-build's growth, because each search scores about 100000 placements on one core. A run of
-that earlier commit limited to two cores (`taskset -c 0,1`) took 1180 s: 19 s to install,
-709 s to build, 421 s of tests and 31 s of sign-off.
+build's growth, because the dac10 search scores about 95000 placements on one core. The same
+run limited to two cores (`taskset -c 0,1`), of the next commit, which only reflows the
+documents, took 1344 s: 24 s to install, 821 s to build, 465 s of tests and 34 s of
+sign-off. Before the placements the two-core run took 1180 s, 709 s of it the build.
