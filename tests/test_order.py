@@ -196,7 +196,7 @@ def test_overlapping_tracks_of_worked_cases():
 
 def test_wire_share_adds_the_wire_in_series_with_each_element():
     # s series groups of p parallel units, each unit R + W·p/s: the element grows by W
-    for units, count, size in ((8, 4, 2), (9, 3, 3), (2, 2, 1), (1, 1, 1)):
+    for count, size in ((4, 2), (3, 3), (2, 1), (1, 1)):
         share = size / count
         r_unit, wire = 1000.0, 7.0
         assert count * (r_unit + wire * share) / size == pytest.approx(count * r_unit / size
@@ -423,10 +423,6 @@ def edited(tmp_path, change):
     path = tmp_path / "placement.toml"
     path.write_text(text)
     return path
-
-
-def swap_text(text, a, b):
-    return text.replace(f'"{a}"', "@@").replace(f'"{b}"', f'"{a}"').replace("@@", f'"{b}"')
 
 
 @pytest.mark.parametrize("change, says", [
