@@ -24,15 +24,19 @@ TOOL := pyproject.toml $(wildcard src/jeslad/*.py)
 
 # the sized blocks; the committed sizings and sizes.tcl are held to these by sign-off
 BLOCKS := dac10 trim8
+ARRAYS := $(BLOCKS:%=%_array)
+# the views that jeslad emit writes from each committed sizing and placement
+EMITTED := $(foreach block,$(BLOCKS),layout/$(block)/sizes.tcl layout/$(block)/array.tcl \
+	xschem/$(block)_array.sch xschem/$(block)_array.sym benches/$(block)/array.sp)
 SIZE_dac10 := --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 SIZE_trim8 := --bits 8 --therm 2 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 
-.PHONY: all views fits update-fits sizing update-sizing placement update-placement layouts netlists \
-	signoff venv test clean
+.PHONY: all views fits update-fits sizing update-sizing placement update-placement emitted \
+	update-emitted layouts netlists signoff venv test clean
 
 all: views signoff
 
-views: fits sizing placement layouts netlists
+views: fits sizing placement emitted layouts netlists
 
 fits: $(FITS:%=build/fits/%.toml)
 
@@ -45,18 +49,14 @@ update-fits: fits
 	cp $(FITS:%=build/fits/%.toml) design/fits/
 
 # sized from the committed fits, which sign-off holds to build/fits
-sizing: $(BLOCKS:%=build/design/%/sizing.toml) build/layout/dac10/sizes.tcl
+sizing: $(BLOCKS:%=build/design/%/sizing.toml)
 
 build/design/%/sizing.toml: $(TOOL) $(FITS:%=design/fits/%.toml) | $(VENV)/installed
 	$(JESLAD) size $(SIZE_$*) --out $@
 
-build/layout/dac10/sizes.tcl: build/design/dac10/sizing.toml $(TOOL) | $(VENV)/installed
-	$(JESLAD) emit --magic --sizing $< --out $@
-
-# after a change that moves a sizing, commit the new one and the sizes that follow it
+# after a change that moves a sizing, commit the new one; the placements and views follow it
 update-sizing: sizing
 	for block in $(BLOCKS); do mkdir -p design/$$block && cp build/design/$$block/sizing.toml design/$$block/; done
-	cp build/layout/dac10/sizes.tcl $(SIZES)
 
 # every unit of each committed sizing placed in its row; sign-off holds the committed placements
 # to these
@@ -69,9 +69,20 @@ build/design/%/placement.toml: design/%/sizing.toml $(TOOL) | $(VENV)/installed
 update-placement: placement
 	for block in $(BLOCKS); do cp build/design/$$block/placement.toml design/$$block/; done
 
-layouts: $(CELLS:%=build/gds/%.gds)
+# the views of each committed sizing and placement; sign-off holds the committed views to these
+emitted: $(EMITTED:%=build/%)
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+$(EMITTED:%=build/%) &: $(BLOCKS:%=design/%/sizing.toml) $(BLOCKS:%=design/%/placement.toml) \
+		$(TOOL) | $(VENV)/installed
+	$(JESLAD) emit --magic --xschem --out build
+
+# after a change that moves a view, commit the new ones
+update-emitted: emitted
+	for view in $(EMITTED); do cp build/$$view $$view; done
+
+layouts: $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
+
+netlists: $(CELLS:%=build/netlist/%.spice) $(ARRAYS:%=build/netlist/%.spice)
 
 # Magic runs in a fresh folder for each cell, because it would load and paint over a .mag left there
 build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES)
@@ -80,6 +91,15 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES)
 		|| { tail -30 magic.log; exit 1; }
 	@grep -q "^jeslad: $* written" build/mag/$*/magic.log \
 		|| { grep -E "^(drc|jeslad)" build/mag/$*/magic.log; echo "magic did not finish $*"; exit 1; }
+
+# each block's array from its emitted script
+build/gds/%_array.gds: layout/%/array.tcl layout/common.tcl $(SIZES)
+	@rm -rf build/mag/$*_array && mkdir -p build/mag/$*_array build/gds
+	cd build/mag/$*_array && $(MAGIC) ../../../layout/$*/array.tcl </dev/null > magic.log 2>&1 \
+		|| { tail -30 magic.log; exit 1; }
+	@grep -q "^jeslad: $*_array written" build/mag/$*_array/magic.log \
+		|| { grep -E "^(drc|jeslad)" build/mag/$*_array/magic.log; \
+		     echo "magic did not finish $*_array"; exit 1; }
 
 # xschem can exit without a netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES)

@@ -21,6 +21,58 @@ proc centre_instance {name} {
     select clear
 }
 
+# a row of kit res_high_po strips as one generated cell, centred on x and on y = 0
+proc strip_row {name device w l count {guard 0} {x 0}} {
+    magic::gencell sky130::$device $name w $w l $l nx $count guard $guard
+    centre_instance $name
+    select cell $name
+    move ${x}um 0
+    select clear
+}
+
+# a closed ring centred on the origin, between the inner and outer half-widths
+proc ring {layer in_x in_y out_x out_y} {
+    rect $layer [expr {-$out_x}] $in_y $out_x $out_y
+    rect $layer [expr {-$out_x}] [expr {-$out_y}] $out_x [expr {-$in_y}]
+    rect $layer [expr {-$out_x}] [expr {-$out_y}] [expr {-$in_x}] $out_y
+    rect $layer $in_x [expr {-$out_y}] $out_x $out_y
+}
+
+# a closed ring of width w outside the inner edges x1 y1 x2 y2
+proc band {layer x1 y1 x2 y2 w} {
+    rect $layer [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1
+    rect $layer [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]
+    rect $layer [expr {$x1 - $w}] $y1 $x1 $y2
+    rect $layer $x2 $y1 [expr {$x2 + $w}] $y2
+}
+
+# p-tap guard ring of width w outside the inner edges x1 y1 x2 y2: tap, a licon band along its
+# middle, li, single mcon cuts and met1
+proc guard_ring {x1 y1 x2 y2 w} {
+    band psubdiff $x1 $y1 $x2 $y2 $w
+    band locali $x1 $y1 $x2 $y2 $w
+    band metal1 $x1 $y1 $x2 $y2 $w
+    set c [expr {($w - 0.17) / 2}]
+    set a [expr {$x1 - $w + $c}]
+    set b [expr {$x2 + $c}]
+    set lo [expr {$y1 - $w + $c}]
+    set hi [expr {$y2 + $c}]
+    # contact bars stop short of the corners, as the kit generator draws its rings
+    rect psubdiffcont [expr {$a + 0.5}] $lo [expr {$b + 0.17 - 0.5}] [expr {$lo + 0.17}]
+    rect psubdiffcont [expr {$a + 0.5}] $hi [expr {$b + 0.17 - 0.5}] [expr {$hi + 0.17}]
+    rect psubdiffcont $a [expr {$lo + 0.5}] [expr {$a + 0.17}] [expr {$hi + 0.17 - 0.5}]
+    rect psubdiffcont $b [expr {$lo + 0.5}] [expr {$b + 0.17}] [expr {$hi + 0.17 - 0.5}]
+    # single mcon cuts, because Magic's long contact bars fail its own mcon spacing rule
+    for {set x [expr {$a + 0.5}]} {$x + 0.17 <= $b + 0.17 - 0.5} {set x [expr {$x + 0.5}]} {
+        rect viali $x $lo [expr {$x + 0.17}] [expr {$lo + 0.17}]
+        rect viali $x $hi [expr {$x + 0.17}] [expr {$hi + 0.17}]
+    }
+    for {set y [expr {$lo + 0.5}]} {$y + 0.17 <= $hi + 0.17 - 0.5} {set y [expr {$y + 0.5}]} {
+        rect viali $a $y [expr {$a + 0.17}] [expr {$y + 0.17}]
+        rect viali $b $y [expr {$b + 0.17}] [expr {$y + 0.17}]
+    }
+}
+
 # a port label on metal, over the given rectangle
 proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um

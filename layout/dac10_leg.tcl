@@ -8,8 +8,7 @@ box 0 0 0 0
 set strips 12
 set pitch 1.89
 set devname sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $unit_w]]
-magic::gencell sky130::$devname units w $unit_w l $unit_l nx $strips guard 1
-centre_instance units
+strip_row units $devname $unit_w $unit_l $strips 1
 
 # head pads of the generated cell: met1 over each contact, 1.31 um wide, and the tap ring of the guard
 set body_end [expr {$unit_l / 2.0 - 0.08}]
@@ -41,14 +40,6 @@ join_pads 2 5 -1
 join_pads 4 7 1
 join_pads 6 9 -1
 join_pads 8 9 1
-
-# a closed ring centred on the origin, between the inner and outer half-widths
-proc ring {layer in_x in_y out_x out_y} {
-    rect $layer [expr {-$out_x}] $in_y $out_x $out_y
-    rect $layer [expr {-$out_x}] [expr {-$out_y}] $out_x [expr {-$in_y}]
-    rect $layer [expr {-$out_x}] [expr {-$out_y}] [expr {-$in_x}] $out_y
-    rect $layer $in_x [expr {-$out_y}] $out_x $out_y
-}
 
 # guard ring: li widened outside the kit's tap ring, with mcon and a closed met1 ring on it
 set li_in_x [expr {$ring_x - 0.17}]

@@ -339,9 +339,8 @@ def test_emit_refuses_a_stale_missing_or_garbled_sizing(tmp_path, monkeypatch):
                        .replace("nmos_fingers = ", "nmos_fingers = -"))
     with pytest.raises(EmitError, match="nmos_fingers"):
         emit.load_sizing(garbled)
-    assert cli.main(["emit", "--magic", "--sizing", "design/dac12/sizing.toml",
-                     "--out", "out.tcl"]) == cli.FAILED
-    assert not Path("out.tcl").exists()
+    assert cli.main(["emit", "--magic", "--name", "dac12", "--out", "out"]) == cli.FAILED
+    assert not Path("out").exists()
 
 
 # the kit runs against the characterisation bench on the schematic

@@ -12,8 +12,9 @@ import shlex
 import sys
 from pathlib import Path
 
-from jeslad import __version__, emit, mismatch, order, size
+from jeslad import __version__, emit, layoutcheck, mismatch, order, size
 from jeslad.emit import EmitError
+from jeslad.layoutcheck import LayoutError
 from jeslad.mismatch import FitError
 from jeslad.network import NetworkError
 from jeslad.order import OrderError
@@ -205,29 +206,45 @@ def size_block(args):
 
 def add_emit_options(parser):
     parser.add_argument("--magic", action="store_true",
-                        help="write layout/NAME/sizes.tcl, which the layout and schematics read")
+                        help="layout/NAME/sizes.tcl, which the hand-written layout and "
+                             "schematics read, and layout/NAME/array.tcl, the array's script")
     parser.add_argument("--xschem", action="store_true",
-                        help="schematics, symbols and benches (not built yet)")
-    parser.add_argument("--name", default="dac10", help="block (default dac10)")
-    parser.add_argument("--sizing", type=Path,
-                        help="sizing to read (default design/NAME/sizing.toml)")
-    parser.add_argument("--out", type=Path,
-                        help="sizes file to write (default layout/NAME/sizes.tcl)")
+                        help="xschem/NAME_array.sch and .sym, and the array's bench "
+                             "benches/NAME/array.sp")
+    parser.add_argument("--name", action="append",
+                        help="block to write, from design/NAME/sizing.toml and placement.toml "
+                             "(default every block that has both); may be given again")
+    parser.add_argument("--out", type=Path, default=Path("."),
+                        help="folder that the views are written under, in the project's "
+                             "layout (default the project's root)")
 
 
 def emit_views(args):
-    if args.xschem:
-        print("jeslad emit: --xschem is not built yet", file=sys.stderr)
-        return NOT_BUILT
-    if not args.magic:
-        print("jeslad emit: error: say which views, --magic or --xschem", file=sys.stderr)
+    if not (args.magic or args.xschem):
+        print("jeslad emit: error: say which views, --magic, --xschem or both", file=sys.stderr)
         return 2
-    sizing = args.sizing or Path("design") / args.name / "sizing.toml"
-    out = args.out or Path("layout") / args.name / "sizes.tcl"
-    data = emit.load_sizing(sizing)
-    words = ["jeslad", "emit", "--magic"] + (["--name", args.name] if args.name != "dac10" else [])
-    mismatch.write_atomic(out, emit.sizes_tcl(data, shlex.join(words), f"the {args.name} sizing"))
-    print(f"wrote {out}")
+    names = args.name or emit.blocks("design")
+    # every view is made before any is written, so that a refusal writes nothing
+    views = {}
+    for name in names:
+        placed = emit.load_placed("design", name)
+        if args.magic:
+            views[Path("layout") / name / "sizes.tcl"] = emit.sizes_tcl(
+                placed.sizing, "jeslad emit --magic" + ("" if name == "dac10" else
+                                                        f" --name {name}"),
+                f"the {name} sizing")
+            views[Path("layout") / name / "array.tcl"] = emit.array_tcl(placed,
+                                                                       "jeslad emit --magic")
+        if args.xschem:
+            views[Path("xschem") / f"{placed.cell}.sch"] = emit.array_schematic(
+                placed, "jeslad emit --xschem")
+            views[Path("xschem") / f"{placed.cell}.sym"] = emit.array_symbol(
+                placed, "jeslad emit --xschem")
+            views[Path("benches") / name / "array.sp"] = emit.array_bench(
+                placed, "jeslad emit --xschem")
+    for path, text in views.items():
+        mismatch.write_atomic(args.out / path, text)
+        print(f"wrote {args.out / path}")
     return 0
 
 
@@ -331,7 +348,11 @@ def place_units(args):
     mismatch.progress(f"jeslad order: placing {scorer.units} units of {name}, "
                       f"{args.steps} annealing steps, seed {args.seed}")
     slot, found = order.search(scorer, args.seed, args.steps, args.passes, mismatch.progress)
-    score = scorer.score(slot)
+    slot, routed_passes, raising, equal = order.polish(scorer, slot, args.passes,
+                                                       mismatch.progress)
+    found = order.Search(order.ROUTED_SEARCH, found.seed, found.steps, found.passes,
+                         found.swaps, raising, equal, routed_passes)
+    score = scorer.routed(slot)
     text = order.placement_file(scorer, slot, score, found, place_command(args), name,
                                 args.place)
     print(order.report(score, found))
@@ -342,7 +363,7 @@ def place_units(args):
 
 def check_placement(args):
     data, scorer, slot, recorded = order.load_placement(args.check)
-    score = scorer.score(slot)
+    score = scorer.routed(slot)
     print(order.report(score))
     now = score.key()
     names = ("tracks over", "ohm over", "primary", "rms")
@@ -354,10 +375,24 @@ def check_placement(args):
     return 0
 
 
+def add_check_layout_options(parser):
+    parser.add_argument("gds", type=Path, metavar="GDS", help="layout to check")
+    parser.add_argument("--placement", type=Path, required=True,
+                        help="placement the row was drawn from; only its [row] strips are read")
+    parser.add_argument("--cell", help="cell to check, flattened (default the only top cell)")
+
+
+def check_layout(args):
+    result = layoutcheck.check(args.gds, args.placement, args.cell)
+    print(layoutcheck.report(result))
+    return 0
+
+
 RUNNERS = {"fit-mismatch": (add_fit_options, fit_mismatch),
            "order": (add_order_options, order_units),
            "size": (add_size_options, size_block),
-           "emit": (add_emit_options, emit_views)}
+           "emit": (add_emit_options, emit_views),
+           "check-layout": (add_check_layout_options, check_layout)}
 
 
 def build_parser():
@@ -390,7 +425,7 @@ def main(argv=None):
         parser.error(f"unrecognized arguments: {' '.join(rest)}")
     try:
         return RUNNERS[args.command][1](args)
-    except (FitError, SizeError, NetworkError, EmitError, OrderError) as error:
+    except (FitError, SizeError, NetworkError, EmitError, OrderError, LayoutError) as error:
         print(f"jeslad {args.command}: error: {error}", file=sys.stderr)
         return FAILED
 

@@ -11,6 +11,7 @@ that the placement needs in its two routing channels.
 
 import hashlib
 import itertools
+import dataclasses
 import math
 import re
 from dataclasses import dataclass
@@ -18,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, network
+from . import kit, network, routing
 from .emit import load_sizing
 from .mismatch import DEVICES, read_toml
 from .size import CHANNEL, DUMMIES, STRIP_END, res_spacing
@@ -34,6 +35,8 @@ AIM_INL = 0.02
 # wiring budget of the architecture, section 1.3: ohm in series with an element, leg spread
 WIRE_MAX = 20.0
 LEG_SPREAD = 10.0
+# the array's own row: the legs and the ladder branch seen from OUT within 5 ohm (review A4)
+ARRAY_SPREAD = 5.0
 # dummy strips at each end of the row, half of those that the sizing's area counts
 END_DUMMIES = DUMMIES // 2
 DUMMY = "dummy"
@@ -46,6 +49,8 @@ DIGITS = 9
 TABLE_MAX = 64
 
 SEARCH = "seeded annealing of pair swaps, then swap descent"
+ROUTED_SEARCH = ("seeded annealing of pair swaps and swap descent on the series estimate, then "
+                 "swap descent on the routed network")
 SMALL_SEARCH = "every permutation"
 LARGE_SEARCH = "swap descent with seeded restarts"
 
@@ -369,23 +374,31 @@ def peak_at(values):
 
 @dataclass
 class Score:
+    """The figures under each gradient, the wiring of each element (ohm) with the tracks
+    of each channel, and the DNL and INL of the wiring alone. The series estimate holds the
+    legs within LEG_SPREAD of each other; the routed network holds the legs and the ladder
+    branch within ARRAY_SPREAD, as the array bench measures them."""
     figures: dict
     wire: dict
     tracks: dict
     tracks_max: int
     wiring: Linearity
+    spread_names: tuple = ("leg",)
+    spread_max: float = LEG_SPREAD
 
     @property
     def tracks_over(self):
         return sum(max(0, count - self.tracks_max) for count in self.tracks.values())
 
     @property
+    def spread(self):
+        matched = [ohm for name, ohm in self.wire.items() if name.startswith(self.spread_names)]
+        return max(matched) - min(matched) if matched else 0.0
+
+    @property
     def wire_over(self):
-        legs = [ohm for name, ohm in self.wire.items() if name.startswith("leg")]
         over = sum(max(0.0, ohm - WIRE_MAX) for ohm in self.wire.values())
-        if legs:
-            over += max(0.0, max(legs) - min(legs) - LEG_SPREAD)
-        return over
+        return over + max(0.0, self.spread - self.spread_max)
 
     def sources(self):
         """The figures under each gradient and under the wiring estimate alone, by name."""
@@ -437,10 +450,15 @@ def compare(a, b):
 class Scorer:
     """Scores placements of one network's units in a row of its units and four dummies."""
 
-    def __init__(self, net, geometry, r_unit):
+    def __init__(self, net, geometry, r_unit, shape=None, rules=None):
         self.net = net
         self.geometry = geometry
         self.r_unit = r_unit
+        # the drawn row and the kit's metal, for the routed network
+        self.shape = shape
+        self.rules = rules
+        self.ports = routing.switch_ports(net)
+        self.ideal = None
         self.units = net.units
         self.strips = net.units + 2 * END_DUMMIES
         self.elements = elements(net)
@@ -477,10 +495,38 @@ class Scorer:
                              "dummies")
         return slot
 
-    def score(self, slot):
+    def gradient_figures(self, slot):
+        return {name: linearity(self.out(1.0 + errors[slot]))
+                for name, errors in self.errors.items()}
+
+    def route(self, slot):
+        if self.shape is None or self.rules is None:
+            raise OrderError("the scorer has no drawn row to route")
+        return routing.route(self.elements, self.sides, self.check(slot), self.strips,
+                             self.shape, self.rules)
+
+    def routed(self, slot):
+        """The score with the wiring of the routed network: its DNL and INL at every code
+        with ideal switches, and the wiring of each leg and of the ladder branch seen from
+        OUT, over the same network without wiring."""
         slot = self.check(slot)
-        figures = {name: linearity(self.out(1.0 + errors[slot]))
-                   for name, errors in self.errors.items()}
+        drawn = self.route(slot)
+        solved = routing.solve(drawn, self.r_unit, self.ports)
+        if self.ideal is None:
+            self.ideal = routing.resistances(
+                self.net, routing.solve(drawn, self.r_unit, self.ports, contract=True)).all()
+        measured = routing.resistances(self.net, solved).all()
+        wire = {name: ohm - self.ideal[name] for name, ohm in measured.items()}
+        tracks = {channel: drawn.count(channel) for channel in routing.CHANNELS}
+        return Score(self.gradient_figures(slot), wire, tracks, self.geometry.tracks_max,
+                     linearity(routing.dac_output(self.net, solved)), ("leg", "branch"),
+                     ARRAY_SPREAD)
+
+    def score(self, slot):
+        """The score with the series estimate of the wiring, which ranks placements in the
+        search."""
+        slot = self.check(slot)
+        figures = self.gradient_figures(slot)
         wire, tracks = self.wiring(slot)
         r = self.r_unit + self.wire_share * np.array(
             [wire[self.elements[k].name] for k in self.element_index])
@@ -602,6 +648,8 @@ class Search:
     swaps: int
     raising: int
     equal: int
+    # passes of the swap descent on the routed network, after the series estimate's
+    routed_passes: int = 0
 
 
 def different_pairs(scorer):
@@ -659,16 +707,44 @@ def search(scorer, seed=1, steps=30000, passes=40, progress=None):
                      f"give more --passes")
 
 
-def swap_scores(scorer, slot, key):
+def swap_scores(scorer, slot, key, routed=False):
     """For every swap of two units of different elements: the pair and the sense of its score
     against key (-1 lower, 0 equal within the tolerance, 1 higher)."""
+    scoring = scorer.routed if routed else scorer.score
     slot = np.array(slot)
     result = []
     for a, b in different_pairs(scorer):
         slot[[a, b]] = slot[[b, a]]
-        result.append(((a, b), compare(scorer.score(slot).key(), key)))
+        result.append(((a, b), compare(scoring(slot).key(), key)))
         slot[[a, b]] = slot[[b, a]]
     return result
+
+
+def polish(scorer, slot, passes=40, progress=None):
+    """Swap descent on the routed network from a placement, until a whole pass over every
+    swap of two units of different elements takes nothing. Fails when the passes run out
+    first."""
+    slot = np.array(slot)
+    pairs = different_pairs(scorer)
+    key = scorer.routed(slot).key()
+    for done in range(1, passes + 1):
+        taken = raising = 0
+        for a, b in pairs:
+            slot[[a, b]] = slot[[b, a]]
+            trial = scorer.routed(slot).key()
+            sense = compare(trial, key)
+            if sense < 0:
+                key, taken = trial, taken + 1
+            else:
+                if sense > 0:
+                    raising += 1
+                slot[[a, b]] = slot[[b, a]]
+        if progress:
+            progress(f"routed descent pass {done}: {taken} swaps taken of {len(pairs)}")
+        if not taken:
+            return slot, done, raising, len(pairs) - raising
+    raise OrderError(f"the routed swap descent still lowered the score after {passes} passes; "
+                     f"give more --passes")
 
 
 # C2: ladder bit 6 and the branch in the middle of the row
@@ -765,7 +841,10 @@ def place_inputs(sizing_path, track_um, g=PLACE_G, sheet_ohm=None):
     sheet = rules["sheet_ohm"] if sheet_ohm is None else sheet_ohm
     geometry = Geometry(sized.w_um + res_spacing(sized.device), sheet, track_um,
                         track_spacing(rules, track_um), CHANNEL, strap, g)
-    return Scorer(sized.net, geometry, sized.r_unit), sizing
+    shape = routing.Shape(geometry.pitch_um, sized.w_um, sized.l_um, track_um,
+                          geometry.space_um, geometry.tracks_max)
+    metal = dataclasses.replace(routing.kit_rules(), met2_ohm=sheet)
+    return Scorer(sized.net, geometry, sized.r_unit, shape, metal), sizing
 
 
 def number(value, digits=DIGITS):
@@ -783,12 +862,13 @@ def placement_file(scorer, slot, score, found, command, name, sizing_path):
              f"\"{digest(sizing_path)}\" }}",
              "",
              "# the search that found this placement: no swap of two units of different",
-             "# elements lowers its score, and `raising` of them raise it",
+             "# elements lowers its score on the routed network, and `raising` of them raise it",
              "[search]",
              f"name = \"{found.name}\"",
              f"seed = {found.seed}",
              f"steps = {found.steps}",
              f"passes = {found.passes}",
+             f"routed_passes = {found.routed_passes}",
              f"swaps = {found.swaps}",
              f"raising = {found.raising}",
              f"equal = {found.equal}",
@@ -803,6 +883,18 @@ def placement_file(scorer, slot, score, found, command, name, sizing_path):
              f"channel_um = {number(geometry.channel_um)}",
              f"strap_ohm = {number(geometry.strap_ohm)}",
              "",
+             "# the drawn row and its routing, um, and the kit's metal and vias, ohm, for the",
+             "# routed network",
+             "[shape]"]
+    for item in dataclasses.fields(scorer.shape):
+        lines.append(f"{item.name} = {number(getattr(scorer.shape, item.name))}")
+    lines += ["",
+              "[metal]"]
+    for item in dataclasses.fields(scorer.rules):
+        value = getattr(scorer.rules, item.name)
+        lines.append(f"{item.name} = " + (f"[{', '.join(number(v) for v in value)}]"
+                                          if isinstance(value, tuple) else number(value)))
+    lines += ["",
              "# strip by strip from the left end of the row, the dummies tied to VSS",
              "[row]",
              "strips = ["]
@@ -825,14 +917,15 @@ def placement_file(scorer, slot, score, found, command, name, sizing_path):
               f"rms = {number(score.rms)}",
               "",
               "# peak |DNL| and |INL|, LSB, with the step and code where each lies, under each",
-              "# gradient and under the wiring estimate alone",
+              "# gradient and under the wiring of the routed network alone",
               "[figures]"]
     for gradient, f in score.sources():
         lines.append(f"{gradient} = {{ dnl = {number(f.dnl)}, dnl_step = {f.dnl_at}, "
                      f"inl = {number(f.inl)}, inl_code = {f.inl_at}, "
                      f"dnl_rms = {number(f.dnl_rms)}, inl_rms = {number(f.inl_rms)} }}")
     lines += ["",
-              "# series wiring of each element, ohm",
+              "# wiring of each leg and of the ladder branch seen from OUT, with every port at",
+              "# 0 V, over the same network without wiring, ohm",
               "[wire]"]
     for element, ohm in score.wire.items():
         lines.append(f"{element} = {number(ohm, 6)}")
@@ -852,7 +945,17 @@ def load_placement(path):
         geometry = Geometry(*(positive_number(path, "inputs", key, inputs[key]) for key in
                               ("pitch_um", "sheet_ohm", "track_um", "space_um",
                                "channel_um", "strap_ohm", "g")))
-        scorer = Scorer(sized.net, geometry, sized.r_unit)
+        shape = routing.Shape(**{item.name: positive_number(path, "shape", item.name,
+                                                            data["shape"][item.name])
+                                 for item in dataclasses.fields(routing.Shape)})
+        metal = {}
+        for item in dataclasses.fields(routing.Rules):
+            value = data["metal"][item.name]
+            metal[item.name] = (tuple(positive_number(path, "metal", item.name, v, zero=True)
+                                      for v in value) if isinstance(value, list)
+                                else positive_number(path, "metal", item.name, value))
+        shape = dataclasses.replace(shape, tracks_max=int(shape.tracks_max))
+        scorer = Scorer(sized.net, geometry, sized.r_unit, shape, routing.Rules(**metal))
         slot = read_slots(path, data["row"]["strips"], scorer)
         recorded = tuple(positive_number(path, "score", key, data["score"][key], zero=True)
                          for key in ("tracks_over", "wire_over_ohm", "primary", "rms"))
@@ -903,8 +1006,9 @@ def report(score, found=None):
     lines = []
     if found:
         lines.append(f"search: {found.name}, seed {found.seed}, {found.steps} steps, "
-                     f"{found.passes} descent passes; of {found.swaps} swaps of units of "
-                     f"different elements, {found.raising} raise the score and none lowers it")
+                     f"{found.passes} descent passes and {found.routed_passes} on the routed "
+                     f"network; of {found.swaps} swaps of units of different elements, "
+                     f"{found.raising} raise the score and none lowers it")
     lines.append(f"{'gradient':<10} {'peak DNL':>9} {'at step':>8} {'peak INL':>9} "
                  f"{'at code':>8}  LSB, aims {AIM_DNL:g} and {AIM_INL:g}")
     for name, f in score.sources():
@@ -912,8 +1016,9 @@ def report(score, found=None):
     legs = {k: v for k, v in score.wire.items() if k.startswith("leg")}
     worst = max(score.wire, key=score.wire.get)
     lines.append(f"wiring: most {score.wire[worst]:.1f} ohm ({worst}), legs "
-                 f"{min(legs.values()):.1f} to {max(legs.values()):.1f} ohm; budget "
-                 f"{WIRE_MAX:g} ohm, legs within {LEG_SPREAD:g}" if legs else
+                 f"{min(legs.values()):.1f} to {max(legs.values()):.1f} ohm, spread "
+                 f"{score.spread:.2f} ohm; budget {WIRE_MAX:g} ohm, spread within "
+                 f"{score.spread_max:g}" if legs else
                  f"wiring: most {score.wire[worst]:.1f} ohm ({worst})")
     lines.append(f"tracks: top {score.tracks['top']}, bottom {score.tracks['bottom']}, a "
                  f"channel holds {score.tracks_max}")
