@@ -416,65 +416,143 @@ of each switch node's transfer to OUT, which one elimination of the inner nodes 
 every code at once. The figures are the peak |DNL| and |INL| over every code, with their
 RMS as a tie-break, under each gradient on its own.
 
-The score also holds the wiring that the placement needs. The wiring estimate follows the
-layout plan of section 1.5. Each unit is a vertical strip with a head in the channel above
-and one in the channel below, so an element's chain of series groups alternates between the
-channels. A thermometer leg of four series groups has both of its ends in the same channel,
-the bottom one where the switch row lies, so OUT runs as a met3 spine along the bottom
-channel, not the top one as the architecture first drew it. The branch R, three series
-groups, is turned so that its OUT end lands there as well. Every other net runs one met2
-track in each channel in which it has heads, from its leftmost to its rightmost head. The
-ladder nodes n1 to n6 have heads in both channels, and a met3 strap over the array joins
-the two tracks. An element's series wiring is the track resistance that its own current
-sees, with the current split equally between parallel units, plus the strap where its
-current crosses one. Sheet resistances come from the kit's Magic tech file (met2 0.125 and
-met3 0.047 Ω per square), the track width is 1 um by default, and the spacing is the kit's
-met2 rule. `--track` and `--sheet` set the track width and its sheet resistance. A strap is
-as wide as a track and as long as a strip with its heads, 4.7 Ω for dac10.
+The score also holds the wiring that the placement needs. Each unit is a vertical strip
+with a head in the channel above and one in the channel below, so an element's chain of
+series groups alternates between the channels. A thermometer leg of four series groups has
+both of its ends in the bottom channel, where the switch row lies, so OUT runs as a met3
+spine below the bottom channel, not along the top one as the architecture first drew it.
+The branch R, three series groups, is turned so that its OUT end lands there as well. The
+ladder nodes n1 to n6 have heads in both channels and a met3 strap over the array.
+
+The wiring is scored in two ways. The search ranks placements with a fast series estimate:
+each net runs one met2 track in each channel from its leftmost to its rightmost head, and an
+element's series wiring is the track resistance that its own current sees, with the current
+split equally between parallel units, plus a strap where its current crosses one. The
+figures that are written in the placement and that `--check` compares come from the routed
+network instead (review A3). That is the routing description of src/jeslad/routing.py, the
+same one that `jeslad emit` draws, solved as a resistor network of every unit, drop, via,
+track segment, strap, the spine and the port exits (see the next section). From it come the
+DNL and INL of the wiring at every code with ideal switches, and each leg's and the ladder
+branch's wiring as the array bench measures it, with OUT driven and every port at 0 V.
 
 The score is compared in this order: tracks above what a 25 um channel holds (22 tracks of
-1 um), ohms above the wiring budget of 20 Ω on any element and 10 Ω of spread between the
-legs, then the largest figure against its aim, then the RMS. The figures are those under
-each gradient and the DNL and INL that the wiring estimate causes on its own, each against
-the aims of 0.01 LSB of DNL and 0.02 LSB of INL. The wiring figures are in the score because
-the budget in ohms alone passes wiring that spends the whole 0.02 LSB that the sizing leaves
-to the layout (review P1).
+1 um), ohms above the budget, then the largest figure against its aim, then the RMS. On the
+routed network the budget is 20 Ω of wiring on a leg or the branch and 5 Ω of spread
+between the seven legs and the branch, which is the array's own row (review A4). The
+figures are those under each gradient and those of the wiring on its own, each against the
+aims of 0.01 LSB of DNL and 0.02 LSB of INL (review P1).
 
 The search anneals swaps of two units of different elements from a seeded random order,
-30000 steps at seed 1, and then passes over every such pair, keeping each swap that lowers
-the score, until a whole pass keeps none. A swap inside one element leaves the element's
-resistance under a gradient the same to first order, so we do not try it. It can still
-change the element's wiring, which the search leaves as it finds it. Forty passes bound the
-descent, and the command fails if they run out.
+30000 steps at seed 1, then passes over every such pair on the series estimate, keeping
+each swap that lowers it, and then does the same on the routed network until a whole pass
+keeps none. A swap inside one element leaves the element's resistance under a gradient the
+same to first order, so we do not try it. Forty passes bound each descent, and the command
+fails if they run out. The routed descent scores a placement in about 5.5 ms, and it takes
+most of the command's time.
 
 The committed design/dac10/placement.toml comes from `jeslad order --place
-design/dac10/sizing.toml`, run on 2026-12-24, and `make views` rebuilds the same file. Its
-descent ended after 17 passes, and all 4011 swaps of two units of different elements raise
-its score. Its figures:
+design/dac10/sizing.toml` (`make placement`), run on 2026-12-24 in 11 min 41 s on one core
+of an 8-core machine, and `make views` rebuilds the same file. It took 17 passes on the
+series estimate and 22 on the routed network, and all 4011 swaps of two units of different
+elements raise its routed score. Its figures:
 
 =============  ==========  ==========
 source         peak |DNL|  peak |INL|
 =============  ==========  ==========
-linear         0.0020 LSB  0.0035 LSB
-quadratic      0.0020 LSB  0.0038 LSB
-wiring alone   0.0021 LSB  0.0037 LSB
+linear         0.0026 LSB  0.0053 LSB
+quadratic      0.0027 LSB  0.0052 LSB
+wiring alone   0.0027 LSB  0.0054 LSB
 =============  ==========  ==========
 
-The legs carry 12.4 to 13.5 Ω of wiring, the most on any element is 15.1 Ω (bit 6, with its
-strap), and the channels need 19 and 16 tracks. trim8 (design/trim8/placement.toml, the same
-command) reaches 0.0010 LSB of DNL and 0.0019 LSB of INL under the gradients, 0.0011 LSB of
-DNL from its wiring, legs of 3.7 to 4.5 Ω and 15 and 10 tracks.
+The legs carry 17.5 to 19.2 Ω of wiring and the branch 18.5 Ω, 1.73 Ω of spread, and the
+channels need 17 tracks each. trim8 (design/trim8/placement.toml, the same command) reaches
+0.0032 LSB of DNL and 0.0064 LSB of INL under the gradients, 0.0032 LSB of DNL from its
+wiring, legs of 17.7 to 18.6 Ω with 2.49 Ω of spread, and 13 and 12 tracks.
 
 Placing bit 6 and the branch R on the 17 central strips, with the legs dealt in mirrored
-pairs outside them, gives 0.162 LSB of DNL under the quadratic gradient against 0.0020 LSB
+pairs outside them, gives 0.162 LSB of DNL under the quadratic gradient against 0.0027 LSB
 for the committed placement (review case C2). Sign-off rebuilds both placements and holds
 the committed files to them, and `jeslad order --check` rescores a placement against the
 score recorded in it. The planted fault swapped_pair swaps a unit of leg 5 with one of
 leg 0 in a copy of the committed file, and the check fails there.
 
-Parts of the wiring estimate stand until the array is drawn. The switch is assumed to join
-its first group's track at the middle of that group's span. Vias are not counted, because
-every leg's path has the same number, and a strap is one fixed figure. A strap shared by
-several elements on both sides is counted in each element of the side with fewer. The
-estimate has no test against an extracted layout, which waits for the array (jeslad:emit and
-jeslad:rows:budget in signoff/pending).
+Resistor array, dac10_array
+---------------------------
+
+`jeslad emit --magic --xschem` draws each placed block's array from its sizing and placement:
+layout/NAME/array.tcl for Magic, xschem/NAME_array.sch and .sym, and the bench
+benches/NAME/array.sp. Each file says in its first line that it is generated, with the
+digests of the two inputs, and sign-off holds the committed files to fresh ones.
+
+The row is three cells of the kit's res_high_po generator, the two dummies at each end and
+the units between them, drawn by the same procedures as dac10_leg (layout/common.tcl). Strip
+i lies at (i − 48)·1.89 um for dac10. The routing description gives every other shape:
+
+===========  =========================================================================
+part         drawn as
+===========  =========================================================================
+track        met2, 1 um, 1.14 um pitch, the first 0.5 um beyond the head pads, left-edge
+             assignment; it ends 0.06 um past its last via
+drop         met1 as wide as the head pad (1.31 um), from the pad to 0.06 um past its
+             track, with a via1 box of 1.31 × 1 um (12 cuts, 0.38 Ω)
+strap        met3, 1.2 um, over the strip of one head of the net: via1 and via2 on that
+             pad, and a via2 box of 1.08 × 1 um (6 cuts) on the track in the other channel
+spine        met3, 5 um, 0.5 um below the last bottom track; each OUT drop lands on it with
+             via1 and via2 side by side on a met2 patch; the OUT pin is at the row's middle
+port exit    the switch node's met1 from one of its bottom heads, under the spine to a via1
+             inside the ring, then met2 over the ring to the port pad
+ring         p-tap with a licon band, li, single mcon cuts and met1, 0.6 um wide, 1 um
+             outside the outer strips, the channels and the exits
+===========  =========================================================================
+
+A strap starts at a head on the side with fewer elements, the one nearest the middle of the
+other side's span. For n1 to n5 that is the series unit's top head, so those nets need no
+track in the top channel. A strap's landing counts as a tap of its track, so that the track
+reaches it (review Q1). The ports are leg0 to leg6, bit0 to bit6 and term (the switch side
+of each element) on met2 below the ring, OUT on the spine and VSS on the ring's bottom side.
+The dummies' pads are tied to the ring on met1.
+
+The bench drives the fifteen switch-side ports from behavioural sources made from a swept
+code source (bench elements only), with OUT open, and prints the array's DNL and INL with
+an endpoint fit and the VREF current at full scale and at its highest. It then holds OUT at
+vdd/2 with every port at 0 V, and prints each leg's resistance, the ladder branch's (vdd/2
+over the sum of the ladder ports' currents) and their spread.
+
+The whole sign-off of 2a0a20e (`signoff run signoff/dac10.toml`, 2026-12-24) passed DRC,
+LVS and extraction on dac10_array, 27864 um² for its bounding box, and measured its own rows
+at every corner and temperature:
+
+=================  ===========================  ==========================
+row                limit                        worst, corner
+=================  ===========================  ==========================
+array_dnl_high     at most 0.015 LSB            0.0115 LSB, ss_lowres −40 C
+array_dnl_low      at least −0.015 LSB          −0.0034 LSB, ss_lowres −40 C
+array_inl_high     at most 0.04 LSB             0.0071 LSB, ss_lowres −40 C
+array_inl_low      at least −0.04 LSB           −0.0103 LSB, ss_lowres −40 C
+array_leg_match    at most 5 Ω                  1.8 Ω, tt 125 C
+=================  ===========================  ==========================
+
+The routed network is held to the extracted array by tests/test_array_extracted.py, which
+runs the array bench on the extracted layout and on the schematic at tt and 27 C (`signoff
+sim`). The extracted legs read 57 to 59 Ω over the schematic. 37.9 Ω of that is heads and
+contacts, which the leg cell shows in the same four pairs of two units, so the legs carry
+19.4 to 21.1 Ω of wiring against 17.5 to 19.2 Ω in the routed network, about 1.9 Ω more on
+every leg and within the 30 % asked. Four legs pass the architecture's 20 Ω series budget by
+up to 1.1 Ω (pending, jeslad:array:wire_budget). The spread, which moves codes, is 1.7 Ω in
+both. The peak DNL is 0.0094 LSB extracted against 0.0027 LSB predicted, and the peak INL
+0.0085 against 0.0054 LSB. The thermometer and bit 6 steps agree within 0.0005 LSB, but the
+carries into ladder bits 2 to 5 do not, most of all bit 5 (+0.0067 LSB extracted over the
+model). The cause is not found yet, so the model stands unmended and the miss is listed
+(pending, jeslad:array:wiring_model). The array's own rows hold with that error in them.
+
+`jeslad check-layout GDS --placement FILE` reads a built GDS with the klayout module. It
+finds the res_high_po strips, counts from each end the strips whose two heads sit under the
+ring's met1, compares the counts and the number of strips with the placement, and checks
+that tap and met1 each close into one loop around every strip. It reads the flattened top
+cell, so it also serves the top cell later. The planted faults dummy_removed (the outer left
+dummy left out of layout/dac10/array.tcl) and ring_opened (a slot erased across the ring's
+right side) are both caught by it under `signoff run`.
+
+trim8's array, 52 units of 0.69 × 55.1 um with straps narrowed to 0.77 um for its 1.17 um
+pitch, is emitted, drawn and netlisted by `make` the same way. Its sign-off comes with
+`jeslad verify`.

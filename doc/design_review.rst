@@ -422,3 +422,107 @@ for every finding below before the placements were committed.
      - test_parallel_pairs_of_section_3_2, test_committed_placement_holds_its_score[trim8],
        test_bad_table_inputs_fail, test_planted_swapped_pair_is_caught and
        test_ideal_switches_against_a_network_solve.
+
+Sixth review, the array
+-----------------------
+
+Before the array was drawn, a fresh review pass was given the requirements of the array
+issue and its plan: the routing description, track widths, via counts, straps, spine, ring,
+ports, the routed network and the bench. It worked cases in numpy solves of the plan's
+geometry on the committed placement of the time, in Magic's full DRC on small cells drawn to
+the plan, and in netgen. Every finding changed the plan before the array was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A strap landing outside its net's span of heads lands on nothing or on another net.
+       With spans from heads only, the series 3 strap landed at strip 25 on the track of
+       leg6.sw, and the series 5 strap on an empty track.
+     - high
+     - A strap's landing is a tap of its net's track, so the track reaches it.
+     - test_strap_landings_count_as_taps_of_their_track, and
+       test_committed_routing_joins_no_two_nets (no two shapes of different nets closer
+       than the kit's spacing on met1, met2 or met3, for dac10 and trim8). LVS of
+       dac10_array under `signoff run`.
+   * - Q2
+     - Via boxes flush with their metal fail Magic's rules: via.5a at a drop's end, met2.5 at
+       a track's end, met3.4 around a strap's via2, and the spine needs 0.4 um to a strap.
+     - high
+     - Drops and tracks end 0.06 um past their vias, via2 boxes sit 0.06 um inside their
+       strap, the spine is 0.5 um below the last track. trim8's straps are narrowed to its
+       pitch.
+     - Magic's full DRC in every build of both arrays (the layout script stops on any
+       error), and the kit's KLayout deck under `signoff run`.
+   * - Q3
+     - Every leg was over the 20 Ω series budget, 20.7 to 24.4 Ω, because the search's
+       estimate saw only the tracks, not drops, vias, exits and the spine.
+     - high
+     - The search ends with a swap descent on the routed network, whose budget is 20 Ω a
+       leg and 5 Ω of spread over the legs and the branch. The committed placement has
+       17.5 to 19.2 Ω.
+     - test_committed_dac10_placement_meets_its_aims. Extracted, four legs still read up to
+       21.1 Ω (test_leg_wiring_against_the_routed_network; pending,
+       jeslad:array:wire_budget).
+   * - Q4
+     - The spread of the legs and the branch was 4.77 Ω, and the wiring's DNL 0.018 LSB at a
+       stand-in for the low-R corner, past the 0.015 LSB row. The ring via and stub were not
+       fixed.
+     - medium
+     - The routed descent holds the spread (1.73 Ω committed). The exit's via is a 1.31 ×
+       1 um box of 12 cuts and its stub is as wide as the pad. The row stays at 5 Ω, as the
+       issue sets it.
+     - The rows array_leg_match (1.8 Ω at worst) and array_dnl_high (0.0115 LSB at worst,
+       ss_lowres −40 C) under `signoff run`.
+   * - Q5
+     - The plan defined a leg's resistance with OUT at 0 V, the bench with OUT driven; the
+       two differ by 0.3 to 1.3 Ω.
+     - low
+     - The routed network measures as the bench does: OUT at 1 V, every port at 0 V.
+     - test_network_of_one_unit_against_the_closed_form, and the extracted comparison above
+       (spread 1.7 Ω in both).
+   * - Q6
+     - The score's strap figure (4.71 Ω) was not the drawn strap with its vias (5.3 to
+       6.1 Ω).
+     - low
+     - The routed network takes the strap from the routing description.
+     - test_committed_routing_joins_no_two_nets draws from the same description.
+
+The review found these sound, with the figures of its own runs, none of them kept: 19 and
+17 tracks against 22, no crossing of a drop, exit or strap with another net's track, the cut
+counts of both vias, netgen's match of four shorted dummies, the body terminal on VSS through
+the substrate with the generator's ring left out, and the tap 1.0 um from the strips.
+
+Review cases A1, A3 and A4
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40
+
+   * - #
+     - Case
+     - Covered by
+   * - A1
+     - An absolute wiring row against a bare kit unit can never be met, because every unit
+       carries heads and contacts.
+     - The array's rows are relative: array_leg_match and the array's DNL and INL. The
+       series budget is held by test_leg_wiring_against_the_routed_network, which takes the
+       leg cell's extracted heads and contacts (37.9 Ω at tt 27 C) out of each leg.
+   * - A3
+     - The series estimate misses shared tracks and the spine.
+     - `jeslad order` records and checks the routed network's figures. The comparison with
+       the extracted array is test_array_linearity_against_the_routed_network: the spread
+       agrees, the peak DNL does not (0.0094 extracted against 0.0027 LSB; pending,
+       jeslad:array:wiring_model).
+   * - A4
+     - 10 Ω on one leg costs 0.036 LSB at the low-R corner, so a 10 Ω row is looser than the
+       DNL row beside it.
+     - The row array_leg_match holds the seven legs and the branch within 5 Ω at every
+       corner and temperature, and the routed descent holds the same 5 Ω.

@@ -17,7 +17,8 @@ from .order import DUMMY, END_DUMMIES
 
 
 class LayoutError(Exception):
-    pass
+    """A layout or placement that cannot be checked, or a check that fails; the message
+    says what was found."""
 
 
 # GDS layers that Magic writes for sky130A, from the cifoutput section of its tech file

@@ -8,10 +8,10 @@ is the tool and one laid-out 10-bit DAC, dac10: three thermometer-coded MSBs ove
 R-2R ladder, built from res_high_po units.
 
 So far the central cells of dac10 are built: the leg switch with its gate driver
-(dac10_switch) and one thermometer leg of eight resistor units with end dummies and a guard
-ring (dac10_leg), both sized by the tool. Of the tool, `fit-mismatch`, `size` and `order`
-are built, and `emit --magic` writes the sizes that the cells read. The other commands are
-not built yet and say so. signoff/pending lists everything of the specification that is still open.
+(dac10_switch), one thermometer leg of eight resistor units with end dummies and a guard
+ring (dac10_leg), and the whole resistor array of 93 units (dac10_array), all sized by the
+tool. Of the tool, `fit-mismatch`, `size`, `order`, `emit` and `check-layout` are built;
+`verify` is not built yet and says so. signoff/pending lists everything of the specification that is still open.
 
 ## Set-up
 
@@ -98,8 +98,7 @@ another ngspice, one whose first size the kit no longer simulates to the recorde
 resistance, or one whose coefficients are more than 5 % from those that the kit's model now
 states. `make` sizes dac10 and trim8 into build/design, and sign-off fails when a
 committed sizing differs from its rebuilt copy. `make update-sizing` copies new sizings into
-design/ and writes layout/dac10/sizes.tcl with `jeslad emit --magic`, which refuses a sizing
-whose fits have changed since. doc/design.rst describes the model and the results.
+design/. doc/design.rst describes the model and the results.
 
 ## Ordering and placing the units
 
@@ -122,28 +121,53 @@ It ends with the parallel and series pairs of the paper's section 3.2.
 
 `jeslad order --place design/dac10/sizing.toml` places every unit of the sizing in one row
 with two dummies at each end. It scores a placement in the DAC's network model by the peak
-DNL and INL over every code under a linear and a quadratic gradient of 0.3 % and under its
-own wiring estimate, searches from seed 1 and writes design/NAME/placement.toml. `--track`
+DNL and INL over every code under a linear and a quadratic gradient of 0.3 % and under the
+wiring that the placement needs. The search ranks placements with a fast series estimate of
+the wiring and ends with a swap descent on the routed network, the same routing that
+`jeslad emit` draws, solved as resistors. It writes design/NAME/placement.toml. `--track`
 and `--sheet` set the width and sheet resistance of the channel tracks (1 um and the kit's
 met2 figure by default). The run that made the committed dac10 placement, with
 `--out build/design/dac10/placement.toml`, printed this before the file was copied into
 design/dac10:
 
-    search: seeded annealing of pair swaps, then swap descent, seed 1, 30000 steps, 17 descent passes; of 4011 swaps of units of different elements, 4011 raise the score and none lowers it
+    search: seeded annealing of pair swaps and swap descent on the series estimate, then swap descent on the routed network, seed 1, 30000 steps, 17 descent passes and 22 on the routed network; of 4011 swaps of units of different elements, 4011 raise the score and none lowers it
     gradient    peak DNL  at step  peak INL  at code  LSB, aims 0.01 and 0.02
-    linear        0.0020      511    0.0035      433
-    quadratic     0.0020      647    0.0038      691
-    wiring        0.0021      671    0.0037      428
-    wiring: most 15.1 ohm (bit6), legs 12.4 to 13.5 ohm; budget 20 ohm, legs within 10
-    tracks: top 19, bottom 16, a channel holds 22
+    linear        0.0026      275    0.0053      531
+    quadratic     0.0027      191    0.0052      362
+    wiring        0.0027      415    0.0054      215
+    wiring: most 19.2 ohm (leg0), legs 17.5 to 19.2 ohm, spread 1.73 ohm; budget 20 ohm, spread within 5
+    tracks: top 17, bottom 17, a channel holds 22
     wrote build/design/dac10/placement.toml
 
-`jeslad order --check design/dac10/placement.toml` rescores a placement and fails when its
-score is above the one recorded in it. An order that is not a permutation, errors that
-disagree with the unit count, an unknown gradient and a placement with a missing, repeated
-or unknown unit, misplaced dummies or a garbled line are refused, and nothing is written.
-`make` places dac10 and trim8 into build/design, sign-off holds the committed placements to
-those, and `make update-placement` copies new ones into design/.
+`jeslad order --check design/dac10/placement.toml` rescores a placement on its routed
+network and fails when its score is above the one recorded in it. An order that is not a
+permutation, errors that disagree with the unit count, an unknown gradient and a placement
+with a missing, repeated or unknown unit, misplaced dummies or a garbled line are refused,
+and nothing is written. `make` places dac10 and trim8 into build/design, sign-off holds the
+committed placements to those, and `make update-placement` copies new ones into design/.
+
+## Drawing the array
+
+`jeslad emit --magic --xschem` writes, for every block with a sizing and a placement, the
+sizes that the hand-written cells read (layout/NAME/sizes.tcl), the array's Magic script
+(layout/NAME/array.tcl), its schematic and symbol (xschem/NAME_array.sch and .sym) and its
+bench (benches/NAME/array.sp). `--name` picks one block and `--out DIR` writes the copies
+under DIR, as `make` does into build/. It refuses a missing, garbled or stale sizing or
+placement, and a placement of another sizing, and then writes nothing. After a change that
+moves a view, `make update-emitted` copies the new ones into place; sign-off fails while a
+committed view differs from its rebuilt copy.
+
+`jeslad check-layout build/gds/dac10_array.gds --placement design/dac10/placement.toml`
+reads a built GDS and checks what extraction cannot see: the dummy strips at each end of the
+row against the placement, and a closed guard ring of tap and of met1 around it.
+
+    build/gds/dac10_array.gds, cell dac10_array: 97 res_high_po strips in the row
+    dummies tied to the met1 ring: 2 at the left end, 2 at the right
+    guard ring closed on tap (65/44) and on met1 (68/20)
+    matches the placement design/dac10/placement.toml: 97 strips, 2 and 2 end dummies
+
+It fails, naming what it found, on a missing, empty or garbled file, a missing layer, no
+resistor row, a dummy missing at either end and a ring that is open or missing.
 
 ## Layout
 
@@ -152,9 +176,9 @@ those, and `make update-placement` copies new ones into design/.
 | src/jeslad/ | the tool |
 | design/fits/ | the kit's mismatch fits, written by `jeslad fit-mismatch` |
 | design/dac10/, design/trim8/ | the sizings, written by `jeslad size`, and the placements, written by `jeslad order --place` |
-| layout/ | Magic Tcl of each cell, and layout/dac10/sizes.tcl with the device sizes, written by `jeslad emit --magic` |
-| xschem/ | schematics, netlisted by xschem for LVS |
-| benches/ | ngspice decks of the characterisation benches |
+| layout/ | Magic Tcl of each cell, and per block its sizes.tcl and array.tcl, written by `jeslad emit --magic` |
+| xschem/ | schematics, netlisted by xschem for LVS; the arrays' are written by `jeslad emit --xschem` |
+| benches/ | ngspice decks of the benches; each block's array bench is written by `jeslad emit --xschem` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest, with test inputs in tests/cases |
