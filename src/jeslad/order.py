@@ -683,14 +683,23 @@ def search(scorer, seed=1, steps=30000, passes=40, progress=None):
             slot[[a, b]] = slot[[b, a]]
         if progress and (step + 1) % 10000 == 0:
             progress(f"annealing step {step + 1} of {steps}, best {best_energy:.4g}")
-    slot = best
+    slot, done, raising, equal = descend(scorer, best, scorer.score, passes, "", progress)
+    return slot, Search(SEARCH, seed, steps, done, raising + equal, raising, equal)
+
+
+def descend(scorer, slot, scoring, passes, what, progress=None):
+    """Swap descent from a placement under one scoring, until a whole pass over every swap of
+    two units of different elements takes nothing: the placement, the passes, and the swaps
+    of the last pass that raise the score and that leave it equal. Fails when the passes run
+    out first."""
+    slot = np.array(slot)
     pairs = different_pairs(scorer)
-    key = scorer.score(slot).key()
+    key = scoring(slot).key()
     for done in range(1, passes + 1):
         taken = raising = 0
         for a, b in pairs:
             slot[[a, b]] = slot[[b, a]]
-            trial = scorer.score(slot).key()
+            trial = scoring(slot).key()
             sense = compare(trial, key)
             if sense < 0:
                 key, taken = trial, taken + 1
@@ -699,11 +708,10 @@ def search(scorer, seed=1, steps=30000, passes=40, progress=None):
                     raising += 1
                 slot[[a, b]] = slot[[b, a]]
         if progress:
-            progress(f"descent pass {done}: {taken} swaps taken of {len(pairs)}")
+            progress(f"{what}descent pass {done}: {taken} swaps taken of {len(pairs)}")
         if not taken:
-            return slot, Search(SEARCH, seed, steps, done, len(pairs), raising,
-                                len(pairs) - raising)
-    raise OrderError(f"the swap descent still lowered the score after {passes} passes; "
+            return slot, done, raising, len(pairs) - raising
+    raise OrderError(f"the {what}swap descent still lowered the score after {passes} passes; "
                      f"give more --passes")
 
 
@@ -721,30 +729,8 @@ def swap_scores(scorer, slot, key, routed=False):
 
 
 def polish(scorer, slot, passes=40, progress=None):
-    """Swap descent on the routed network from a placement, until a whole pass over every
-    swap of two units of different elements takes nothing. Fails when the passes run out
-    first."""
-    slot = np.array(slot)
-    pairs = different_pairs(scorer)
-    key = scorer.routed(slot).key()
-    for done in range(1, passes + 1):
-        taken = raising = 0
-        for a, b in pairs:
-            slot[[a, b]] = slot[[b, a]]
-            trial = scorer.routed(slot).key()
-            sense = compare(trial, key)
-            if sense < 0:
-                key, taken = trial, taken + 1
-            else:
-                if sense > 0:
-                    raising += 1
-                slot[[a, b]] = slot[[b, a]]
-        if progress:
-            progress(f"routed descent pass {done}: {taken} swaps taken of {len(pairs)}")
-        if not taken:
-            return slot, done, raising, len(pairs) - raising
-    raise OrderError(f"the routed swap descent still lowered the score after {passes} passes; "
-                     f"give more --passes")
+    """Swap descent on the routed network from a placement."""
+    return descend(scorer, slot, scorer.routed, passes, "routed ", progress)
 
 
 # C2: ladder bit 6 and the branch in the middle of the row
