@@ -196,7 +196,8 @@ def array_tcl(placed, command):
 
 def strip_runs(placed):
     """Runs of neighbouring dummies or units along the row: name, first strip and count."""
-    dummies = set(routing_dummies(placed))
+    from . import routing
+    dummies = set(routing.dummy_strips(placed.slot, placed.routing.strips))
     runs = []
     for strip in range(placed.routing.strips):
         kind = "dummies" if strip in dummies else "units"
@@ -210,11 +211,6 @@ def strip_runs(placed):
         count[kind] = count.get(kind, 0) + 1
         named.append((f"{kind}{count[kind]}", first, length))
     return named
-
-
-def routing_dummies(placed):
-    from . import routing
-    return routing.dummy_strips(placed.slot, placed.routing.strips)
 
 
 def port_order(placed):
@@ -292,7 +288,7 @@ def array_symbol(placed, command):
         lines.append(f"B 5 -62.5 {y - 2.5} -57.5 {y + 2.5} {{name={name} dir=inout}}")
         lines.append(f"T {{{name}}} -35 {y - 6} 0 0 0.2 0.2 {{}}")
     lines.append(f"T {{@symname}} -35 {height - 5} 0 0 0.3 0.3 {{}}")
-    lines.append(f"T {{@name}} -35 -30 0 0 0.2 0.2 {{}}")
+    lines.append("T {@name} -35 -30 0 0 0.2 0.2 {}")
     return "\n".join(lines) + "\n"
 
 

@@ -17,7 +17,7 @@ import numpy as np
 from scipy import sparse
 from scipy.sparse.linalg import splu
 
-from . import kit, network
+from . import kit
 
 OUT = "OUT"
 TOP, BOTTOM = "top", "bottom"
