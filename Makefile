@@ -11,7 +11,7 @@ PYTHON3 ?= python3
 VENV := build/venv
 SIGNOFF ?= signoff
 
-CELLS := dac10_switch dac10_leg
+CELLS := dac10_switch dac10_leg dac10_drive
 SIZES := layout/dac10/sizes.tcl
 
 # the committed fits in design/fits are held to these by sign-off
@@ -27,7 +27,8 @@ BLOCKS := dac10 trim8
 ARRAYS := $(BLOCKS:%=%_array)
 # the views that jeslad emit writes from each committed sizing and placement
 EMITTED := $(foreach block,$(BLOCKS),layout/$(block)/sizes.tcl layout/$(block)/array.tcl \
-	xschem/$(block)_array.sch xschem/$(block)_array.sym benches/$(block)/array.sp)
+	layout/$(block)/ports.tcl xschem/$(block)_array.sch xschem/$(block)_array.sym \
+	benches/$(block)/array.sp)
 SIZE_dac10 := --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 SIZE_trim8 := --bits 8 --therm 2 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 
@@ -92,6 +93,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES)
 	@grep -q "^jeslad: $* written" build/mag/$*/magic.log \
 		|| { grep -E "^(drc|jeslad)" build/mag/$*/magic.log; echo "magic did not finish $*"; exit 1; }
 
+# the drive places the switch cell that Magic saved beside its GDS, lines its outputs up under the
+# array's port pads, and draws its decoder from our own gates
+build/gds/dac10_drive.gds: layout/gates.tcl layout/dac10/ports.tcl build/gds/dac10_switch.gds
+
 # each block's array from its emitted script
 build/gds/%_array.gds: layout/%/array.tcl layout/common.tcl $(SIZES)
 	@rm -rf build/mag/$*_array && mkdir -p build/mag/$*_array build/gds
@@ -107,6 +112,10 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES)
 	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice xschem/$*.sch > build/netlist/$*.xschem.log 2>&1 \
 		|| { cat build/netlist/$*.xschem.log; exit 1; }
 	@test -s $@ && grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# the drive's schematic instantiates the switch and our own gates
+build/netlist/dac10_drive.spice: xschem/dac10_switch.sch xschem/dac10_switch.sym \
+	$(wildcard xschem/dac10_inv.* xschem/dac10_nand*.* xschem/dac10_nor*.*) xschem/dac10_drive.sym
 
 signoff: views
 	$(SIGNOFF) run signoff/dac10.toml

@@ -69,12 +69,12 @@ Sizing below). The driver is kept as it was drawn.
      - L, um
      - Reason
    * - Switch NMOS
-     - 11 × 2
+     - 13 × 2
      - 0.15
-     - With the PMOS, the narrowest switch that holds the systematic DNL within 0.08 LSB at
-       every corner
+     - With the PMOS, the narrowest switch that holds the systematic DNL within 0.075 LSB at
+       every corner, on the extracted switch
    * - Switch PMOS
-     - 13 × 6
+     - 15 × 6
      - 0.15
      - As the NMOS
    * - Driver NMOS
@@ -163,19 +163,28 @@ build/signoff/dac10/spec/values.csv.
      - 284 / 287 / 288
      - 35.94 / 36.98 / 39.23
 
-The extracted on-resistance reads high by a known amount. Magic's extraction gives the
-transistors no nrd or nrs, so the kit model adds its default source and drain resistance on
-top of the contact and diffusion resistance that Magic has already extracted. Runs of the
-switch at tt and 27 C put this at about 8.5 Ω on the NMOS and 6 Ω on the PMOS. Reading the
-GDS, Magic also adds about 2 Ω to the NMOS, because it treats each licon of a 2 um strip as
-its own cut. The best estimate of the real values at tt and 27 C, for the switch as first
-drawn with 8 NMOS fingers, is about 52 Ω for the PMOS and 59 Ω for the NMOS. Most of what remains is real licon resistance, about 185 Ω a cut on
-n-diffusion and 585 Ω on p-diffusion, with at most six cuts on a 2 um strip. A second column
-of licon per strip would save another 5 to 7 Ω for 54 % more area, and extra fingers in that
-area would save about three times as much, so `jeslad size` only adds fingers. This
-breakdown came from extractions with one resistance of the tech file at a time set near
-zero, made in a scratch folder that is not kept. The NMOS rises faster with temperature
-than the PMOS because its share of diffusion and contact resistance is larger.
+The extracted switch reads higher than the schematic one, and sign-off measures the
+extracted one, so `jeslad size` sizes on it. Runs of the switch at tt and 27 C, as first
+drawn with 11 NMOS and 13 PMOS fingers, split the difference in two parts. The extracted
+devices carry no nrd or nrs, and with neither given the kit model adds no source or drain
+diffusion resistance, where the schematic's 0.29/W squares add 6.6 Ω to the NMOS and 5.9 Ω
+to the PMOS. Magic's resistors add more than that back: 15.1 Ω and 11.8 Ω of contacts,
+diffusion and metal. Most of it is licon, which Magic's rules put at 185 Ω a cut on
+n-diffusion and 585 Ω on p-diffusion, with six cuts on a 2 um strip and seventeen on a 6 um
+one. The net is 8.5 Ω more on the NMOS and 5.9 Ω more on the PMOS. These splits came from
+the extracted netlist run once with its resistors shorted and once with the schematic's
+squares added, in a scratch folder that is not kept. A second extraction, of the cell drawn
+with 16 NMOS and 19 PMOS fingers in a copy of the project, gave 10.7 Ω and 8.4 Ω of Magic's
+resistance. An earlier version of this note had the first part backwards, as if the model
+added its default resistance on top of Magic's.
+
+`size` takes Magic's part as k/n + c for n fingers, with k and c fitted to those two
+extractions (157.4 Ω and 0.82 Ω for the NMOS, 141.8 Ω and 0.94 Ω for the PMOS), and puts it
+half in the drain and half in the source of devices written without nrd and nrs. The fit
+holds at the drawn finger widths only, which `size` never changes. At the committed 13 and
+15 fingers, a size between the two fitted ones, the prediction at tt and 27 C is 43.10 Ω and
+46.88 Ω, where the switch bench on the extracted cell gives 43.11 Ω and 46.90 Ω
+(test_sizing_on_resistance_against_the_extracted_switch, 2026-12-24).
 
 Each drain strip carries a via1 row along its whole length into a met2 strap over the full
 finger height. One via1 in the middle of each strip cost about 2 Ω more on each device.
@@ -294,10 +303,11 @@ transient of the same network, typed out with kit units, gave 53.156 ns where th
 53.163 ns (tests/test_network_spice.py, with 20 Ω switches).
 
 The budget follows the specification's rows. σ(DNL) and σ(INL) each get a fifth of their
-row, so that 3.7 σ plus the systematic part fits inside it. The switches get 0.16 of the DNL
-row and a quarter of the INL row. At DNL 0.5 LSB and INL 1.0 LSB this is 0.10 LSB, 0.20 LSB,
-0.08 LSB and 0.25 LSB. The remaining 0.02 LSB of systematic DNL belongs to wiring, which the
-layout must match within 10 Ω from leg to leg. The VREF current (200 uA), settling (200 ns)
+row, so that 3.7 σ plus the systematic part fits inside it. The switches get 0.15 of the DNL
+row and 0.17 of the INL row. At DNL 0.5 LSB and INL 1.0 LSB this is 0.10 LSB, 0.20 LSB,
+0.075 LSB and 0.17 LSB. Of the systematic budget of 0.10 LSB DNL and 0.25 LSB INL, the array's
+wiring and heads keep 0.015 and 0.04, and the supply feeds and the routes between the cells
+0.010 and 0.04. The legs' wiring must also match within 10 Ω from leg to leg. The VREF current (200 uA), settling (200 ns)
 and area (60000 um²) rows are taken whole.
 
 The search runs over every fitted device, each of the kit's fixed widths and six
@@ -329,12 +339,12 @@ cap_mim_m3_1 fits beside the block in the area row.
      - 0.20 LSB
      - code 576
    * - Systematic DNL from switches
-     - 0.0792 LSB
-     - 0.08 LSB
+     - 0.0750 LSB
+     - 0.075 LSB
      - ss with low R, −40 C, VREF 1.4 V
    * - Systematic INL from switches
-     - 0.141 LSB
-     - 0.25 LSB
+     - 0.122 LSB
+     - 0.17 LSB
      - ss with low R, −40 C, VREF 1.4 V
    * - VREF current
      - 192 uA
@@ -345,12 +355,13 @@ cap_mim_m3_1 fits beside the block in the area row.
      - 200 ns
      - ss with high R and C, 125 C
    * - Area estimate
-     - 37200 um²
+     - 39900 um²
      - 60000 um²
      -
 
-The unit is 21.83 kΩ at tt and 27 C, with σ_u = 0.185 %. The switch is 11 NMOS fingers of
-2 um and 13 PMOS fingers of 6 um. The largest filter is 2.38 pF (1190 um²).
+The unit is 21.83 kΩ at tt and 27 C, with σ_u = 0.185 %. The switch is 13 NMOS fingers of
+2 um and 15 PMOS fingers of 6 um, sized on the extracted switch. The largest filter is
+2.38 pF (1190 um²).
 
 The sizing departs from the plan's first pass in two ways. The branch R from the ladder to
 OUT is 9 units, three series groups of three in parallel, instead of 4. At a thermometer
@@ -370,25 +381,26 @@ dac10. At the same σ_u it needs 5.73 × 108.6 um units, which make a block of 1
 smaller but slower still.
 
 trim8, 8 bits with 2 thermometer bits, is sized the same way against its own LSB. Its budget
-allows a smaller unit, res_high_po 0.69 × 55.1 um, with a 2-unit top ladder bit and the
-9-unit branch R, 52 units in all. Its rows are σ(DNL) 0.0999 LSB, σ(INL) 0.083 LSB,
-systematic DNL 0.078 LSB, VREF current 102 uA, settling 96 ns and an area estimate of
-13100 um², with 5 NMOS and 5 PMOS fingers. Here res_xhigh_po meets every row as well
-(2.85 × 54.1 um, 29100 um²), with 2.2 times the area.
+allows a smaller unit, res_high_po 0.69 × 63.7 um, with a 2-unit top ladder bit and a
+4-unit branch R, 47 units in all. Its rows are σ(DNL) 0.0999 LSB, σ(INL) 0.077 LSB,
+systematic DNL 0.074 LSB, VREF current 89 uA, settling 110 ns and an area estimate of
+14500 um², with 5 NMOS and 6 PMOS fingers. Before the drive was drawn the area model left
+the switch rows narrow, and trim8 took 52 units of 55.1 um with the 9-unit branch; with the
+drive's three rows of switches under the array, the fewer and longer units now give the
+smaller block. Here res_xhigh_po meets every row as well (2.85 × 54.1 um, 29100 um²), with
+2.2 times the area.
 
 Some parts of the model are estimates until the layout replaces them. The area takes the
-kit's strip spacing and the drawn switch and leg cells (the 13-finger switch cell is
-10.53 um wide, as the model gives), but the routing channels (25 um each) and the decoder
-(30 × 25 um) are guesses until the top cell exists. The wiring capacitance is a guess of the
+kit's strip spacing, the drawn switch and leg cells (the 15-finger switch cell is 11.38 um
+wide where the model gives 11.40 um) and the drawn drive (see Drive below), but the routing
+channels (25 um each) are guesses until the top cell exists. The wiring capacitance is a guess of the
 same kind. Switch mismatch is left out of σ(DNL). Wiring resistance is left out of the
 systematic figures, which is why the layout must hold it to its own 0.02 LSB. The network
 can carry wiring in series with the thermometer legs. With 28.8 kΩ units, 40 Ω there, as
 much as the leg cell's own wiring, moves each leg step by about 0.09 LSB
 (test_wiring_in_series_with_the_legs in tests/test_network.py), so the ladder branch must
 carry matching wiring. The
-on-resistance is the schematic's, which the breakdown above puts close to the real switch.
-The extracted netlist reads it higher (jeslad:switch:ron_extracted in signoff/pending), so
-our own budget rows on the extracted top cell will see more than 0.08 LSB from the switches.
+on-resistance is the extracted switch's, as the section on characterisation describes.
 
 Placement
 ---------
@@ -553,6 +565,6 @@ cell, so it also serves the top cell later. The planted faults dummy_removed (th
 dummy left out of layout/dac10/array.tcl) and ring_opened (a slot erased across the ring's
 right side) are both caught by it under `signoff run`.
 
-trim8's array, 52 units of 0.69 × 55.1 um with straps narrowed to 0.77 um for its 1.17 um
+trim8's array, 47 units of 0.69 × 63.7 um with straps narrowed to 0.77 um for its 1.17 um
 pitch, is emitted, drawn and netlisted by `make` the same way. Its sign-off comes with
 `jeslad verify`.

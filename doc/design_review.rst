@@ -526,3 +526,123 @@ Review cases A1, A3 and A4
        DNL row beside it.
      - The row array_leg_match holds the seven legs and the branch within 5 Ω at every
        corner and temperature, and the routed descent holds the same 5 Ω.
+
+Seventh review, the drive
+-------------------------
+
+Before dac10_drive was drawn, a fresh review pass was given the requirements of the drive
+issue and its plan: the sizing on the extracted switch, the arrangement of the switch row, the
+decoder slices, the supply sheets and the feed-drop figure. It worked cases in a nodal model of
+the DAC at ss with low-R passives, in arithmetic of the feeds at ff with 1.98 V and low-R
+passives, in ngspice runs of the extracted switch and of a decoder of assumed gate sizes, and
+by hand on the switch cell's coordinates. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A drop in µV does not weigh the outputs as the budget does. Three leg0 cells with
+       7.9 Ω of private stack on each supply read exactly 70 µV and cost −0.0089 LSB, while
+       5 Ω on bit0 reads 133 µV and costs 0.0001 LSB. The same 70 µV allows 2.6 Ω at ff and
+       1.98 V but 3.7 Ω at VREF 1.4 V.
+     - high
+     - The rows stay as the issue sets them, 70 µV on each feed at every corner and at
+       VREF 1.4 V. The stacks are drawn with many cuts (a bar's via rows run its whole
+       length), so that no private stack comes near the figure.
+     - The rows drive_vref_drop and drive_vss_drop under `signoff run`. The weighing in LSB
+       waits for our own budget rows on the extracted top cell (pending,
+       jeslad:rows:budget).
+   * - D2
+     - A VSS strap over the NMOS half of row 1 alone, fed at its middle, reads 94 µV at its
+       far end before any stack.
+     - high
+     - VSS is one met3 sheet over every row, with holes only for the VREF and output stacks.
+       Extraction then showed the output holes, 8 µm tall in every column, choking the
+       sheet's current along the row (72 µV at tt). The output stacks were cut to 2.5 µm
+       and widened into the column gap.
+     - drive_vss_drop under `signoff run`.
+   * - D3
+     - Routes from switch to port are unequal. A bit cell in row 1 crosses two empty rows
+       (7.5 Ω on a 0.4 µm strap), and a fixed column pitch needs jogs of 1 to 14 µm.
+     - high
+     - A single switch sits in the top row, next to the jogs. Outputs rise on 1.6 µm met4
+       and jog on 2.6 µm met3. The columns stand under their ports as closely as the pitch
+       allows (least-squares placement in order), which leaves the longest jog at 9 µm.
+     - test_drive_outputs_stand_under_the_array_pads. No row measures the route resistance
+       yet; the routes sit in the feeds-and-routes share that our budget rows on the top
+       cell will judge (pending, jeslad:rows:budget).
+   * - D4
+     - No cut counts were given; one cut on a met4-to-met1 stack is 11.3 Ω, 301 µV at a
+       bit's current.
+     - medium
+     - Every via row runs the length of its bar, in pieces under 3 µm so that no island
+       counts as wide metal.
+     - drive_vref_drop and drive_vss_drop.
+   * - D5
+     - A met3 VDD line over the drivers' bars crosses every VREF bar, which sits in the same
+       band.
+     - medium
+     - VDD runs on a met2 wire down each column to the logic row's rail, landing on each
+       driver's bar at its left end.
+     - Magic's DRC and LVS of dac10_drive under `signoff run`.
+   * - D6
+     - Equal depth is not equal delay: a thermometer slice's first gate drives three copies
+       and a bit's one, 37 ps apart at the decoder outputs.
+     - medium
+     - Each bit slice carries two more inverters with open outputs on its first gate's
+       output, so that both first gates drive three inputs. The D pins' own loads (D9 feeds
+       six gates, D0 one) are left to the top cell, whose bench drives them.
+     - The stretch rows drive_skew and drive_delay.
+   * - D7
+     - The thermometer code has hazards at the major carry: legs 0 to 2 can pulse low and
+       legs 4 to 6 high when D9 arrives late or early.
+     - medium
+     - Not built. The skew is measured here; the glitch itself belongs to the glitch bench
+       on the top cell.
+     - Pending, jeslad:bench:glitch.
+   * - D8
+     - The k/nf wiring model holds only at the drawn finger widths.
+     - medium
+     - `size` never changes a finger's width (2 µm NMOS, 6 µm PMOS), only the count. The
+       model was fitted at 11 and 16 NMOS and 13 and 19 PMOS fingers, and the sizing then
+       chose 13 and 15, between the fitted points.
+     - test_sizing_on_resistance_against_the_extracted_switch, at the committed size.
+   * - D9
+     - The feed figure counts the switch's own metal between its bar and its contacts,
+       1 to 6 µV at a bit's current.
+     - low
+     - Kept: the figure leaves out only the device terminals, so it errs high by those few
+       µV.
+     - tests/test_drive_bench.py, the terminal cases.
+   * - D10
+     - The termination's always-on NMOS was placed in the top cell by an earlier plan and in
+       the drive by this one.
+     - low
+     - It is a dac10_switch in the drive with D on VSS, as the issue asks.
+     - LVS of dac10_drive.
+
+Review case A2
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40
+
+   * - #
+     - Case
+     - Covered by
+   * - A2
+     - The switches took more than their share once extracted, and the budget had no share
+       for the feeds and the routes between cells.
+     - The sizing part: `jeslad size` builds its switch table as sign-off simulates the
+       extracted cell and holds the switches to 0.075 LSB of DNL and 0.17 LSB of INL.
+       test_sizing_on_resistance_against_the_extracted_switch compares its on-resistance
+       with the switch bench on the extracted cell at tt and 27 C. The feed part: the rows
+       drive_vref_drop and drive_vss_drop, 70 µV at every corner and temperature and at
+       VREF 1.4 V, under `signoff run`. The routes between the cells wait for the top cell.

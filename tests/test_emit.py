@@ -14,7 +14,8 @@ from conftest import ROOT, bench_deck, run_ngspice
 from jeslad import network, order
 
 BLOCKS = ("dac10", "trim8")
-VIEWS = ("layout/{b}/sizes.tcl", "layout/{b}/array.tcl", "xschem/{b}_array.sch",
+VIEWS = ("layout/{b}/sizes.tcl", "layout/{b}/array.tcl", "layout/{b}/ports.tcl",
+         "xschem/{b}_array.sch",
          "xschem/{b}_array.sym", "benches/{b}/array.sp")
 
 

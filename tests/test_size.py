@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_ngspice
+from conftest import ROOT
 from jeslad import cli, emit, kit, network, size
 from jeslad.emit import EmitError
 from jeslad.size import Candidate, Point, SizeError
@@ -117,7 +117,10 @@ def test_a_real_sizing_just_inside_and_just_past_a_row(one_fit, measured, monkey
     options = {"settling": "settle", "area": "area", "iref": "iref"}[row]
     first = sized(small(one_fit), measured, monkeypatch).chosen
     value = first.figures[row]
-    again = sized(small(one_fit, **{options: value * 1.01}), measured, monkeypatch).chosen
+    # just inside: the figure itself; a limit looser by a whole grid step of l would let a
+    # binding row take a shorter resistor, which is a different and rightful sizing
+    again = sized(small(one_fit, **{options: value * (1 + 1e-9)}), measured,
+                  monkeypatch).chosen
     assert (again.device, again.w, again.l, again.allocation) == (
         first.device, first.w, first.l, first.allocation)
     try:
@@ -343,17 +346,12 @@ def test_emit_refuses_a_stale_missing_or_garbled_sizing(tmp_path, monkeypatch):
     assert not Path("out").exists()
 
 
-# the kit runs against the characterisation bench on the schematic
+# the kit runs
 
-def test_switch_runs_against_the_switch_bench(netlists, tmp_path):
-    sizes = {}
-    for line in (ROOT / "layout" / "dac10" / "sizes.tcl").read_text().splitlines():
-        if line.startswith("set "):
-            _, name, value = line.split()
-            sizes[name] = float(value)
-    corner = kit.CORNERS[0]
-    table = kit.switch_table(corner, tmp_path / "table")
-    # every finger count is there, three NMOS fingers included, and more fingers conduct better
+def test_switch_table_holds_every_finger_count(tmp_path):
+    # the table against the switch bench on the extracted cell is
+    # test_sizing_on_resistance_against_the_extracted_switch in tests/test_drive.py
+    table = kit.switch_table(kit.CORNERS[0], tmp_path / "table")
     for temp in kit.TEMPS:
         for values, fingers in ((table.ron_n[temp], kit.NMOS_FINGERS),
                                 (table.ron_p[temp], kit.PMOS_FINGERS),
@@ -361,19 +359,6 @@ def test_switch_runs_against_the_switch_bench(netlists, tmp_path):
             assert len(values) == len(fingers) and np.all(np.isfinite(values))
             assert np.all(np.diff(values) < 0)
             assert values[0] / values[2] == pytest.approx(3, rel=0.02)
-    bench = (ROOT / "benches" / "switch_char.sp").read_text().splitlines()
-    deck = "\n".join(kit.header(corner) + [f".param vdd = {corner.vdd}",
-                                           f".include {netlists['dac10_switch']}"] + bench[1:])
-    folder = tmp_path / "bench"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(kit.spinit())
-    figures, output = run_ngspice(deck + "\n", folder)
-    assert "ron_p_ohm" in figures, output[-2000:]
-    ron_p, ron_n, _ = table.at(27, int(sizes["switch_nmos_nf"]), int(sizes["switch_pmos_nf"]))
-    low, _, _ = table.at(27, int(sizes["switch_nmos_nf"]), int(sizes["switch_pmos_nf"]), low=True)
-    assert ron_p == pytest.approx(figures["ron_p_ohm"], rel=1e-3)
-    assert ron_n == pytest.approx(figures["ron_n_ohm"], rel=1e-3)
-    assert low == pytest.approx(figures["ron_p_vref_low_ohm"], rel=1e-3)
 
 
 def test_unit_runs_against_the_leg_hand_calculation(tmp_path):

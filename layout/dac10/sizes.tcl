@@ -3,9 +3,9 @@
 
 # leg switch, one finger width each
 set switch_l 0.15
-set switch_nmos_nf 11
+set switch_nmos_nf 13
 set switch_nmos_wf 2
-set switch_pmos_nf 13
+set switch_pmos_nf 15
 set switch_pmos_wf 6
 
 # gate driver on vdd

@@ -17,4 +17,4 @@ set driver_pmos_wf 4
 
 # resistor unit, res_high_po
 set unit_w 0.69
-set unit_l 55.1
+set unit_l 63.7

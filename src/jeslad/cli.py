@@ -207,7 +207,8 @@ def size_block(args):
 def add_emit_options(parser):
     parser.add_argument("--magic", action="store_true",
                         help="layout/NAME/sizes.tcl, which the hand-written layout and "
-                             "schematics read, and layout/NAME/array.tcl, the array's script")
+                             "schematics read, layout/NAME/array.tcl, the array's script, and "
+                             "layout/NAME/ports.tcl, its port pads for the drive cell")
     parser.add_argument("--xschem", action="store_true",
                         help="xschem/NAME_array.sch and .sym, and the array's bench "
                              "benches/NAME/array.sp")
@@ -234,6 +235,8 @@ def emit_views(args):
                                                         f" --name {name}"),
                 f"the {name} sizing")
             views[Path("layout") / name / "array.tcl"] = emit.array_tcl(placed,
+                                                                       "jeslad emit --magic")
+            views[Path("layout") / name / "ports.tcl"] = emit.ports_tcl(placed,
                                                                        "jeslad emit --magic")
         if args.xschem:
             views[Path("xschem") / f"{placed.cell}.sch"] = emit.array_schematic(

@@ -51,7 +51,13 @@ DELAY_LOAD = 100e-15
 FET = ("{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 L={l} W={w} nf={nf} "
        "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
        "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-       "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+       "{squares}sa=0 sb=0 sd=0 mult=1 m=1")
+SCHEMATIC_SQUARES = "nrd='0.29 / W' nrs='0.29 / W' "
+
+# Magic's contact, diffusion and wiring resistance of the drawn switch device, ohm, as
+# k / fingers + c. Fitted to the extracted dac10_switch at 11 and 16 NMOS and 13 and 19 PMOS
+# fingers, against the same devices without the resistors, at tt and 27 C.
+EXTRACTED_WIRING = {"nfet": (157.44, 0.823), "pfet": (141.77, 0.941)}
 
 
 def combined():
@@ -95,22 +101,37 @@ def header(corner, temp=27):
     return lines
 
 
-def switch(suffix, d, leg, vref, nmos, pmos):
-    """The leg switch with its driver, device lines as the schematic writes them.
+def extracted_wiring(kind, fingers):
+    k, c = EXTRACTED_WIRING[kind]
+    return k / fingers + c
 
-    Each copy is typed out flat with literal sizes, because the kit's binned models read W and
-    nf wrongly through subcircuit parameters.
+
+def switch(suffix, d, leg, vref, nmos, pmos):
+    """The leg switch with its driver, as sign-off simulates the extracted cell.
+
+    The driver's devices are written as the schematic writes them. The switch devices carry no
+    nrd or nrs, as extracted, and Magic's resistance of each sits half in its drain and half in
+    its source. Each copy is typed out flat with literal sizes, because the kit's binned models
+    read W and nf wrongly through subcircuit parameters.
     """
     driver = DRIVER
-    fets = (("XMDP", f"db{suffix}", d, "vdd", "vdd", "pfet", driver["l"], driver["pmos_nf"],
-             driver["pmos_wf"]),
-            ("XMDN", f"db{suffix}", d, "0", "0", "nfet", driver["l"], driver["nmos_nf"],
-             driver["nmos_wf"]),
-            ("XMSP", leg, f"db{suffix}", vref, vref, "pfet", SWITCH_L, pmos, PMOS_FINGER),
-            ("XMSN", leg, f"db{suffix}", "0", "0", "nfet", SWITCH_L, nmos, NMOS_FINGER))
-    return [FET.format(name=f"{name}{suffix}", d=drain, g=gate, s=source, b=bulk, kind=kind, l=l,
-                       w=f"{nf * finger:g}", nf=nf)
-            for name, drain, gate, source, bulk, kind, l, nf, finger in fets]
+    gate = f"db{suffix}"
+    lines = [FET.format(name=f"XMDP{suffix}", d=gate, g=d, s="vdd", b="vdd", kind="pfet",
+                        l=driver["l"], w=f"{driver['pmos_nf'] * driver['pmos_wf']:g}",
+                        nf=driver["pmos_nf"], squares=SCHEMATIC_SQUARES),
+             FET.format(name=f"XMDN{suffix}", d=gate, g=d, s="0", b="0", kind="nfet",
+                        l=driver["l"], w=f"{driver['nmos_nf'] * driver['nmos_wf']:g}",
+                        nf=driver["nmos_nf"], squares=SCHEMATIC_SQUARES)]
+    for name, supply, kind, fingers, finger in (("MSP", vref, "pfet", pmos, PMOS_FINGER),
+                                                ("MSN", "0", "nfet", nmos, NMOS_FINGER)):
+        half = extracted_wiring(kind, fingers) / 2
+        drain, source = f"{name.lower()}d{suffix}", f"{name.lower()}s{suffix}"
+        lines += [FET.format(name=f"X{name}{suffix}", d=drain, g=gate, s=source, b=supply,
+                             kind=kind, l=SWITCH_L, w=f"{fingers * finger:g}", nf=fingers,
+                             squares=""),
+                  f"R{name}D{suffix} {leg} {drain} {half:.6g}",
+                  f"R{name}S{suffix} {source} {supply} {half:.6g}"]
+    return lines
 
 
 POINT = re.compile(r"^point (-?\d+)$")

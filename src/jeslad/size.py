@@ -30,8 +30,8 @@ class SizeError(Exception):
 
 # the budget, as fractions of the DNL and INL rows: 3.7 sigma plus the systematic part fits
 SIGMA_SHARE = 0.2
-SWITCH_DNL_SHARE = 0.16
-SWITCH_INL_SHARE = 0.25
+SWITCH_DNL_SHARE = 0.15
+SWITCH_INL_SHARE = 0.17
 
 ALLOCATIONS = tuple(network.Allocation(top, branch) for branch in (4, 1, 9) for top in (8, 2))
 LENGTHS = (10.0, 100.0)
@@ -47,14 +47,18 @@ FILTER_STEP = 1e-3
 FILTER_SETTLING = 0.9
 
 # layout estimate, um: heads and ring at each strip end, each routing channel, the ring beside
-# the row, the drawn switch cell, and the decoder with its drivers
+# the row, and the drive under the array as dac10_drive is drawn: rows of switch cells with a
+# gap between rows and between columns, the logic row with its channel and D buses below
+# them, and the output jogs above
 STRIP_END = 3.33
 CHANNEL = 25.0
 RING_SIDE = 1.01
-SWITCH_HEIGHT = 11.18
+SWITCH_ROW = 11.18 + 1.2
+SWITCH_GAP = 0.8
 SWITCH_BASE = 4.8
 SWITCH_FINGER = 0.44
-DECODER = (30.0, 25.0)
+DRIVE_BELOW = 18.7
+DRIVE_ABOVE = 9.4
 # wiring, farad per um of met2 track; each net runs half the row, OUT the whole row
 WIRE_PER_UM = 0.1e-15
 # the kit's cap_mim_m3_1, farad per um²
@@ -429,13 +433,14 @@ class Sizer:
         return (units + DUMMIES) * (w + self.kit.spacing[device]) + 2 * RING_SIDE
 
     def area(self, candidate, l, nmos, pmos, units):
-        width = self.row_width(candidate.device, candidate.w, units)
-        height = l + 2 * STRIP_END + 2 * CHANNEL
-        cells = (2 ** self.request.therm - 1) * THERM_COPIES + (self.request.bits
-                                                                 - self.request.therm) + 1
-        rows = math.ceil(cells * switch_width(nmos, pmos) / width)
-        height += rows * SWITCH_HEIGHT
-        return (width + DECODER[0]) * max(height, DECODER[1])
+        """The array over the drive: one column of switches for each leg, ladder bit and the
+        termination, three rows high for the thermometer legs' copies."""
+        columns = 2 ** self.request.therm - 1 + self.request.bits - self.request.therm + 1
+        width = max(self.row_width(candidate.device, candidate.w, units),
+                    columns * (switch_width(nmos, pmos) + SWITCH_GAP))
+        height = (l + 2 * STRIP_END + 2 * CHANNEL + THERM_COPIES * SWITCH_ROW + DRIVE_BELOW
+                  + DRIVE_ABOVE)
+        return width * height
 
     # the search
 
@@ -557,7 +562,12 @@ class Sizer:
                 high = middle
             else:
                 low = middle
-        return grid(high)
+        # the shortest grid length that meets lies between low and high rounded up; high
+        # rounded up alone can be one step too long
+        length = grid(low)
+        while not meets(length):
+            length = grid(length + L_STEP)
+        return length
 
     def judge(self, candidate, net, nmos, pmos):
         l = candidate.l

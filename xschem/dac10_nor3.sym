@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -40 -10 40 90 {}
+L 4 -60 0 -40 0 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=in}
+T {A} -35 -6 0 0 0.2 0.2 {}
+L 4 -60 20 -40 20 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=B dir=in}
+T {B} -35 14 0 0 0.2 0.2 {}
+L 4 -60 40 -40 40 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=C dir=in}
+T {C} -35 34 0 0 0.2 0.2 {}
+L 4 40 40 60 40 {}
+B 5 57.5 37.5 62.5 42.5 {name=Y dir=out}
+T {Y} 35 34 0 1 0.2 0.2 {}
+L 4 -60 60 -40 60 {}
+B 5 -62.5 57.5 -57.5 62.5 {name=VDD dir=inout}
+T {VDD} -35 54 0 0 0.2 0.2 {}
+L 4 -60 80 -40 80 {}
+B 5 -62.5 77.5 -57.5 82.5 {name=VSS dir=inout}
+T {VSS} -35 74 0 0 0.2 0.2 {}
+T {@symname} -40 93 0 0 0.2 0.2 {}
+T {@name} -40 -26 0 0 0.2 0.2 {}

@@ -7,10 +7,11 @@ that the tool sized, drawn in Magic, netlisted from xschem and signed off. The f
 is the tool and one laid-out 10-bit DAC, dac10: three thermometer-coded MSBs over a 7-bit
 R-2R ladder, built from res_high_po units.
 
-So far the central cells of dac10 are built: the leg switch with its gate driver
+So far the cells under dac10's top are built: the leg switch with its gate driver
 (dac10_switch), one thermometer leg of eight resistor units with end dummies and a guard
-ring (dac10_leg), and the whole resistor array of 93 units (dac10_array), all sized by the
-tool. Of the tool, `fit-mismatch`, `size`, `order`, `emit` and `check-layout` are built;
+ring (dac10_leg), the whole resistor array of 93 units (dac10_array), and the drive
+(dac10_drive), which holds the thermometer decoder, the ladder bit path and the 29 switches,
+all sized by the tool. Of the tool, `fit-mismatch`, `size`, `order`, `emit` and `check-layout` are built;
 `verify` is not built yet and says so. signoff/pending lists everything of the specification that is still open.
 
 ## Set-up
@@ -169,6 +170,20 @@ row against the placement, and a closed guard ring of tap and of met1 around it.
 It fails, naming what it found, on a missing, empty or garbled file, a missing layer, no
 resistor row, a dummy missing at either end and a ring that is open or missing.
 
+## The drive
+
+layout/dac10_drive.tcl draws dac10_drive by hand from our own gates (layout/gates.tcl) and
+the switch cell. It reads layout/dac10/ports.tcl, which `jeslad emit --magic` writes with
+the x of every switch-side pad of the array, and puts each output under its pad, so that the
+top cell joins them with straight straps of equal length. Its schematic,
+xschem/dac10_drive.sch, is typed out by xschem/dac10_drive.py, and its bench,
+benches/drive.sp, by benches/drive.py, which also judges each run as the bench's post script:
+
+    python3 xschem/dac10_drive.py     # after a change of the decoder or the switch row
+    python3 benches/drive.py deck     # after a change of the sizing
+
+Both generated files are held to their scripts by tests/test_drive.py.
+
 ## Layout
 
 | Path | Holds |
@@ -176,9 +191,9 @@ resistor row, a dummy missing at either end and a ring that is open or missing.
 | src/jeslad/ | the tool |
 | design/fits/ | the kit's mismatch fits, written by `jeslad fit-mismatch` |
 | design/dac10/, design/trim8/ | the sizings, written by `jeslad size`, and the placements, written by `jeslad order --place` |
-| layout/ | Magic Tcl of each cell, and per block its sizes.tcl and array.tcl, written by `jeslad emit --magic` |
-| xschem/ | schematics, netlisted by xschem for LVS; the arrays' are written by `jeslad emit --xschem` |
-| benches/ | ngspice decks of the benches; each block's array bench is written by `jeslad emit --xschem` |
+| layout/ | Magic Tcl of each cell, and per block its sizes.tcl, array.tcl and ports.tcl, written by `jeslad emit --magic` |
+| xschem/ | schematics, netlisted by xschem for LVS; the arrays' are written by `jeslad emit --xschem`, the drive's by xschem/dac10_drive.py |
+| benches/ | ngspice decks of the benches; each block's array bench is written by `jeslad emit --xschem`, the drive's by benches/drive.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest, with test inputs in tests/cases |
