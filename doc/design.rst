@@ -8,10 +8,10 @@ LSBs, so that VOUT = VREF·D/1024 with an output resistance of R/4 at every code
 and ladder bit has the same kind of switch, a CMOS inverter between VREF and VSS, fed by a
 driver inverter on VDD.
 
-The two central cells, the leg switch and one thermometer leg, are built and pass DRC, LVS
-and extraction. The kit's resistor mismatch is fitted by `jeslad fit-mismatch`, and
-`jeslad size` turns the fits and the specification into the sizing that both cells now
-follow. The top cell, the decoder and the ladder follow.
+The leg switch, one thermometer leg, the resistor array and the drive are built and pass
+DRC, LVS and extraction. The kit's resistor mismatch is fitted by `jeslad fit-mismatch`, and
+`jeslad size` turns the fits and the specification into the sizing that these cells follow.
+The top cell, which places the array over the drive, follows.
 
 Ports
 -----
@@ -120,8 +120,8 @@ Their rows are stretch rows of our own in signoff/dac10.toml, and `jeslad size` 
 them. The on-resistance is measured with 10 mV across the switch, and the delay from D to
 LEG at half swing, into 100 fF, worst of both edges. The leg has half of VREF across it.
 
-The figures below are from `signoff run signoff/dac10.toml` on 2026-12-24 with the sized
-cells (11 NMOS and 13 PMOS fingers, units of 93.6 um), read from
+The figures below are from the whole sign-off of ae07311 (`signoff run signoff/dac10.toml`,
+2026-12-24) with the sized cells (13 NMOS and 15 PMOS fingers, units of 93.6 um), read from
 build/signoff/dac10/spec/values.csv.
 
 .. list-table::
@@ -136,31 +136,31 @@ build/signoff/dac10/spec/values.csv.
      - Leg, kΩ
    * - tt
      - −40 / 27 / 125
-     - 52.8 / 54.0 / 54.8
-     - 43.7 / 50.8 / 62.2
-     - 77.9 / 73.8 / 70.5
-     - 211 / 215 / 223
+     - 45.9 / 46.9 / 47.7
+     - 37.0 / 43.1 / 52.8
+     - 67.7 / 64.1 / 61.3
+     - 231 / 236 / 246
      - 42.47 / 43.71 / 46.36
    * - ss, high R and C
      - −40 / 27 / 125
-     - 65.1 / 65.3 / 65.0
-     - 50.7 / 59.8 / 73.3
-     - 87.7 / 82.2 / 77.6
-     - 284 / 287 / 288
+     - 56.6 / 56.7 / 56.5
+     - 43.0 / 50.7 / 62.1
+     - 76.1 / 71.4 / 67.4
+     - 311 / 314 / 316
      - 47.97 / 49.36 / 52.36
    * - ff, low R and C
      - −40 / 27 / 125
-     - 45.9 / 47.2 / 48.2
-     - 39.0 / 44.7 / 57.7
-     - 69.1 / 66.4 / 64.5
-     - 167 / 174 / 184
+     - 39.9 / 41.0 / 41.9
+     - 33.1 / 38.0 / 48.8
+     - 60.0 / 57.7 / 56.0
+     - 184 / 192 / 203
      - 36.50 / 37.56 / 39.84
    * - ss, low R and C
      - −40 / 27 / 125
-     - 65.1 / 65.3 / 65.0
-     - 50.7 / 59.8 / 73.3
-     - 87.7 / 82.2 / 77.6
-     - 284 / 287 / 288
+     - 56.6 / 56.7 / 56.5
+     - 43.0 / 50.7 / 62.1
+     - 76.1 / 71.4 / 67.4
+     - 311 / 314 / 316
      - 35.94 / 36.98 / 39.23
 
 The extracted switch reads higher than the schematic one, and sign-off measures the
@@ -568,3 +568,110 @@ right side) are both caught by it under `signoff run`.
 trim8's array, 47 units of 0.69 × 63.7 um with straps narrowed to 0.77 um for its 1.17 um
 pitch, is emitted, drawn and netlisted by `make` the same way. Its sign-off comes with
 `jeslad verify`.
+
+Drive, dac10_drive
+------------------
+
+dac10_drive turns D[9:0] into the fifteen switched element ends that dac10_array takes,
+leg0 to leg6, bit0 to bit6 and term. It is three rows of dac10_switch cells over one row of
+logic, 190.2 × 64.0 um, drawn by hand-written Magic Tcl (layout/dac10_drive.tcl). The
+schematic xschem/dac10_drive.sch and its symbol are typed out by xschem/dac10_drive.py.
+Its ports are D[9:0] on met4 buses with their pins at the left end, VREF on the met5 sheet
+at the middle, VDD on the logic row's rail at the left end, VSS on met3 where a tab from the
+switch rows' VSS bands passes the termination's empty logic slot to the logic row's rail,
+and the fifteen outputs on met4 at the top edge.
+
+Each output has a slice of two gate levels in the logic row, and its switches add the
+driver and the switch inverter, so every path from a D pin is four stages deep. The gates are
+static CMOS of our own (layout/gates.tcl), nfet_01v8 1 um and pfet_01v8 2 um wide at
+0.15 um, of one height so that a row of them abuts. The decoder makes leg j high when
+D[9:7] > j:
+
+======  ===============================  ============================================
+output  first level                      second level, on the column's three switches
+======  ===============================  ============================================
+leg0    nor3 (D9, D8, D7)                three inverters in parallel
+leg1    nor2 (D9, D8)                    three inverters in parallel
+leg2    inverter on D9, nand2 (D8, D7)   three nand2 in parallel
+leg3    inverter on D9                   three inverters in parallel
+leg4    inverter on D9, nor2 (D8, D7)    three nor2 in parallel
+leg5    nand2 (D9, D8)                   three inverters in parallel
+leg6    nand3 (D9, D8, D7)               three inverters in parallel
+bit k   inverter on Dk                   one inverter, and two with open outputs
+term    none                             none, the switch's D is on VSS
+======  ===============================  ============================================
+
+The bit path has the decoder's depth, so that all switches change together at a major
+carry. A thermometer slice's first gate drives three gates, so each bit slice carries two
+more inverters with open outputs on its first gate (review D6). The termination is a
+dac10_switch with its input held low, so its path to VSS is a ladder bit's NMOS and always
+on.
+
+The switches stand in fifteen columns, in the order of the array's ports, three in a
+thermometer column and one in the top row of every other column, next to the output jogs. The
+columns stand as near under their ports as the 12.2 um pitch allows, by a least-squares
+placement in order that pools neighbours which would come closer than the pitch. Each output
+rises on 1.6 um met4 over its column, jogs on 2.6 um met3 and rises again on met4 to its pin.
+The longest jog is 10.6 um (leg6), read off build/gds/dac10_drive.gds with the klayout module.
+
+VREF is a met5 sheet over every switch, and each switch's VREF bar reaches it through a stack
+of via rows that run the length of the bar. VSS runs on met3 in two bands along each row,
+clear of the VREF and output stacks, joined by lanes in the column gaps. Magic's resistance
+extraction reads a sheet with holes as a tree of several times its resistance, but plain
+rectangles as drawn, which is why VSS is drawn as bands and lanes. VDD runs on a met2 wire down
+each column to the logic row's rail.
+
+The bench benches/drive.sp is typed out by benches/drive.py from the committed sizing. Each
+output is loaded as in the block, by two res_high_po units of the sized length in series to
+a VREF/2 source. These loads are bench elements only, and sign-off notes them as kit devices
+in no layout. The bench steps through the eight codes of D[9:7], a walking one on D[6:0]
+under D[9:7] = 2 and a walking zero under D[9:7] = 5, and counts an output at the wrong level
+where it lies more than 10 % of VREF from the rail that its code asks for. A transient then
+steps 0, 1023, 0, 511, 512 and 511, 2.5 ns apart with 50 ps edges, and gives the worst delay
+from a D edge to an output at half VREF and the skew between the first and the last output
+at the 511 to 512 step, worst of both edges. Two operating points, every output high and
+every output low, give the feed drops. A feed is the pieces of the VREF or VSS net that
+reach the pin through extracted resistors of at most 100 Ω each, device terminals left out,
+so it is the supply's metal without wells and substrate. The figure is the largest
+difference between the pin and any piece of its feed, in µV.
+
+The whole sign-off of ae07311 (`signoff run signoff/dac10.toml`, 2026-12-24) passed DRC, LVS
+with pins and device sizes, and extraction on dac10_drive, and measured its own rows at every
+corner and at −40, 27 and 125 C, with VREF at the corner's vdd and again at 1.4 V:
+
+=================  ========  ===================  ==========================
+row                limit     worst, VREF = vdd    worst, VREF = 1.4 V
+=================  ========  ===================  ==========================
+drive_levels       0         0                    0
+drive_vref_drop    70 µV     31.5 µV, ff −40 C    22.6 µV, ss_lowres −40 C
+drive_vss_drop     70 µV     65.9 µV, ff 125 C    26.7 µV, ss_lowres −40 C
+drive_delay        stretch   1425 ps, ss_lowres   1377 ps, ss −40 C
+                             −40 C
+drive_skew         stretch   60.9 ps, ss 125 C    130.6 ps, tt 27 C
+=================  ========  ===================  ==========================
+
+The VSS drop at ff and 125 C is 65.9 µV where it is 36.7 µV at 27 C, because the off PMOS
+of every switch leaks from VREF when VREF equals VDD. With every output low, the operating
+point of that run draws 433 µA from VREF and 373 µA from the loads. With VREF at 1.4 V the
+PMOS gates sit 0.58 V above their sources, and the same point draws no current from VREF.
+benches/switch_leakage.sp runs one 6 um pfet_01v8 finger at ff and 125 C with 1.98 V across
+it and its gate on its source. Run once with `ngspice -b` on 2026-12-24, it leaks 1.0 µA at
+l = 0.15 um, which for 15 fingers and 29 switches gives 434 µA against the 433 µA above,
+and 8 nA at l = 0.18 um. The leakage also sits in the VREF current that the specification's iref row
+will measure on the top cell, so it is on the pending list (jeslad:switch:leakage).
+
+The skew is about 130 ps with VREF at 1.4 V against 31 to 61 ps at vdd. At the 511 to 512
+step leg3 rises while the bits fall, and the switch's PMOS then has 0.4 V less gate drive
+than its NMOS, which probably explains it. The glitch bench on the top cell will show what
+the skew costs (review D7).
+
+The drop is checked by hand in tests/test_drive.py. The hand figure takes the met5 sheet as
+a line from the pin with each switch's current drawn at its stack, the cuts of each stack in
+parallel at Magic's resistance a cut, and half of one PMOS source strip. At tt and 27 C it
+gives 26.2 µV against 23.9 µV from the extracted bench, 288 µA from VREF
+(test_vref_feed_against_the_hand_calculation, 2026-12-24).
+
+The drawn drive, 12184 um² for its bounding box, stands beside the 12090 um² that `size`
+models for it: the array row's width of 185.4 um over three switch rows, the logic row with
+its channel and D buses, and the jogs. The model follows the drawn floorplan, so the two are
+0.8 % apart.

@@ -565,7 +565,9 @@ by hand on the switch cell's coordinates. The findings and what became of them:
      - VSS is one met3 sheet over every row, with holes only for the VREF and output stacks.
        Extraction then showed the output holes, 8 µm tall in every column, choking the
        sheet's current along the row (72 µV at tt). The output stacks were cut to 2.5 µm
-       and widened into the column gap.
+       and widened into the column gap. Magic's resistance extraction still read the sheet
+       with holes as a tree of several times its resistance, so VSS is now drawn as two
+       met3 bands along each row, clear of the stacks, joined by lanes in the column gaps.
      - drive_vss_drop under `signoff run`.
    * - D3
      - Routes from switch to port are unequal. A bit cell in row 1 crosses two empty rows
@@ -573,7 +575,7 @@ by hand on the switch cell's coordinates. The findings and what became of them:
      - high
      - A single switch sits in the top row, next to the jogs. Outputs rise on 1.6 µm met4
        and jog on 2.6 µm met3. The columns stand under their ports as closely as the pitch
-       allows (least-squares placement in order), which leaves the longest jog at 9 µm.
+       allows (least-squares placement in order), which leaves the longest jog at 10.6 µm.
      - test_drive_outputs_stand_under_the_array_pads. No row measures the route resistance
        yet; the routes sit in the feeds-and-routes share that our budget rows on the top
        cell will judge (pending, jeslad:rows:budget).

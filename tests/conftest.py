@@ -17,7 +17,9 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+# a printed figure, or a measure with the targ and trig that ngspice prints after it
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)"
+                    r"(?:\s+targ=\s*\S+\s+trig=\s*\S+)?\s*$")
 
 
 def need(tool):

@@ -10,11 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, bench_deck, run_ngspice
+from conftest import FIGURE, ROOT, bench_deck, run_ngspice
 from jeslad import kit
 
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.M)
 RUN = ROOT / "build" / "signoff" / "dac10.sim.{bench}" / "spec" / "{bench}" / "tt_temp_27"
 
 SPEC = importlib.util.spec_from_file_location("drive", ROOT / "benches" / "drive.py")
@@ -32,9 +31,14 @@ def simulate(bench, schematic):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     folder = Path(str(RUN).format(bench=bench))
-    figures = {name: float(value) for name, value in FIGURE.findall(
-        (folder / "run.log").read_text())}
-    assert figures, f"no figures in {folder / 'run.log'}"
+    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+    figures = {}
+    for log in logs:
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    assert figures, f"no figures in {folder}"
     return folder, figures
 
 

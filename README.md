@@ -207,6 +207,11 @@ the deck that `signoff run signoff/dac10.toml` wrote on 2026-12-24, run twice (5
 whole sign-off, twelve corners of both benches with DRC, LVS and extraction, took 14 s on
 that machine.
 
+The whole sign-off of ae07311, with the drive, took 7 min 41 s of wall time on the 8-core
+machine on 2026-12-24. DRC, LVS and extraction of the four cells took under a minute, and
+the drive bench's 24 extracted runs took about 6 minutes of it, from the first run log to
+the last. `make venv && make views` into an empty build/ took 9 min 22 s before it.
+
 A full `bash .ci/run` in a fresh clone of the commit that added `jeslad order --sheet` took
 498 s on 2026-12-24 on the 8-core machine: 26 s to install, 240 s to build (both fits, both
 sizings, both placements, the layouts and netlists), 211 s of tests and 21 s of sign-off.
