@@ -665,7 +665,7 @@ step leg3 rises while the bits fall, and the switch's PMOS then has 0.4 V less g
 than its NMOS, which probably explains it. The glitch bench on the top cell will show what
 the skew costs (review D7).
 
-The drop is checked by hand in tests/test_drive.py. The hand figure takes the met5 sheet as
+tests/test_drive.py holds the drop to a hand calculation, which takes the met5 sheet as
 a line from the pin with each switch's current drawn at its stack, the cuts of each stack in
 parallel at Magic's resistance a cut, and half of one PMOS source strip. At tt and 27 C it
 gives 26.2 µV against 23.9 µV from the extracted bench, 288 µA from VREF

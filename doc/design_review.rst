@@ -535,7 +535,7 @@ issue and its plan: the sizing on the extracted switch, the arrangement of the s
 decoder slices, the supply sheets and the feed-drop figure. It worked cases in a nodal model of
 the DAC at ss with low-R passives, in arithmetic of the feeds at ff with 1.98 V and low-R
 passives, in ngspice runs of the extracted switch and of a decoder of assumed gate sizes, and
-by hand on the switch cell's coordinates. The findings and what became of them:
+in arithmetic on the switch cell's coordinates. The findings and what became of them:
 
 .. list-table::
    :header-rows: 1

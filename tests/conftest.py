@@ -69,12 +69,36 @@ def run_ngspice(deck, folder, timeout=300):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=timeout)
     output = result.stdout + result.stderr
+    return read_figures(output), output
+
+
+def read_figures(text):
+    """Name -> value of every line that prints one figure."""
     figures = {}
-    for line in output.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return figures, output
+    return figures
+
+
+def signoff_sim(bench, schematic, timeout=1800):
+    """One dac10 bench at tt through signoff sim: the run folder at 27 C, and the figures of
+    its run log and of its post script's log where it has one."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH; the test cannot run without it")
+    command = ["signoff", "sim", "signoff/dac10.toml", bench, "--corner", "tt"]
+    if schematic:
+        command.append("--schematic")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    folder = ROOT / "build" / "signoff" / f"dac10.sim.{bench}" / "spec" / bench / "tt_temp_27"
+    figures = {}
+    for name in ("run.log", "post.log"):
+        if (folder / name).exists():
+            figures.update(read_figures((folder / name).read_text()))
+    assert figures, f"no figures in {folder}"
+    return folder, figures
 
 
 # lines that tests leave for the end of the run, such as counts and listed misses

@@ -3,16 +3,11 @@ bench on the extracted layout and on the schematic at tt and 27 C (signoff sim).
 contact resistance common to every unit is taken out with the leg cell, whose eight units sit
 in the same four pairs as a leg."""
 
-import re
-import shutil
-import subprocess
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, signoff_sim
 from jeslad.mismatch import read_toml
 
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.M)
 # the architecture's series budget of a leg, and the agreement asked of the estimate
 BUDGET_OHM = 20.0
 WIRE_AGREEMENT = 0.30
@@ -20,25 +15,9 @@ FIGURE_RATIO = 1.5
 FIGURE_FLOOR = 0.003
 
 
-def simulate(bench, schematic):
-    """The figures of one bench at tt and 27 C, read in full from its run log."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH; the test cannot run without it")
-    command = ["signoff", "sim", "signoff/dac10.toml", bench, "--corner", "tt"]
-    if schematic:
-        command.append("--schematic")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    log = ROOT / "build" / "signoff" / f"dac10.sim.{bench}" / "spec" / bench / "tt_temp_27" / \
-        "run.log"
-    figures = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
-    assert figures, f"no figures in {log}"
-    return figures
-
-
 @pytest.fixture(scope="module")
 def runs():
-    return {(bench, schematic): simulate(bench, schematic)
+    return {(bench, schematic): signoff_sim(bench, schematic)[1]
             for bench in ("leg", "array") for schematic in (False, True)}
 
 

@@ -6,40 +6,17 @@ import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from conftest import FIGURE, ROOT, bench_deck, run_ngspice
+from conftest import ROOT, bench_deck, run_ngspice, signoff_sim
 from jeslad import kit
 
 CASES = ROOT / "tests" / "cases"
-RUN = ROOT / "build" / "signoff" / "dac10.sim.{bench}" / "spec" / "{bench}" / "tt_temp_27"
 
 SPEC = importlib.util.spec_from_file_location("drive", ROOT / "benches" / "drive.py")
 drive = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(drive)
-
-
-def simulate(bench, schematic):
-    """One bench at tt through signoff sim; the run folder at 27 C and its figures."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH; the test cannot run without it")
-    command = ["signoff", "sim", "signoff/dac10.toml", bench, "--corner", "tt"]
-    if schematic:
-        command.append("--schematic")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    folder = Path(str(RUN).format(bench=bench))
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
-    figures = {}
-    for log in logs:
-        for line in log.read_text().splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    assert figures, f"no figures in {folder}"
-    return folder, figures
 
 
 def sizes():
@@ -66,7 +43,7 @@ def truth_table_misses(levels_path):
 
 @pytest.fixture(scope="module")
 def schematic_run():
-    return simulate("drive", True)
+    return signoff_sim("drive", True)
 
 
 # the decoder
@@ -157,7 +134,7 @@ def hand_vref_drop(gds, vref_current, outputs_high):
 
 @pytest.fixture(scope="module")
 def extracted_run():
-    return simulate("drive", False)
+    return signoff_sim("drive", False)
 
 
 def test_vref_feed_against_the_hand_calculation(extracted_run, note):
@@ -169,7 +146,7 @@ def test_vref_feed_against_the_hand_calculation(extracted_run, note):
     assert current > 0
     hand = hand_vref_drop(ROOT / "build" / "gds" / "dac10_drive.gds", current, 14)
     note(f"dac10_drive VREF feed at tt 27 C: {figures['vref_drop_uv']:.1f} uV extracted, "
-         f"{hand * 1e6:.1f} uV by hand from the drawn sheet, stacks and strips, "
+         f"{hand * 1e6:.1f} uV from the hand calculation of the drawn sheet, stacks and strips, "
          f"{current * 1e6:.0f} uA from VREF")
     assert hand * 1e6 == pytest.approx(figures["vref_drop_uv"], rel=0.30)
 
@@ -182,7 +159,7 @@ def test_sizing_on_resistance_against_the_extracted_switch(tmp_path, note):
     table = kit.switch_table(kit.CORNERS[0], tmp_path / "table")
     ron_p, ron_n, _ = table.at(27, nmos, pmos)
     low = table.at(27, nmos, pmos, low=True)[0]
-    _, figures = simulate("switch", False)
+    _, figures = signoff_sim("switch", False)
     note(f"switch at tt 27 C, {nmos} NMOS and {pmos} PMOS fingers: predicted {ron_n:.2f} / "
          f"{ron_p:.2f} / {low:.2f} ohm, extracted {figures['ron_n_ohm']:.2f} / "
          f"{figures['ron_p_ohm']:.2f} / {figures['ron_p_vref_low_ohm']:.2f} ohm "

@@ -172,8 +172,8 @@ resistor row, a dummy missing at either end and a ring that is open or missing.
 
 ## The drive
 
-layout/dac10_drive.tcl draws dac10_drive by hand from our own gates (layout/gates.tcl) and
-the switch cell. It reads layout/dac10/ports.tcl, which `jeslad emit --magic` writes with
+layout/dac10_drive.tcl, hand-written Magic Tcl, draws dac10_drive from our own gates
+(layout/gates.tcl) and the switch cell. It reads layout/dac10/ports.tcl, which `jeslad emit --magic` writes with
 the x of every switch-side pad of the array, and puts each output under its pad, so that the
 top cell joins them with straight straps of equal length. Its schematic,
 xschem/dac10_drive.sch, is typed out by xschem/dac10_drive.py, and its bench,
