@@ -212,6 +212,10 @@ machine on 2026-12-24. DRC, LVS and extraction of the four cells took under a mi
 the drive bench's 24 extracted runs took about 6 minutes of it, from the first run log to
 the last. `make venv && make views` into an empty build/ took 9 min 22 s before it.
 
+A full `bash .ci/run` in a fresh clone of 921607d, the first with the drive's notes, took
+1394 s on 2026-12-24 on the 8-core machine: 26 s to install, 558 s to build, 411 s of tests
+and 399 s of sign-off.
+
 A full `bash .ci/run` in a fresh clone of the commit that added `jeslad order --sheet` took
 498 s on 2026-12-24 on the 8-core machine: 26 s to install, 240 s to build (both fits, both
 sizings, both placements, the layouts and netlists), 211 s of tests and 21 s of sign-off.
