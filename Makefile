@@ -11,7 +11,7 @@ PYTHON3 ?= python3
 VENV := build/venv
 SIGNOFF ?= signoff
 
-CELLS := dac10_switch dac10_leg dac10_drive
+CELLS := dac10_switch dac10_leg dac10_drive dac10
 SIZES := layout/dac10/sizes.tcl
 
 # the committed fits in design/fits are held to these by sign-off
@@ -33,7 +33,7 @@ SIZE_dac10 := --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 SIZE_trim8 := --bits 8 --therm 2 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 
 .PHONY: all views fits update-fits sizing update-sizing placement update-placement emitted \
-	update-emitted layouts netlists signoff venv test clean
+	update-emitted layouts netlists signoff static venv test clean
 
 all: views signoff
 
@@ -97,6 +97,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES)
 # array's port pads, and draws its decoder from our own gates
 build/gds/dac10_drive.gds: layout/gates.tcl layout/dac10/ports.tcl build/gds/dac10_switch.gds
 
+# the top cell places the array and the drive as Magic saved them beside their GDS
+build/gds/dac10.gds: layout/dac10/ports.tcl build/gds/dac10_array.gds build/gds/dac10_drive.gds
+
 # each block's array from its emitted script
 build/gds/%_array.gds: layout/%/array.tcl layout/common.tcl $(SIZES)
 	@rm -rf build/mag/$*_array && mkdir -p build/mag/$*_array build/gds
@@ -117,8 +120,17 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES)
 build/netlist/dac10_drive.spice: xschem/dac10_switch.sch xschem/dac10_switch.sym \
 	$(wildcard xschem/dac10_inv.* xschem/dac10_nand*.* xschem/dac10_nor*.*) xschem/dac10_drive.sym
 
+# the top cell's schematic instantiates the array and the drive, with all that they hold
+build/netlist/dac10.spice: xschem/dac10_array.sch xschem/dac10_array.sym xschem/dac10_drive.sch \
+	xschem/dac10_drive.sym xschem/dac10_switch.sch xschem/dac10_switch.sym \
+	$(wildcard xschem/dac10_inv.* xschem/dac10_nand*.* xschem/dac10_nor*.*)
+
 signoff: views
 	$(SIGNOFF) run signoff/dac10.toml
+
+# every code of the extracted top cell at every corner and mismatch sample, outside CI
+static: views
+	$(SIGNOFF) run signoff/dac10_static.toml
 
 # the tool and its tests run in a virtual environment of their own
 venv: $(VENV)/installed

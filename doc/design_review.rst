@@ -629,6 +629,77 @@ in arithmetic on the switch cell's coordinates. The findings and what became of 
      - It is a dac10_switch in the drive with D on VSS, as the issue asks.
      - LVS of dac10_drive.
 
+Eighth review, the switch PMOS length
+-------------------------------------
+
+The drive's bench showed the off PMOS of every switch leaking from VREF at ff and 125 C: with
+VREF at 1.98 V the 29 switches drew 433 µA with every output low, more than the 200 µA of
+the iref row on their own. The planned change drew the switch PMOS longer than the minimum,
+sized the switch again at that length, and added the leakage of every off finger to the VREF
+current that `jeslad size` predicts. A fresh review pass was given the requirements (the
+architecture's sections on the block, its budget and sign-off, the locked limits and the
+sizing of that time) and this change. It worked cases in one-finger ngspice runs of the kit at
+every corner and temperature, in a nodal model of the whole DAC with the switch resistance
+and leakage at every code, and in driver transients. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The planned 0.18 µm is exactly where two of the kit's length bins meet for a 6 µm
+       pfet_01v8 finger, and ngspice picks the bin from how L is written. Written as 0.18 the
+       finger leaks 5.81 nA at ff and 125 C, written through a parameter 8.14 nA, and at ss,
+       −40 C and VREF 1.4 V its on-resistance reads 1184.1 Ω in one bin and 1205.3 Ω in the
+       other, which moved the worst systematic DNL of an 18-finger switch from −0.0746 to
+       −0.0756 LSB, across the 0.075 LSB share.
+     - medium
+     - The PMOS is drawn at 0.175 µm, inside one bin. It leaks 17.6 nA a finger at ff and
+       125 C, against 1.0 µA at 0.15 µm.
+     - test_switch_lengths_inside_one_model_bin in tests/test_size.py, which reads the kit's
+       bins.
+   * - E2
+     - The change planned about 0.44 µm of cell width a finger. The kit's rules give a
+       finger pitch of L + 0.28 µm, so a longer L widens every finger.
+     - low
+     - The switch cell draws every finger at max(L, 0.185) + 0.29 µm rounded up to 0.01 µm,
+       0.48 µm at both 0.15 and 0.175 µm, so the longer PMOS adds width only through its
+       count. The area model follows the drawn cell.
+     - The area row of dac10 under `signoff run`, against the sizing's estimate.
+   * - E3
+     - If the drive grows wider than the array, its columns leave their ports and the
+       routes between the cells differ in length. 0.0036 LSB of DNL per ohm of mismatch on
+       a thermometer leg.
+     - open
+     - The top cell straps every output with one length of met4, and the drive's jogs stay
+       on wide met3.
+     - The linearity rows of the extracted top cell.
+   * - E4
+     - The k/nf wiring term of `size` was fitted at 0.15 µm.
+     - open
+     - The contacts and diffusion strips, which that term holds, are drawn the same at
+       0.175 µm.
+     - test_sizing_on_resistance_against_the_extracted_switch, at the new size.
+   * - E5
+     - The n-well to substrate diode of the switch wells is not in the kit's MOSFET models.
+     - low
+     - Not estimated. Its current flows from VREF only through the wells' own junction.
+     - Not covered. Listed in the closing note of the issue that made the change.
+
+The review found these sound, with the figures of its own runs, none of them kept. With the
+leakage added at every code, the worst point of the iref row stays at ff and −40 C for every
+length from 0.17 µm up, where an off finger leaks less than 0.2 nA. At ff and 125 C the
+leakage adds at most 10.4 µA at the worst code. The leakage moves every low leg and every
+high leg alike, so it shifts the output and its gain but leaves the endpoint DNL and INL
+unchanged. With VREF at 1.4 V the off PMOS gate sits above its source and a finger leaks
+0.0015 to 0.0031 nA, so taking the figure at vdd errs high. The termination's NMOS is never
+off. The larger PMOS gate slows the switch output by under 0.2 ns at ss.
+
 Review case A2
 --------------
 

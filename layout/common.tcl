@@ -85,8 +85,14 @@ proc pin {name layer x1 y1 x2 y2} {
 # save the cell, write its GDS and stop on any DRC error of Magic's own rules.
 # The GDS is written before the check, because the full DRC style changes the CIF output style and drops the RPM layer.
 # The check runs on the cell as saved, with the generated device cells read back beside it.
-proc finish {cell} {
-    writeall force
+# A cell that places cells saved in other folders saves only itself, because writing those
+# again rounds their 5 nm coordinates to Magic's grid of this run.
+proc finish {cell {alone 0}} {
+    if {$alone} {
+        save $cell
+    } else {
+        writeall force
+    }
     load $cell
     set gds ../../gds/$cell.gds
     file delete -force $gds

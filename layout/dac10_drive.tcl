@@ -275,7 +275,9 @@ draw nwell [expr {$logic_x1 - 0.18}] [expr {$logic_bottom + [dict get $levels p_
 # Each output takes the lowest jog level at which its met3 jog and met4 risers keep clear of
 # those placed before it.
 set jog_low [expr {$top_row + 2.0}]
-set jog_levels 4
+set jog_levels 8
+# half-width of the met4 riser up to a port: ports on neighbouring strips stand 1.89 um apart
+set riser 0.6
 set out_top [expr {$jog_low + 3.2 * $jog_levels + 1.0}]
 set level_top 0
 proc apart {r s gap} {
@@ -283,17 +285,47 @@ proc apart {r s gap} {
     lassign $s c1 d1 c2 d2
     return [expr {$a2 + $gap <= $c1 || $c2 + $gap <= $a1 || $b2 + $gap <= $d1 || $d2 + $gap <= $b1}]
 }
-set placed [list]
+# An output whose column riser stands under another's port riser must jog below it, so the
+# outputs are placed in an order that puts every such output first.
+set middles [dict create]
+set ports [dict create]
 set k 0
 foreach output $outputs {
     lassign $output name port_x
     lassign [switch_pin LEG $k 1] l_x1 - l_x2 -
-    set middle [expr {($l_x1 + $l_x2) / 2.0}]
+    dict set middles $name [expr {($l_x1 + $l_x2) / 2.0}]
+    dict set ports $name $port_x
+    incr k
+}
+set order [list]
+set left [lmap output $outputs {lindex $output 0}]
+while {[llength $left]} {
+    set next ""
+    foreach name $left {
+        set under 0
+        foreach other $left {
+            if {$other ne $name && abs([dict get $middles $other] - [dict get $ports $name]) < 0.8 + $riser + 0.5} {
+                set under 1
+            }
+        }
+        if {!$under} { set next $name; break }
+    }
+    if {$next eq ""} {
+        puts "jeslad: the output jogs wait on each other in a loop: $left"
+        quit -noprompt
+    }
+    lappend order $next
+    set left [lsearch -all -inline -not -exact $left $next]
+}
+set placed [list]
+foreach name $order {
+    set port_x [dict get $ports $name]
+    set middle [dict get $middles $name]
     for {set level 0} {$level < $jog_levels} {incr level} {
         set jog_y [expr {$jog_low + 3.2 * $level}]
         set shapes [list \
             metal4 [list [expr {$middle - 0.8}] 0 [expr {$middle + 0.8}] [expr {$jog_y + 0.9}]] \
-            metal4 [list [expr {$port_x - 0.8}] [expr {$jog_y + 1.7}] [expr {$port_x + 0.8}] $out_top] \
+            metal4 [list [expr {$port_x - $riser}] [expr {$jog_y + 1.7}] [expr {$port_x + $riser}] $out_top] \
             metal3 [list [expr {min($middle, $port_x) - 0.8}] $jog_y [expr {max($middle, $port_x) + 0.8}] \
                 [expr {$jog_y + 2.6}]]]
         set clear 1
@@ -311,7 +343,6 @@ foreach output $outputs {
     lappend placed {*}$shapes
     dict set jog_of $name $jog_y
     set level_top [expr {max($level_top, $level)}]
-    incr k
 }
 set out_top [expr {$jog_low + 3.2 * ($level_top + 1) + 1.0}]
 
@@ -363,10 +394,13 @@ foreach output $outputs {
         dict set slice_end $name $x
         set d_middle [expr {($d_x1 + $d_x2) / 2.0}]
         dict lappend spans out $d_middle
+        dict set line_end $name $x
         dict for {net xs} $spans {
             set y [line_y [dict get $line_of $net]]
-            draw metal3 [expr {min([tcl::mathfunc::min {*}$xs]) - 0.22}] [expr {$y - 0.21}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.22}] [expr {$y + 0.21}]
+            set end [expr {[tcl::mathfunc::max {*}$xs] + 0.22}]
+            draw metal3 [expr {min([tcl::mathfunc::min {*}$xs]) - 0.22}] [expr {$y - 0.21}] $end \
+                [expr {$y + 0.21}]
+            dict set line_end $name [expr {max([dict get $line_end $name], $end)}]
         }
         set y [line_y 0]
         draw via2 [expr {$d_middle - 0.14}] [expr {$y - 0.14}] [expr {$d_middle + 0.14}] [expr {$y + 0.14}]
@@ -381,10 +415,11 @@ foreach output $outputs {
     draw metal4 [expr {$middle - 0.8}] [expr {$oy + 0.5}] [expr {$middle + 0.8}] [expr {$jog_y + 0.9}]
     draw via3 [expr {$middle - 0.6}] [expr {$jog_y + 0.1}] [expr {$middle + 0.6}] [expr {$jog_y + 0.8}]
     draw metal3 [expr {min($middle, $port_x) - 0.8}] $jog_y [expr {max($middle, $port_x) + 0.8}] [expr {$jog_y + 2.6}]
-    draw via3 [expr {$port_x - 0.6}] [expr {$jog_y + 1.8}] [expr {$port_x + 0.6}] [expr {$jog_y + 2.5}]
-    draw metal4 [expr {$port_x - 0.8}] [expr {$jog_y + 1.7}] [expr {$port_x + 0.8}] $out_top
-    pin $name metal4 [snap [expr {$port_x - 0.8}]] [snap [expr {$out_top - 0.6}]] \
-        [snap [expr {$port_x + 0.8}]] [snap $out_top]
+    draw via3 [expr {$port_x - $riser + 0.15}] [expr {$jog_y + 1.8}] [expr {$port_x + $riser - 0.15}] \
+        [expr {$jog_y + 2.5}]
+    draw metal4 [expr {$port_x - $riser}] [expr {$jog_y + 1.7}] [expr {$port_x + $riser}] $out_top
+    pin $name metal4 [snap [expr {$port_x - $riser}]] [snap [expr {$out_top - 0.6}]] \
+        [snap [expr {$port_x + $riser}]] [snap $out_top]
     incr k
 }
 
@@ -402,7 +437,8 @@ set k 0
 foreach output $outputs {
     set name [lindex $output 0]
     if {$name ne "term" && [lindex [lindex $outputs [expr {$k + 1}]] 0] ne "term"} {
-        set g1 [expr {[dict get $slice_end $name] + 0.45}]
+        # clear of the slice and of its channel lines, which can reach past it to the D pin
+        set g1 [expr {max([dict get $slice_end $name] + 0.45, [dict get $line_end $name] + 0.5)}]
         if {$k + 1 < $columns} {
             set g2 [expr {[lindex $col_ox [expr {$k + 1}]] - 1.25}]
         } else {
@@ -423,7 +459,11 @@ foreach output $outputs {
 set k [lsearch -index 0 $outputs term]
 lassign [column_origin $k 1] ox -
 set tab_x1 [expr {$ox - 0.8}]
-set tab_x2 [expr {$ox + 10.5}]
+if {$k + 1 < $columns} {
+    set tab_x2 [expr {[lindex $col_ox [expr {$k + 1}]] - 1.7}]
+} else {
+    set tab_x2 [expr {$ox + $pitch - 1.7}]
+}
 draw metal3 $tab_x1 [expr {$logic_bottom - 0.3}] $tab_x2 $sheet_y1
 foreach {a b} [segments [expr {$tab_x1 + 0.3}] [expr {$tab_x2 - 0.3}]] {
     draw via1 $a [expr {$logic_bottom + 0.11}] $b [expr {$logic_bottom + 0.37}]
@@ -438,4 +478,4 @@ pin VREF metal5 -2 [snap [expr {($sheet_y1 + $sheet_y2) / 2.0 - 1.0}]] 2 \
 pin VDD metal1 [snap $logic_x1] [snap [expr {$logic_top - 0.48}]] [snap [expr {$logic_x1 + 1.0}]] \
     [snap $logic_top]
 
-finish dac10_drive
+finish dac10_drive 1

@@ -76,7 +76,9 @@ proc finger_array {type x0 y0 nf w l flip} {
     set last [expr {$first + ($nf - 1) * $pitch}]
     for {set i 0} {$i < $nf} {incr i} {
         set gate_centre [expr {$first + $i * $pitch}]
-        paint_at poly [expr {$gate_centre - $l / 2.0}] [{*}$to_global -0.13] [expr {$gate_centre + $l / 2.0}] $bar
+        # both edges on the 5 nm grid at exactly l apart, since a centred 0.175 um gate would round to 0.17 or 0.18
+        set gate_x1 [expr {round(($gate_centre - $l / 2.0) * 200) / 200.0}]
+        paint_at poly $gate_x1 [{*}$to_global -0.13] [expr {$gate_x1 + $l}] $bar
         paint_at pc [expr {$gate_centre - 0.085}] [expr {$bar - 0.085}] [expr {$gate_centre + 0.085}] [expr {$bar + 0.085}]
         paint_at mcon [expr {$gate_centre - 0.085}] [expr {$bar - 0.085}] [expr {$gate_centre + 0.085}] [expr {$bar + 0.085}]
     }
@@ -127,8 +129,8 @@ set well_space 1.27
 # rows: NMOS from y 0 up, PMOS above the guard ring, gates facing each other
 set driver_n_length [finger_length $driver_nmos_nf $driver_l]
 set driver_p_length [finger_length $driver_pmos_nf $driver_l]
-set switch_n_length [finger_length $switch_nmos_nf $switch_l]
-set switch_p_length [finger_length $switch_pmos_nf $switch_l]
+set switch_n_length [finger_length $switch_nmos_nf $switch_nmos_l]
+set switch_p_length [finger_length $switch_pmos_nf $switch_pmos_l]
 set driver_length [expr {max($driver_n_length, $driver_p_length)}]
 set switch_length [expr {max($switch_n_length, $switch_p_length)}]
 
@@ -146,9 +148,9 @@ set leg_x [expr {$switch_x + $switch_length + 0.2}]
 
 # devices
 set mdn [finger_array n $driver_x 0 $driver_nmos_nf $driver_nmos_wf $driver_l 0]
-set msn [finger_array n $switch_x 0 $switch_nmos_nf $switch_nmos_wf $switch_l 0]
+set msn [finger_array n $switch_x 0 $switch_nmos_nf $switch_nmos_wf $switch_nmos_l 0]
 set mdp [finger_array p $driver_x $p_bottom $driver_pmos_nf $driver_pmos_wf $driver_l 1]
-set msp [finger_array p $switch_x $p_bottom $switch_pmos_nf $switch_pmos_wf $switch_l 1]
+set msp [finger_array p $switch_x $p_bottom $switch_pmos_nf $switch_pmos_wf $switch_pmos_l 1]
 
 # VSS guard ring around both NMOS
 # Only its lower side gets met1, because the gate links cross the upper side on met1.

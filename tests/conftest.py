@@ -82,21 +82,23 @@ def read_figures(text):
     return figures
 
 
-def signoff_sim(bench, schematic, timeout=1800):
-    """One dac10 bench at tt through signoff sim: the run folder at 27 C, and the figures of
-    its run log and of its post script's log where it has one."""
+def signoff_sim(bench, schematic, timeout=1800, config="signoff/dac10.toml"):
+    """One dac10 bench at tt and 27 C through signoff sim, without mismatch samples: the run
+    folder, and the figures of its run log and of its post script's log where it has one."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH; the test cannot run without it")
-    command = ["signoff", "sim", "signoff/dac10.toml", bench, "--corner", "tt"]
+    command = ["signoff", "sim", config, bench, "--corner", "tt", "--at", "temp=27",
+               "--samples", "0"]
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    folder = ROOT / "build" / "signoff" / f"dac10.sim.{bench}" / "spec" / bench / "tt_temp_27"
+    name = Path(config).stem
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / "tt_temp_27.0"
     figures = {}
-    for name in ("run.log", "post.log"):
-        if (folder / name).exists():
-            figures.update(read_figures((folder / name).read_text()))
+    for log in ("run.log", "post.log"):
+        if (folder / log).exists():
+            figures.update(read_figures((folder / log).read_text()))
     assert figures, f"no figures in {folder}"
     return folder, figures
 

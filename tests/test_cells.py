@@ -134,11 +134,11 @@ def test_switch_bench_against_unit_devices(netlists, tmp_path):
 .param wn = {size['switch_nmos_wf']} wp = {size['switch_pmos_wf']}
 vref vref 0 1.8
 vrefl vrefl 0 1.4
-xn dn vref 0 0 sky130_fd_pr__nfet_01v8 L={size['switch_l']} W={{wn}} nf=1 nrd={{0.29 / wn}} nrs={{0.29 / wn}}
+xn dn vref 0 0 sky130_fd_pr__nfet_01v8 L={size['switch_nmos_l']} W={{wn}} nf=1 nrd={{0.29 / wn}} nrs={{0.29 / wn}}
 vn dn 0 0.01
-xp dp 0 vref vref sky130_fd_pr__pfet_01v8 L={size['switch_l']} W={{wp}} nf=1 nrd={{0.29 / wp}} nrs={{0.29 / wp}}
+xp dp 0 vref vref sky130_fd_pr__pfet_01v8 L={size['switch_pmos_l']} W={{wp}} nf=1 nrd={{0.29 / wp}} nrs={{0.29 / wp}}
 vp vref dp 0.01
-xpl dpl 0 vrefl vrefl sky130_fd_pr__pfet_01v8 L={size['switch_l']} W={{wp}} nf=1 nrd={{0.29 / wp}} nrs={{0.29 / wp}}
+xpl dpl 0 vrefl vrefl sky130_fd_pr__pfet_01v8 L={size['switch_pmos_l']} W={{wp}} nf=1 nrd={{0.29 / wp}} nrs={{0.29 / wp}}
 vpl vrefl dpl 0.01
 .control
 op

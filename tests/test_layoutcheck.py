@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -112,6 +113,21 @@ def test_built_leg_passes(leg):
     result = run(leg)
     assert result.returncode == 0, result.stderr
     assert "12 res_high_po strips" in result.stdout
+    assert "2 at the left end, 2 at the right" in result.stdout
+    assert "closed on tap (65/44) and on met1 (68/20)" in result.stdout
+
+
+def test_built_top_cell_passes():
+    """The array inside dac10, beside the drive's own taps and rings, as CI builds it."""
+    top = ROOT / "build" / "gds" / "dac10.gds"
+    result = subprocess.run(["make", "build/gds/dac10.gds"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not top.exists():
+        pytest.fail(f"make build/gds/dac10.gds failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    placement = ROOT / "design" / "dac10" / "placement.toml"
+    strips = len(tomllib.loads(placement.read_text())["row"]["strips"])
+    result = run(top, placement=placement)
+    assert result.returncode == 0, result.stderr
+    assert f"cell dac10: {strips} res_high_po strips" in result.stdout
     assert "2 at the left end, 2 at the right" in result.stdout
     assert "closed on tap (65/44) and on met1 (68/20)" in result.stdout
 

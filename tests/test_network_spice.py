@@ -122,7 +122,7 @@ def test_outputs_match_ngspice(unit, tmp_path):
 def test_small_case_matches_at_every_code(unit, tmp_path):
     """The script's smaller network agrees with the model's at all of its codes."""
     bits, therm = 5, 2
-    text = generate("--bits", str(bits), "--therm", str(therm), "--branch", "2")
+    text = generate("--bits", str(bits), "--therm", str(therm), "--branch", "2", "--top", "8")
     net = network.segmented(bits, therm, network.Allocation(8, 4))
     codes = range(2 ** bits)
     model = network.solve(net, unit.resistance(L, 27), RON_HIGH, RON_HIGH, VREF,

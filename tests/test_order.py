@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jeslad import network, order
+from jeslad import network, order, routing
 from jeslad.order import OrderError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -235,15 +235,15 @@ def test_channels_and_straps_of_dac10():
     sides = {e.name: side for e, side in zip(scorer.elements, scorer.sides)}
     # a leg starts at its switch in the bottom channel and ends at OUT in the bottom channel
     assert sides["leg3"] == ["bottom", "top", "bottom", "top", "bottom"]
-    # the branch of three groups is turned so that OUT lands in the bottom channel
-    assert sides["branch"] == ["top", "bottom", "top", "bottom"]
+    # the branch of two groups starts at n6 and ends at OUT, both in the bottom channel
+    assert sides["branch"] == ["bottom", "top", "bottom"]
     # a one-unit series R joins n(k-1) below to n(k) above, where bit k ends below, so the
-    # strap at n(k) carries the series R's current; n6 has bit 6 below against series 6 and
-    # the branch above
-    expected = {f"series{k}": 1 for k in range(1, 6)} | {"bit6": 1}
+    # strap at n(k) carries the series R's current; n6 has bit 6 and the branch below and
+    # series 6 above
+    expected = {f"series{k}": 1 for k in range(1, 7)}
     assert {name: count for name, count in scorer.straps.items() if count} == expected
-    # met3 at 0.047 ohm per square over a 93.6 um strip and two 3.33 um heads, 1 um wide
-    assert scorer.geometry.strap_ohm == pytest.approx(0.047 * (93.6 + 2 * 3.33), rel=1e-9)
+    # met3 at 0.047 ohm per square over a 122.2 um strip and two 3.33 um heads, 1 um wide
+    assert scorer.geometry.strap_ohm == pytest.approx(0.047 * (122.2 + 2 * 3.33), rel=1e-9)
     # 1 um tracks at 0.14 um spacing: 22 of them take 25.08 um, 23 would take 26.22 um
     assert scorer.geometry.tracks_max == 22
 
@@ -327,10 +327,10 @@ def test_sheet_resistance_scales_the_track_wiring():
     slot = order.load_placement(DAC10)[2]
     wire, _ = kit_scorer.wiring(slot)
     doubled, _ = double.wiring(slot)
-    # legs have no strap, so their track wiring doubles; bit 6 keeps its 4.7 ohm strap
+    # legs have no strap, so their track wiring doubles; series 1 keeps its 6.1 ohm strap
     assert doubled["leg2"] == pytest.approx(2 * wire["leg2"])
     strap = kit_scorer.geometry.strap_ohm
-    assert doubled["bit6"] - strap == pytest.approx(2 * (wire["bit6"] - strap))
+    assert doubled["series1"] - strap == pytest.approx(2 * (wire["series1"] - strap))
 
 
 def test_search_that_runs_out_of_passes_fails():
@@ -359,7 +359,7 @@ def test_committed_dac10_placement_meets_its_aims(note):
     assert score.misses() == []
     # the array's own row: the legs and the branch within 5 ohm, every leg within 20 ohm
     assert score.spread <= order.ARRAY_SPREAD and max(score.wire.values()) <= order.WIRE_MAX
-    assert scorer.units == 93
+    assert scorer.units == 82
 
 
 def test_review_c2_centre_placement_against_the_committed_one(note):
@@ -514,11 +514,11 @@ def test_bad_place_inputs_fail_and_write_nothing(tmp_path, args, says):
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("branch_units = 9", "branch_units = 5", "an R is k² units"),
-    ("units = 93", "units = 92", "allocates 92 units"),
+    ("branch_units = 4", "branch_units = 5", "an R is k² units"),
+    ("units = 82", "units = 81", "allocates 81 units"),
     ("r_ohm = ", "r_ohm = -", "r_unit of"),
     ('device = "res_high_po"', 'device = "nokit_res"', "no device that the tool knows"),
-    ("l_um = 93.6", "", "has no l_um"),
+    ("l_um = 122.2", "", "has no l_um"),
     ("[allocation]", "[allocations]", "has no allocation"),
 ])
 def test_garbled_sizing_fails_and_writes_nothing(tmp_path, old, new, says):
@@ -531,3 +531,43 @@ def test_garbled_sizing_fails_and_writes_nothing(tmp_path, old, new, says):
     assert result.returncode == 1
     assert says in result.stderr
     assert not out.exists()
+
+
+# a swap whose tracks overflow a channel
+
+class StubScore:
+    def __init__(self, value):
+        self.value = value
+
+    def key(self):
+        return (self.value,)
+
+
+class StubScorer:
+    """Three units of three elements; a placement scores by the position of unit 0, and one
+    placement cannot be routed."""
+    units = 3
+    element_index = [0, 1, 2]
+
+    def __init__(self, unroutable):
+        self.unroutable = tuple(unroutable)
+
+    def scoring(self, slot):
+        if tuple(slot) == self.unroutable:
+            raise routing.RoutingError("the top channel needs 23 tracks, more than the 22 it holds")
+        return StubScore(float(list(slot).index(min(slot))))
+
+
+def test_trial_key_of_an_unroutable_placement_is_none():
+    scorer = StubScorer([1, 0, 2])
+    assert order.trial_key(scorer.scoring, np.array([1, 0, 2])) is None
+    assert order.trial_key(scorer.scoring, np.array([0, 1, 2])) == (0.0,)
+
+
+def test_descent_skips_a_lower_swap_that_cannot_be_routed():
+    # from [2, 1, 0] the swap of units 0 and 2 would reach the lowest score, but that
+    # placement overflows a channel; the descent takes the routable swap of units 1 and 2
+    scorer = StubScorer([0, 1, 2])
+    slot, passes, raising, equal = order.descend(scorer, [2, 1, 0], scorer.scoring, 5, "")
+    assert list(slot) != [0, 1, 2]
+    assert list(slot).index(0) < 2

@@ -14,8 +14,8 @@ C {iopin.sym} -200 -110 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -90 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MDP L="tcleval($driver_l)" W="tcleval([expr $driver_pmos_nf*$driver_pmos_wf])" nf="tcleval($driver_pmos_nf)" mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MDN L="tcleval($driver_l)" W="tcleval([expr $driver_nmos_nf*$driver_nmos_wf])" nf="tcleval($driver_nmos_nf)" mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MSP L="tcleval($switch_l)" W="tcleval([expr $switch_pmos_nf*$switch_pmos_wf])" nf="tcleval($switch_pmos_nf)" mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MSN L="tcleval($switch_l)" W="tcleval([expr $switch_nmos_nf*$switch_nmos_wf])" nf="tcleval($switch_nmos_nf)" mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MSP L="tcleval($switch_pmos_l)" W="tcleval([expr $switch_pmos_nf*$switch_pmos_wf])" nf="tcleval($switch_pmos_nf)" mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MSN L="tcleval($switch_nmos_l)" W="tcleval([expr $switch_nmos_nf*$switch_nmos_wf])" nf="tcleval($switch_nmos_nf)" mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=DB}

@@ -2,10 +2,11 @@
 # dac10 device sizes, um
 
 # leg switch, one finger width each
-set switch_l 0.15
-set switch_nmos_nf 13
+set switch_nmos_l 0.15
+set switch_nmos_nf 11
 set switch_nmos_wf 2
-set switch_pmos_nf 15
+set switch_pmos_l 0.175
+set switch_pmos_nf 13
 set switch_pmos_wf 6
 
 # gate driver on vdd
@@ -17,4 +18,4 @@ set driver_pmos_wf 4
 
 # resistor unit, res_high_po
 set unit_w 1.41
-set unit_l 93.6
+set unit_l 122.2

@@ -45,7 +45,7 @@ def load_sizing(path):
 
 
 # sizing table -> keys that the Tcl reads
-SIZES = {"switch": ("l_um", "nmos_fingers", "nmos_finger_um", "pmos_fingers", "pmos_finger_um",
+SIZES = {"switch": ("nmos_l_um", "pmos_l_um", "nmos_fingers", "nmos_finger_um", "pmos_fingers", "pmos_finger_um",
                     "driver_l_um", "driver_nmos_fingers", "driver_nmos_finger_um",
                     "driver_pmos_fingers", "driver_pmos_finger_um"),
          "unit": ("w_um", "l_um")}
@@ -57,9 +57,10 @@ def sizes_tcl(data, command, source):
              f"# {data['name']} device sizes, um",
              "",
              "# leg switch, one finger width each",
-             f"set switch_l {switch['l_um']:g}",
+             f"set switch_nmos_l {switch['nmos_l_um']:g}",
              f"set switch_nmos_nf {switch['nmos_fingers']}",
              f"set switch_nmos_wf {switch['nmos_finger_um']:g}",
+             f"set switch_pmos_l {switch['pmos_l_um']:g}",
              f"set switch_pmos_nf {switch['pmos_fingers']}",
              f"set switch_pmos_wf {switch['pmos_finger_um']:g}",
              "",

@@ -8,7 +8,7 @@ linear in its length in the kit's model, so two lengths of each width serve ever
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -39,8 +39,12 @@ VREF_LOW = 1.4
 VOLTS = 0.01
 AC_HZ = 1e6
 
-# leg switch: finger widths and length of the switch, and the driver that the sizing keeps
-SWITCH_L = 0.15
+# leg switch: finger widths and lengths of the switch, and the driver that the sizing keeps.
+# The PMOS is longer than the minimum because an off PMOS finger at the minimum length leaks
+# about 1 uA at ff, 125 C and 1.98 V, 433 uA from VREF over the whole switch row. 0.175 um
+# leaks 18 nA and stays inside one of the kit's length bins, which change at 0.18 um.
+SWITCH_NMOS_L = 0.15
+SWITCH_PMOS_L = 0.175
 NMOS_FINGER = 2.0
 PMOS_FINGER = 6.0
 NMOS_FINGERS = range(1, 41)
@@ -126,8 +130,9 @@ def switch(suffix, d, leg, vref, nmos, pmos):
                                                 ("MSN", "0", "nfet", nmos, NMOS_FINGER)):
         half = extracted_wiring(kind, fingers) / 2
         drain, source = f"{name.lower()}d{suffix}", f"{name.lower()}s{suffix}"
+        length = SWITCH_PMOS_L if kind == "pfet" else SWITCH_NMOS_L
         lines += [FET.format(name=f"X{name}{suffix}", d=drain, g=gate, s=source, b=supply,
-                             kind=kind, l=SWITCH_L, w=f"{fingers * finger:g}", nf=fingers,
+                             kind=kind, l=length, w=f"{fingers * finger:g}", nf=fingers,
                              squares=""),
                   f"R{name}D{suffix} {leg} {drain} {half:.6g}",
                   f"R{name}S{suffix} {source} {supply} {half:.6g}"]
@@ -268,7 +273,8 @@ def line(x, y):
 
 @dataclass
 class SwitchTable:
-    """Ron and output capacitance of the switch by finger count, at one corner, by temperature."""
+    """Ron and output capacitance of the switch by finger count, at one corner, by temperature,
+    and the leakage of one off finger of each device with VREF at vdd."""
     corner: Corner
     # temp -> array indexed by fingers − 1
     ron_n: dict
@@ -276,6 +282,9 @@ class SwitchTable:
     ron_p_low: dict
     c_n: dict
     c_p: dict
+    # temp -> amperes from VREF through one off finger
+    leak_n: dict = field(default_factory=dict)
+    leak_p: dict = field(default_factory=dict)
 
     def at(self, temp, nmos, pmos, low=False):
         """(Ron_p, Ron_n, C_out) of a switch of nmos and pmos fingers."""
@@ -298,7 +307,16 @@ def switch_deck(corner):
         lines += switch(f"q{n}", "vdd", f"lq{n}", "vrefl", NMOS_FINGERS[0], n)
         lines += [f"vp{n} vref lp{n} dc {VOLTS} ac 1", f"vq{n} vrefl lq{n} dc {VOLTS}"]
         names += [f"vp{n}", f"vq{n}"]
-    ac = [name for name in names if not name.startswith("vq")]
+    # one off finger of each device: the PMOS of a low switch with its gate on VDD = VREF, and
+    # the NMOS of a high one with its drain at VREF
+    lines += [FET.format(name="XLP", d="lpd", g="vref", s="vref", b="vref", kind="pfet",
+                         l=SWITCH_PMOS_L, w=f"{PMOS_FINGER:g}", nf=1, squares=""),
+              "vlp lpd 0 0",
+              FET.format(name="XLN", d="lnd", g="0", s="0", b="0", kind="nfet",
+                         l=SWITCH_NMOS_L, w=f"{NMOS_FINGER:g}", nf=1, squares=""),
+              "vln vref lnd 0"]
+    names += ["vlp", "vln"]
+    ac = [name for name in names if not name.startswith(("vq", "vl"))]
     at_temp = lambda temp: (["op"] + [f"print {name}#branch" for name in names]
                             + [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
                             + [f"print imag({name}#branch)" for name in ac])
@@ -319,6 +337,9 @@ def switch_table(corner, folder):
     def cap(name, temp):
         return abs(value(points, temp, f"imag({name}#branch)", title)) / (2 * math.pi * AC_HZ)
 
+    def leak(name, temp):
+        return abs(value(points, temp, f"{name}#branch", title))
+
     for temp in TEMPS:
         table.ron_n[temp] = np.array([ron(f"vn{n}", temp) for n in NMOS_FINGERS])
         table.ron_p[temp] = np.array([ron(f"vp{n}", temp) for n in PMOS_FINGERS])
@@ -329,6 +350,8 @@ def switch_table(corner, folder):
         c_p = np.array([cap(f"vp{n}", temp) for n in PMOS_FINGERS])
         table.c_n[temp] = c_n - (c_p[0] + c_n[0]) / 4
         table.c_p[temp] = c_p - (c_p[0] + c_n[0]) / 4
+        table.leak_p[temp] = leak("vlp", temp)
+        table.leak_n[temp] = leak("vln", temp)
     return table
 
 

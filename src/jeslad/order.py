@@ -687,6 +687,15 @@ def search(scorer, seed=1, steps=30000, passes=40, progress=None):
     return slot, Search(SEARCH, seed, steps, done, raising + equal, raising, equal)
 
 
+def trial_key(scoring, slot):
+    """The score key of a trial placement, or None where its tracks overflow a channel, so
+    that the placement cannot be drawn and the swap counts as one that raises the score."""
+    try:
+        return scoring(slot).key()
+    except routing.RoutingError:
+        return None
+
+
 def descend(scorer, slot, scoring, passes, what, progress=None):
     """Swap descent from a placement under one scoring, until a whole pass over every swap of
     two units of different elements takes nothing: the placement, the passes, and the swaps
@@ -699,8 +708,8 @@ def descend(scorer, slot, scoring, passes, what, progress=None):
         taken = raising = 0
         for a, b in pairs:
             slot[[a, b]] = slot[[b, a]]
-            trial = scoring(slot).key()
-            sense = compare(trial, key)
+            trial = trial_key(scoring, slot)
+            sense = 1 if trial is None else compare(trial, key)
             if sense < 0:
                 key, taken = trial, taken + 1
             else:
@@ -723,7 +732,8 @@ def swap_scores(scorer, slot, key, routed=False):
     result = []
     for a, b in different_pairs(scorer):
         slot[[a, b]] = slot[[b, a]]
-        result.append(((a, b), compare(scoring(slot).key(), key)))
+        trial = trial_key(scoring, slot)
+        result.append(((a, b), 1 if trial is None else compare(trial, key)))
         slot[[a, b]] = slot[[b, a]]
     return result
 

@@ -287,6 +287,20 @@ def measure(fits, work, jobs=1, report=progress):
                {name: kit_coefficients(name) for name in devices})
 
 
+def leakage(net, codes, table, temp, nmos, pmos):
+    """Current from VREF through the off devices at each code, amperes.
+
+    A low switch's PMOS and a high switch's NMOS are off, and the termination's PMOS is always
+    off. The leakage is the one measured with VREF at vdd, which errs high at a lower VREF,
+    where the off PMOS gate sits above its source.
+    """
+    states = net.states(codes)
+    copies = np.array([switch.copies for switch in net.switches])
+    pmos_off = ((~states) * copies).sum(axis=1) * pmos
+    nmos_off = (states * copies).sum(axis=1) * nmos
+    return pmos_off * table.leak_p[temp] + nmos_off * table.leak_n[temp]
+
+
 def matching_pmos(table, nmos):
     """PMOS fingers whose Ron at tt, 27 C and VREF = vdd is nearest the NMOS's."""
     target = table.ron_n[27][kit.NMOS_FINGERS.index(nmos)]
@@ -386,10 +400,12 @@ class Sizer:
             units = self.tables(candidate)[corner.name]
             r = units.resistance(l, temp)
             vref = VREF_LOW if low else corner.vdd
-            ron_p, ron_n, _ = self.kit.switches[corner.name].at(temp, nmos, pmos, low=low)
+            table = self.kit.switches[corner.name]
+            ron_p, ron_n, _ = table.at(temp, nmos, pmos, low=low)
             solution = network.solve(net, r, ron_p, ron_n, vref, adjoint=False)
             dnl, inl = network.dnl_inl(solution.out)
-            current = network.vref_current(solution, ron_p).max()
+            current = (network.vref_current(solution, ron_p)
+                       + leakage(net, solution.codes, table, temp, nmos, pmos)).max()
             yield (Point(corner.name, temp, vref), dnl.min(), dnl.max(), inl.min(), inl.max(),
                    current)
 
@@ -804,7 +820,8 @@ def sizing_file(result, command):
     lines += ["",
               "# one ladder switch; a thermometer leg has three in parallel",
               "[switch]",
-              f"l_um = {number(kit.SWITCH_L)}",
+              f"nmos_l_um = {number(kit.SWITCH_NMOS_L)}",
+              f"pmos_l_um = {number(kit.SWITCH_PMOS_L)}",
               f"nmos_fingers = {chosen.nmos}",
               f"nmos_finger_um = {number(kit.NMOS_FINGER)}",
               f"pmos_fingers = {chosen.pmos}",
@@ -891,8 +908,9 @@ def report(result):
     lines = [f"{request.name}: {request.bits} bits, {request.therm} thermometer, "
              f"{chosen.units} units of {chosen.device} {chosen.w:g} x {chosen.l:g} um, "
              f"{chosen.allocation.name}",
-             f"switch: NMOS {chosen.nmos} x {kit.NMOS_FINGER:g} um, PMOS {chosen.pmos} x "
-             f"{kit.PMOS_FINGER:g} um, L {kit.SWITCH_L:g} um; thermometer legs three in parallel",
+             f"switch: NMOS {chosen.nmos} x {kit.NMOS_FINGER:g} um, L {kit.SWITCH_NMOS_L:g} um, "
+             f"PMOS {chosen.pmos} x {kit.PMOS_FINGER:g} um, L {kit.SWITCH_PMOS_L:g} um; "
+             "thermometer legs three in parallel",
              f"{'row':<11} {'predicted':>10} {'limit':>9}  unit  worst case"]
     for row in ROWS:
         digits = ".0f" if row.name == "area" else ".4g"

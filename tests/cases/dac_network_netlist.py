@@ -24,7 +24,7 @@ def switch(lines, name, copies):
     lines.append(f"vdrv_{name} drv_{name} 0 {{vref*b_{name}}}")
 
 
-def netlist(bits, therm, command, branch=3, length=93.6):
+def netlist(bits, therm, command, branch=2, length=122.2, top=2):
     ladder = bits - therm
     if therm < 0 or ladder < 1:
         raise SystemExit(f"{bits} bits with {therm} thermometer bits leave no ladder")
@@ -43,7 +43,7 @@ def netlist(bits, therm, command, branch=3, length=93.6):
     # ladder
     for k, name in enumerate(ladder_bits):
         switch(lines, name, 1)
-        if k == ladder - 1 and ladder > 1:
+        if k == ladder - 1 and ladder > 1 and top == 8:
             pairs(lines, name, f"sw_{name}", f"n{k}", 4)
         else:
             unit(lines, f"{name}_u1", f"sw_{name}", f"{name}_n1")
@@ -65,18 +65,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bits", type=int, default=10)
     parser.add_argument("--therm", type=int, default=3)
-    parser.add_argument("--branch", type=int, default=3,
+    parser.add_argument("--branch", type=int, default=2,
                         help="series groups in the branch R, each of as many parallel units")
-    parser.add_argument("--length", type=float, default=93.6, help="unit length, um")
+    parser.add_argument("--length", type=float, default=122.2, help="unit length, um")
+    parser.add_argument("--top", type=int, choices=(2, 8), default=2,
+                        help="units of the top ladder bit: two in series, or four pairs")
     args = parser.parse_args()
     command = "python tests/cases/dac_network_netlist.py"
     if (args.bits, args.therm) != (10, 3):
         command += f" --bits {args.bits} --therm {args.therm}"
-    if args.branch != 3:
+    if args.branch != 2:
         command += f" --branch {args.branch}"
-    if args.length != 93.6:
+    if args.length != 122.2:
         command += f" --length {args.length:g}"
-    sys.stdout.write(netlist(args.bits, args.therm, command, args.branch, args.length))
+    if args.top != 2:
+        command += f" --top {args.top}"
+    sys.stdout.write(netlist(args.bits, args.therm, command, args.branch, args.length, args.top))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,340 @@
+"""The carries post script: its code set, its figures against the full linearity bench's at the
+same steps and codes, the budget limits just past and just inside, inputs that must fail, and the
+deck's bit sources."""
+
+import importlib.util
+import os
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, bench_deck, read_figures, run_ngspice
+
+CASES = ROOT / "tests" / "cases" / "carries"
+SCRIPT = ROOT / "benches" / "carries.py"
+LINEARITY = ROOT / "benches" / "linearity.py"
+VREF = 1.8
+LSB = VREF / 1024
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+carries = load("carries", SCRIPT)
+linearity = load("linearity", LINEARITY)
+CODES = carries.CODES
+
+# the budget rows' limits, as the full bench's sign-off holds them
+ROWS = {row["name"]: row for row in
+        tomllib.loads((ROOT / "signoff" / "dac10_static.toml").read_text())["spec"]}
+DNL_HIGH = ROWS["budget_dnl_high"]["max"]
+DNL_LOW = ROWS["budget_dnl_low"]["min"]
+INL_HIGH = ROWS["budget_inl_high"]["max"]
+INL_LOW = ROWS["budget_inl_low"]["min"]
+
+
+def transfer(steps=None, offset=0.0):
+    """Output at every code from step sizes in LSB, ideal where not given."""
+    sizes = np.ones(1023)
+    for index, size in (steps or {}).items():
+        sizes[index - 1] = size
+    return offset + LSB * np.concatenate([[0.0], np.cumsum(sizes)])
+
+
+def write_rows(path, values, current=None):
+    """A wrdata file of the values, one row for each index of the sweep."""
+    current = np.full(len(values), -100e-6) if current is None else current
+    rows = [" v-sweep v(out) v(vref) i(vvref)"]
+    rows += [f" {k} {v:.12e} {VREF} {i:.12e}" for k, (v, i) in enumerate(zip(values, current))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_data(folder, vout):
+    """The set's codes of a transfer over every code, as the carries deck writes them."""
+    write_rows(folder / carries.DATA_FILE, [vout[code] for code in CODES])
+
+
+def post(folder, script=SCRIPT):
+    """Run a post script in the folder: exit code, figures printed and stderr."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(script), "post"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    return result.returncode, read_figures(result.stdout), result.stderr
+
+
+def judged(folder, vout):
+    write_data(folder, vout)
+    code, figures, errors = post(folder)
+    assert code == 0, errors
+    return figures
+
+
+def read_codes(path):
+    """Code -> the other fields of a per-code file, as written."""
+    lines = path.read_text().splitlines()
+    return lines[0], {int(line.split(",")[0]): line.split(",")[1:] for line in lines[1:]}
+
+
+# the code set and its judged steps
+
+def test_code_set(note):
+    assert CODES == sorted(set(CODES))
+    assert CODES[0] == 0 and CODES[-1] == 1023
+    into = [CODES[i] for i in linearity.judged(CODES)]
+    assert into == [1, 2, 3, 4, 8, 16] + [32 * k for k in range(1, 32)]
+    assert set(CODES) == ({0, 1023} | {1, 2, 3, 4, 7, 8, 15, 16}
+                          | {32 * k - 1 for k in range(1, 32)} | {32 * k for k in range(1, 32)})
+    note(f"carries: {len(CODES)} codes, {len(into)} judged steps")
+
+
+# a wide and a narrow judged step in both orders, the endpoint LSB unchanged
+
+@pytest.mark.parametrize("steps", [{64: 1.51, 128: 0.49}, {64: 0.49, 128: 1.51}])
+def test_dnl_pair(tmp_path, steps):
+    vout = transfer(steps)
+    assert linearity.endpoint_lsb([vout[code] for code in CODES], CODES) == pytest.approx(
+        LSB, rel=1e-12)
+    figures = judged(tmp_path, vout)
+    assert figures["dnl_max"] == pytest.approx(0.51, abs=1e-6)
+    assert figures["dnl_min"] == pytest.approx(-0.51, abs=1e-6)
+    assert figures["reversals"] == 0
+
+
+# the budget limits, a DNL step into code 256 and an INL bow peaking at code 512, each a
+# thousandth of the limit past it and inside it
+
+@pytest.mark.parametrize("share", [1.001, 0.999])
+@pytest.mark.parametrize("limit", [DNL_HIGH, DNL_LOW])
+def test_dnl_limit(tmp_path, limit, share):
+    error = limit * share
+    figures = judged(tmp_path, transfer({256: 1 + error, 257: 1 - error}))
+    found = figures["dnl_max"] if limit > 0 else figures["dnl_min"]
+    assert found == pytest.approx(error, abs=1e-6)
+    assert (abs(found) > abs(limit)) == (share > 1)
+
+
+@pytest.mark.parametrize("share", [1.001, 0.999])
+@pytest.mark.parametrize("limit", [INL_HIGH, INL_LOW])
+def test_inl_limit(tmp_path, limit, share):
+    bow = limit * share
+    steps = {k: 1 + bow / 16 for k in range(497, 513)}
+    steps |= {k: 1 - bow / 16 for k in range(513, 529)}
+    figures = judged(tmp_path, transfer(steps))
+    found = figures["inl_max"] if limit > 0 else figures["inl_min"]
+    assert found == pytest.approx(bow, abs=1e-6)
+    assert (abs(found) > abs(limit)) == (share > 1)
+    assert abs(figures["dnl_max"]) < abs(DNL_HIGH) and abs(figures["dnl_min"]) < abs(DNL_LOW)
+
+
+# reversals, on judged steps only
+
+def test_no_reversal(tmp_path):
+    figures = judged(tmp_path, transfer(offset=3e-4))
+    assert figures["reversals"] == 0
+    assert figures["dnl_max"] == pytest.approx(0, abs=1e-6)
+    assert figures["dnl_min"] == pytest.approx(0, abs=1e-6)
+    assert figures["inl_max"] == pytest.approx(0, abs=1e-6)
+    assert figures["inl_min"] == pytest.approx(0, abs=1e-6)
+
+
+def test_one_reversal(tmp_path):
+    figures = judged(tmp_path, transfer({96: -0.2, 97: 2.2}))
+    assert figures["reversals"] == 1
+    assert figures["dnl_min"] == pytest.approx(-1.2, abs=1e-6)
+
+
+def test_flat_step_is_a_reversal(tmp_path):
+    figures = judged(tmp_path, transfer({160: 0.0, 161: 2.0}))
+    assert figures["reversals"] == 1
+    assert figures["dnl_min"] == pytest.approx(-1.0, abs=1e-9)
+
+
+# an error at codes outside the set: the set's outputs are the same floats, so every figure and
+# every line of the per-code file must be the same
+
+def test_error_outside_the_set(tmp_path):
+    clean = transfer()
+    faulted = clean.copy()
+    faulted[300] += 0.4 * LSB
+    faulted[700] -= 1.7 * LSB
+    assert max(linearity.dnl(faulted)) == pytest.approx(1.7, abs=1e-6)
+    assert min(linearity.dnl(faulted)) == pytest.approx(-1.7, abs=1e-6)
+    assert max(linearity.inl(faulted)) == pytest.approx(0.4, abs=1e-6)
+    assert linearity.reversals(faulted) == 1
+
+    (tmp_path / "clean").mkdir()
+    (tmp_path / "faulted").mkdir()
+    assert judged(tmp_path / "clean", clean) == judged(tmp_path / "faulted", faulted)
+    assert ((tmp_path / "clean" / carries.CODES_FILE).read_text()
+            == (tmp_path / "faulted" / carries.CODES_FILE).read_text())
+
+
+# the per-code file
+
+def test_codes_file(tmp_path):
+    vout = transfer({64: 1.51, 128: 0.49})
+    judged(tmp_path, vout)
+    header, rows = read_codes(tmp_path / carries.CODES_FILE)
+    assert header == "code,vout,dnl,inl"
+    assert list(rows) == CODES
+    assert rows[0] == [f"{vout[0]:.12e}", "", "0"]
+    assert rows[7][1] == ""
+    assert float(rows[64][1]) == pytest.approx(0.51, abs=1e-6)
+    assert float(rows[64][2]) == pytest.approx(0.51, abs=1e-6)
+    assert float(rows[127][2]) == pytest.approx(0.51, abs=1e-6)
+    assert float(rows[128][2]) == pytest.approx(0, abs=1e-6)
+
+
+# the key check: a transfer over every code with a known error pattern, judged by both scripts;
+# at the set's steps and codes carries.py must print and keep what linearity.py gives
+
+def known_errors():
+    """Output at every code of a DAC with uneven thermometer legs, off-weight ladder bits and a
+    small fixed-seed ripple on every code. The fourth leg is so short that the step into 512
+    falls, and code 700 sits low enough that the step into it falls too."""
+    codes = np.arange(1024)
+    legs = [0.012, -0.03, 0.02, -1.3, 0.0, 0.025, -0.018]
+    bits = [0.004, -0.006, 0.01, -0.012, 0.02, -0.035, 0.03]
+    error = np.random.default_rng(1).normal(0, 0.01, 1024)
+    for j, leg in enumerate(legs):
+        error += np.where(codes >> 7 > j, leg, 0.0)
+    for k, bit in enumerate(bits):
+        error += ((codes >> k) & 1) * bit
+    error[700] -= 1.5
+    return LSB * (codes + error)
+
+
+def test_same_as_linearity(tmp_path):
+    vout = known_errors()
+    (tmp_path / "full").mkdir()
+    (tmp_path / "set").mkdir()
+    write_rows(tmp_path / "full" / linearity.DATA_FILE, vout)
+    write_data(tmp_path / "set", vout)
+    full_code, full, errors = post(tmp_path / "full", LINEARITY)
+    assert full_code == 0, errors
+    code, figures, errors = post(tmp_path / "set")
+    assert code == 0, errors
+
+    # linearity.py's values at the judged steps and the set's codes, as it reads them
+    read, _ = linearity.read_data(tmp_path / "full" / linearity.DATA_FILE)
+    steps, levels = linearity.dnl(read), linearity.inl(read)
+    into = [CODES[i] for i in linearity.judged(CODES)]
+    expected = {"dnl_max": max(steps[k - 1] for k in into),
+                "dnl_min": min(steps[k - 1] for k in into),
+                "inl_max": max(levels[k] for k in CODES),
+                "inl_min": min(levels[k] for k in CODES)}
+    for name, value in expected.items():
+        assert figures[name] == float(f"{value:.6g}"), name
+    assert figures["reversals"] == sum(1 for k in into if read[k] <= read[k - 1]) == 1
+
+    # the pattern reaches past the set, so the set's figures differ from the full bench's
+    assert full["reversals"] == 2
+    assert full["inl_max"] > figures["inl_max"]
+
+    # every line of carries_codes.csv against the same code of linearity_codes.csv
+    _, whole = read_codes(tmp_path / "full" / linearity.CODES_FILE)
+    _, rows = read_codes(tmp_path / "set" / carries.CODES_FILE)
+    for k, (value, step, level) in rows.items():
+        assert value == whole[k][0], k
+        assert step == (whole[k][1] if k in into else ""), k
+        assert level == whole[k][2], k
+
+
+# inputs that must fail, with no figure printed and no per-code file
+
+def failed(folder, says):
+    code, figures, errors = post(folder)
+    assert code == 1
+    assert figures == {}
+    assert len(errors.strip().splitlines()) == 1
+    assert says in errors
+    assert not (folder / carries.CODES_FILE).exists()
+
+
+def copy_case(folder, name):
+    (folder / carries.DATA_FILE).write_text((CASES / name).read_text())
+
+
+def test_missing_file(tmp_path):
+    failed(tmp_path, "cannot read carries.data")
+
+
+def test_short_file(tmp_path):
+    copy_case(tmp_path, "short.data")
+    failed(tmp_path, f"holds {len(CODES) - 1} indices of {len(CODES)}")
+
+
+def test_nan(tmp_path):
+    copy_case(tmp_path, "nan.data")
+    failed(tmp_path, f"line {CODES.index(512) + 2} holds a value that is not finite")
+
+
+def test_garbled_line(tmp_path):
+    copy_case(tmp_path, "garbled.data")
+    failed(tmp_path, f"line {CODES.index(320) + 2} is garbled")
+
+
+def test_infinite_value(tmp_path):
+    vout = transfer()
+    vout[992] = np.inf
+    write_data(tmp_path, vout)
+    failed(tmp_path, "not finite")
+
+
+def test_all_codes_is_too_many(tmp_path):
+    write_rows(tmp_path / carries.DATA_FILE, transfer())
+    failed(tmp_path, f"holds 1024 indices of {len(CODES)}")
+
+
+def test_indices_out_of_order(tmp_path):
+    write_data(tmp_path, transfer())
+    path = tmp_path / carries.DATA_FILE
+    lines = path.read_text().splitlines()
+    lines[11], lines[12] = lines[12], lines[11]
+    path.write_text("\n".join(lines) + "\n")
+    failed(tmp_path, "holds index 11 where index 10 belongs")
+
+
+@pytest.mark.parametrize("vout", [np.zeros(1024), transfer()[::-1]])
+def test_lsb_not_positive(tmp_path, vout):
+    write_data(tmp_path, vout)
+    failed(tmp_path, "endpoint LSB")
+
+
+def test_no_folder():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert read_figures(result.stdout) == {}
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+# the deck: as typed out, and its bit sources on an ideal DAC in place of the cell
+
+def test_deck_is_current():
+    assert (ROOT / carries.DECK).read_text() == carries.deck()
+
+
+IDEAL_DAC = """.subckt dac10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vdd vss out
+bout out vss v = v(vref) * (512 * v(d9) + 256 * v(d8) + 128 * v(d7) + 64 * v(d6) + 32 * v(d5)
++ + 16 * v(d4) + 8 * v(d3) + 4 * v(d2) + 2 * v(d1) + v(d0)) / v(vdd) / 1024
+rload vref vss 10k
+.ends
+"""
+
+
+def test_deck_sets_the_codes(tmp_path):
+    cell = tmp_path / "ideal.spice"
+    cell.write_text(IDEAL_DAC)
+    deck = bench_deck((ROOT / carries.DECK).read_text(), cell)
+    _, output = run_ngspice(deck, tmp_path)
+    vout, _ = linearity.read_data(tmp_path / carries.DATA_FILE, len(CODES), "index", "indices")
+    assert vout == pytest.approx([VREF * code / 1024 for code in CODES], abs=1e-9), output[-2000:]
