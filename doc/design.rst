@@ -69,14 +69,14 @@ Sizing below). The driver is kept as it was drawn.
      - L, um
      - Reason
    * - Switch NMOS
-     - 13 × 2
+     - 11 × 2
      - 0.15
      - With the PMOS, the narrowest switch that holds the systematic DNL within 0.075 LSB at
        every corner, on the extracted switch
    * - Switch PMOS
-     - 15 × 6
-     - 0.15
-     - As the NMOS
+     - 13 × 6
+     - 0.175
+     - As the NMOS. Longer than the minimum, so that an off PMOS leaks little from VREF
    * - Driver NMOS
      - 1 × 2
      - 0.15
@@ -86,7 +86,18 @@ Sizing below). The driver is kept as it was drawn.
      - 0.15
      - Equal delay on both edges into the switch gates
 
-A thermometer leg will use three of these switches in parallel.
+A thermometer leg uses three of these switches in parallel.
+
+The switch PMOS was first drawn at the minimum length. At ff and 125 C with VREF at 1.98 V
+an off PMOS, its gate at VDD and so at its source, then leaks about 1 uA a 6 um finger, and
+the drive bench drew 433 uA from VREF with every output low, more than the whole iref row.
+One finger leaks 166 nA at 0.16 um, 18 nA at 0.175 um and 8 nA at 0.18 um
+(benches/switch_leakage.sp and the eighth review). The kit's pfet_01v8 bins change model at
+0.18 um for a 6 um finger, and ngspice then picks one model or the other from how L is
+written, so the PMOS is drawn at 0.175 um, inside one bin. The NMOS leaks 0.5 nA a finger
+there and stays at 0.15 um. The finger pitch of the layout is 0.48 um at both lengths,
+because the kit stretches the pitch of gates under 0.185 um anyway. `jeslad size` counts the
+leakage of every off finger in its VREF current.
 
 The layout puts the driver on the left and the switch on the right. Both NMOS sit at the
 bottom inside one closed p-tap ring on VSS, and each PMOS sits above in its own well with an
@@ -181,10 +192,11 @@ added its default resistance on top of Magic's.
 `size` takes Magic's part as k/n + c for n fingers, with k and c fitted to those two
 extractions (157.4 Ω and 0.82 Ω for the NMOS, 141.8 Ω and 0.94 Ω for the PMOS), and puts it
 half in the drain and half in the source of devices written without nrd and nrs. The fit
-holds at the drawn finger widths only, which `size` never changes. At the committed 13 and
-15 fingers, a size between the two fitted ones, the prediction at tt and 27 C is 43.10 Ω and
-46.88 Ω, where the switch bench on the extracted cell gives 43.11 Ω and 46.90 Ω
-(test_sizing_on_resistance_against_the_extracted_switch, 2026-12-24).
+holds at the drawn finger widths only, which `size` never changes, and it was made at a PMOS
+length of 0.15 um. The contacts and strips that it holds are drawn alike at 0.175 um. At the
+committed 11 and 13 fingers the prediction at tt and 27 C is 50.79 Ω (NMOS), 60.39 Ω (PMOS)
+and 86.44 Ω (PMOS at VREF 1.4 V), where the switch bench on the extracted cell gives 50.83 Ω,
+60.35 Ω and 86.40 Ω (test_sizing_on_resistance_against_the_extracted_switch, 2026-12-25).
 
 Each drain strip carries a via1 row along its whole length into a met2 strap over the full
 finger height. One via1 in the middle of each strip cost about 2 Ω more on each device.
@@ -276,7 +288,7 @@ Sizing
 rows of the specification, and predicts every figure that sign-off will later measure. It
 writes design/NAME/sizing.toml, which sign-off holds to a rebuilt copy, with every
 candidate that it judged. The figures below are from the committed sizings, made by
-`make update-sizing` on 2026-12-24.
+`make update-sizing` on 2026-12-24 after the switch PMOS was lengthened.
 
 The model is the DAC as a linear network of its unit resistors and switches. A switch is a
 conductance to VREF or to VSS, as the code sets it, and a thermometer leg's switch is three
@@ -285,7 +297,10 @@ of the same solve gives each code's sensitivity to every unit. With every unit d
 with σ_u, this gives σ(DNL) of each step and σ(INL) of each code (endpoint fit) to first
 order, the change of the endpoint LSB included. Run again at each corner and temperature
 with that corner's unit resistance and switch on-resistance, the same solve gives the
-systematic DNL and INL and the VREF current. Everything that the network needs comes from
+systematic DNL and INL and the VREF current. The VREF current also takes the leakage of
+every off device at each code: a low switch's PMOS, a high switch's NMOS and the
+termination's PMOS, each finger at the current that one off finger draws at that corner and
+temperature with VREF at vdd. Everything that the network needs comes from
 ngspice runs of the kit with the model files that sign-off loads for each corner: the
 unit's resistance and p2ps capacitance for each of the kit's fixed widths, and the switch
 on-resistance and output capacitance for 1 to 40 NMOS and 1 to 60 PMOS fingers, at VREF =
@@ -323,7 +338,7 @@ candidate of least area is the sizing. The largest output filter is the capacita
 that still settles within 90 % of the row, leaving room for the layout's wiring, and whose
 cap_mim_m3_1 fits beside the block in the area row.
 
-.. list-table:: dac10, 93 units of res_high_po 1.41 × 93.6 um
+.. list-table:: dac10, 82 units of res_high_po 1.41 × 122.2 um
    :header-rows: 1
 
    * - Row
@@ -335,65 +350,66 @@ cap_mim_m3_1 fits beside the block in the area row.
      - 0.10 LSB
      - step 895 to 896
    * - σ(INL)
-     - 0.116 LSB
+     - 0.106 LSB
      - 0.20 LSB
-     - code 576
+     - code 575
    * - Systematic DNL from switches
-     - 0.0750 LSB
+     - 0.0746 LSB
      - 0.075 LSB
      - ss with low R, −40 C, VREF 1.4 V
    * - Systematic INL from switches
-     - 0.122 LSB
+     - 0.135 LSB
      - 0.17 LSB
      - ss with low R, −40 C, VREF 1.4 V
    * - VREF current
-     - 192 uA
+     - 148 uA
      - 200 uA
      - ff, −40 C, 1.98 V
    * - Settling
-     - 73.2 ns
+     - 97.7 ns
      - 200 ns
      - ss with high R and C, 125 C
    * - Area estimate
-     - 39900 um²
+     - 41400 um²
      - 60000 um²
      -
 
-The unit is 21.83 kΩ at tt and 27 C, with σ_u = 0.185 %. The switch is 13 NMOS fingers of
-2 um and 15 PMOS fingers of 6 um, sized on the extracted switch. The largest filter is
-2.38 pF (1190 um²).
+The unit is 28.42 kΩ at tt and 27 C, with σ_u = 0.161 %. The top ladder bit is two units in
+series, like the other bits, and the branch R from the ladder to OUT is four units, two
+series groups of two in parallel, which is the allocation of the plan's first pass. The
+switch is 11 NMOS fingers of 2 um at 0.15 um and 13 PMOS fingers of 6 um at 0.175 um, sized
+on the extracted switch. The largest filter is 1.41 pF (706 um²).
 
-The sizing departs from the plan's first pass in two ways. The branch R from the ladder to
-OUT is 9 units, three series groups of three in parallel, instead of 4. At a thermometer
-step a large share of the variance comes from the branch R, and 9 units bring the worst
-σ(DNL) from 59 σ_u to 54 σ_u. The unit can then be 93.6 um long instead of 110.5 um, which
-saves 5 % of the block for 5 more units. The plan's allocation, an 8-unit top bit and a
-4-unit branch, gives 39000 um² with 110.5 um units in the candidate table of the same
-sizing file. The cost is the VREF current, which rises to 192 uA at the fast, cold corner. The other departure is
-that the unit is shorter than the plan's 124 um at all, because the worst σ(DNL) of the
-network is 54 to 59 σ_u, below the 64 σ_u of the plan's first pass. The worst systematic DNL
-sits at the slow corner with low-resistance passives, cold, at the lowest VREF, where the
-PMOS is weakest against the smallest unit.
+Until the switch PMOS was lengthened (see Leg switch above), the sizing took 93 units of
+93.6 um with an 8-unit top bit and a 9-unit branch, at 39900 um². At 0.175 um that
+allocation needs 14 NMOS and 17 PMOS fingers, which widen the drive under the array, and its
+area estimate rises to 42300 um², so the committed allocation wins by 2 %. The candidate
+table of design/dac10/sizing.toml holds both. The longer units also lower the VREF current
+from 192 uA to 148 uA at the fast, cold corner, which leaves room for the leakage. The unit
+is still shorter than the plan's 124 um, because the worst σ(DNL) of the network is below
+the 64 σ_u of the plan's first pass. The worst systematic DNL sits at the slow corner with
+low-resistance passives, cold, at the lowest VREF, where the PMOS is weakest against the
+unit.
 
 The device study keeps the best candidate of each device. res_xhigh_po meets no row set for
-dac10. At the same σ_u it needs 5.73 × 108.6 um units, which make a block of 112000 um²,
-87 % over the area row, and settle in 294 ns, 47 % over. Narrower res_xhigh_po units are
+dac10. At the same σ_u it needs 5.73 × 123.2 um units, which make a block of 139000 um²,
+132 % over the area row, and settle 75 % over the row. Narrower res_xhigh_po units are
 smaller but slower still.
 
 trim8, 8 bits with 2 thermometer bits, is sized the same way against its own LSB. Its budget
 allows a smaller unit, res_high_po 0.69 × 63.7 um, with a 2-unit top ladder bit and a
 4-unit branch R, 47 units in all. Its rows are σ(DNL) 0.0999 LSB, σ(INL) 0.077 LSB,
-systematic DNL 0.074 LSB, VREF current 89 uA, settling 110 ns and an area estimate of
-14500 um², with 5 NMOS and 6 PMOS fingers. Before the drive was drawn the area model left
+systematic DNL 0.075 LSB, VREF current 89 uA, settling 110 ns and an area estimate of
+15300 um², with 4 NMOS and 6 PMOS fingers. Before the drive was drawn the area model left
 the switch rows narrow, and trim8 took 52 units of 55.1 um with the 9-unit branch; with the
 drive's three rows of switches under the array, the fewer and longer units now give the
 smaller block. Here res_xhigh_po meets every row as well (2.85 × 54.1 um, 29100 um²), with
 2.2 times the area.
 
 Some parts of the model are estimates until the layout replaces them. The area takes the
-kit's strip spacing, the drawn switch and leg cells (the 15-finger switch cell is 11.38 um
-wide where the model gives 11.40 um) and the drawn drive (see Drive below), but the routing
-channels (25 um each) are guesses until the top cell exists. The wiring capacitance is a guess of the
+kit's strip spacing, the drawn switch and leg cells and the drawn drive (see Drive below),
+but the routing channels (25 um each) and the drive's jogs are estimates. The drawn top cell
+is 45064 um² against the 41448 um² modelled (see Top cell below). The wiring capacitance is a guess of the
 same kind. Switch mismatch is left out of σ(DNL). Wiring resistance is left out of the
 systematic figures, which is why the layout must hold it to its own 0.02 LSB. The network
 can carry wiring in series with the thermometer legs. With 28.8 kΩ units, 40 Ω there, as
@@ -463,27 +479,31 @@ fails if they run out. The routed descent scores a placement in about 5.5 ms, an
 most of the command's time.
 
 The committed design/dac10/placement.toml comes from `jeslad order --place
-design/dac10/sizing.toml` (`make placement`), run on 2026-12-24 in 11 min 41 s on one core
-of an 8-core machine, and `make views` rebuilds the same file. It took 17 passes on the
-series estimate and 22 on the routed network, and all 4011 swaps of two units of different
-elements raise its routed score. Its figures:
+design/dac10/sizing.toml` (`make placement`), run on 2026-12-24 in about six minutes on one
+core of an 8-core machine, and `make views` rebuilds the same file. It took 7 passes on the
+series estimate and 11 on the routed network, and all 3111 swaps of two units of different
+elements raise its routed score. A swap whose tracks would overflow a channel counts as one
+that raises it, because that placement cannot be drawn. Its figures:
 
 =============  ==========  ==========
 source         peak |DNL|  peak |INL|
 =============  ==========  ==========
-linear         0.0026 LSB  0.0053 LSB
-quadratic      0.0027 LSB  0.0052 LSB
-wiring alone   0.0027 LSB  0.0054 LSB
+linear         0.0077 LSB  0.0110 LSB
+quadratic      0.0077 LSB  0.0143 LSB
+wiring alone   0.0077 LSB  0.0069 LSB
 =============  ==========  ==========
 
-The legs carry 17.5 to 19.2 Ω of wiring and the branch 18.5 Ω, 1.73 Ω of spread, and the
-channels need 17 tracks each. trim8 (design/trim8/placement.toml, the same command) reaches
-0.0032 LSB of DNL and 0.0064 LSB of INL under the gradients, 0.0032 LSB of DNL from its
-wiring, legs of 17.7 to 18.6 Ω with 2.49 Ω of spread, and 13 and 12 tracks.
+The legs carry 15.7 to 16.5 Ω of wiring and the branch 19.3 Ω, 3.65 Ω of spread, and the
+channels need 20 and 19 tracks. With 82 longer units the row is shorter and its tracks
+fuller than with the 93 units before, so the figures are higher than that sizing's 0.0027 LSB,
+but still inside the aims. trim8 (design/trim8/placement.toml, the same command) reaches
+0.0014 LSB of DNL and 0.0021 LSB of INL under the gradients, 0.0014 LSB of DNL from its
+wiring, legs of 16.6 to 18.7 Ω and a branch of 18.0 Ω with 2.12 Ω of spread, and 10 tracks
+in each channel.
 
-Placing bit 6 and the branch R on the 17 central strips, with the legs dealt in mirrored
-pairs outside them, gives 0.162 LSB of DNL under the quadratic gradient against 0.0027 LSB
-for the committed placement (review case C2). Sign-off rebuilds both placements and holds
+Placing bit 6 and the branch R on the central strips, with the legs dealt in mirrored
+pairs outside them, gives 0.159 LSB of DNL under the quadratic gradient against 0.0077 LSB
+for the committed placement (review case C2, test_review_c2_centre_placement_against_the_committed_one). Sign-off rebuilds both placements and holds
 the committed files to them, and `jeslad order --check` rescores a placement against the
 score recorded in it. The planted fault swapped_pair swaps a unit of leg 5 with one of
 leg 0 in a copy of the committed file, and the check fails there.
@@ -675,3 +695,72 @@ The drawn drive, 12184 um² for its bounding box, stands beside the 12090 um² t
 models for it: the array row's width of 185.4 um over three switch rows, the logic row with
 its channel and D buses, and the jogs. The model follows the drawn floorplan, so the two are
 0.8 % apart.
+
+Top cell, dac10
+---------------
+
+dac10 places dac10_array over dac10_drive, drawn by hand-written Magic Tcl (layout/dac10.tcl).
+The drive stands its fifteen output pins on one line 2 um under the array's port pads, at the
+pads' own x, so that every element end is joined by a met4 strap of the same length, which
+lands on its met2 pad through a met3 patch with via2 and via3 rows. The ports of two
+neighbouring strips stand 1.89 um apart, so the drive's last met4 riser to each port is
+1.2 um wide. The array's guard ring joins the drive's VSS beyond the drive's right end: the
+top switch row's upper met3 band runs out to a met3 riser, which drops to the ring's lower
+side on via2 and via1 side by side. No current flows there, so its resistance moves no code.
+The ports are labelled on metal in the top cell over the cells' own pins: D[9:0] on met4 and
+VDD on met1 at the drive's left end, VREF on the drive's met5 sheet, VSS on the drive's met3
+tab and OUT on the array's met3 spine. The schematic xschem/dac10.sch instantiates the two
+cells' symbols.
+
+The top cell's Magic run saves only the top cell. Writing the array's cells again, as the
+shared `finish` procedure first did, rounded their 5 nm coordinates to the grid of that run,
+and the next rebuild of the top cell alone drew one unit 1.40 um wide. LVS did not see it,
+because Magic still extracts a 1.40 um strip as the 1.41 um device.
+
+`jeslad check-layout` reads the top cell's GDS in CI (test_built_top_cell_passes in
+tests/test_layoutcheck.py), beside the drive's own taps and rings, and finds the placement's
+86 strips, two dummies at each end and the ring closed on tap and met1.
+
+Linearity benches
+-----------------
+
+benches/linearity.sp runs every code from 0 to 1023 in one `.dc` with one model load. The
+bench makes D[9:0] from the code at VDD levels with behavioural sources, ties VREF to a
+parameter that defaults to the corner's vdd, and leaves OUT unloaded. benches/linearity.py
+reads the written data and prints the DNL and INL with an endpoint fit, the steps that do not
+rise, the highest VREF current over all codes and inl_ok, and writes every code's DNL and INL
+to linearity_codes.csv in the run folder for `jeslad verify`. Its arithmetic is checked by
+tests/test_linearity.py on transfers typed out in tests/cases/linearity, with steps of 1.51 and
+0.49 LSB in both orders, INL just past 1 LSB, flat and falling steps, and missing, short, NaN
+and garbled files that must fail.
+
+A `.dc` of the extracted top cell is slow. The extracted netlist has about 40000 resistors,
+most of them on the VSS and VREF nets of the switch cells' rings and wells, and with the
+kit's `ngbehavior=hsa` every code takes 12 to 15 Newton iterations even where nothing
+changes. KLU factors the matrix in 12 ms, but its pivots go stale when a gate flips, and it
+falls back to gmin stepping at most codes; Sparse 1.3 converges but takes 0.3 s a factor.
+One code costs 2 to 7 s either way, so one run of all 1024 codes takes 30 to 120 minutes
+and the 64 runs of the static rows about 75 CPU-hours. A run of the schematic netlist
+takes under a minute. CI cannot hold that, so the full bench runs in its own configuration,
+signoff/dac10_static.toml (`make static`), outside CI, as the 500-sample yield does.
+
+CI measures the top cell at its carries instead. benches/carries.sp is typed out by
+benches/carries.py and steps 72 codes in one `.dc`: both ends, the first carry of each low bit
+(1, 2, 3, 4, 7, 8, 15, 16) and the pair 32k − 1, 32k for every k from 1 to 31, so 37 steps
+are judged. The systematic DNL and INL of this DAC peak there: the sizing puts its worst step
+at the step into code 64 and its worst INL at a multiple of 32, and on the schematic at tt and
+27 C the carries give the full bench's dnl_max, dnl_min, inl_max and inl_min exactly
+(within 2e-10 LSB). carries.py uses linearity.py's arithmetic, and tests/test_carries.py
+holds the two to each other on a 1024-code transfer with leg and bit errors. Our own budget
+rows run on the carries at every corner and temperature, with VREF at vdd and at 1.4 V, and
+the planted faults of the top cell name one-point rows on them. A mismatch sample can put
+its worst step anywhere, so the mismatch rows need every code, and no row on the carries
+stands in for a row of the specification.
+
+The network model is held to the linearity bench on the schematic netlist at tt and 27 C
+(tests/test_top_linearity.py), with the unit of the sizing and the on-resistance of the
+schematic switch from its own bench (54.5 Ω PMOS, 42.3 Ω NMOS). On 2026-12-25 the DNL of the
+step 63 to 64, where the model puts its largest systematic error, was −0.03631 LSB simulated
+against −0.03648 LSB modelled, the INL of code 480 −0.03781 against −0.03793 LSB, and the
+highest VREF current 112.10 µA against 112.09 µA, both at code 555. The test asks 5 %, which
+a doubled switch or a swapped edge would break.
