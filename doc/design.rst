@@ -107,7 +107,7 @@ the two columns, and LEG leaves on a met2 riser at the right edge.
 Thermometer leg, dac10_leg
 --------------------------
 
-A leg is eight res_high_po units, w = 1.41 um and l = 93.6 um from the sizing, as four
+A leg is eight res_high_po units, w = 1.41 um and l = 122.2 um from the sizing, as four
 series groups of two parallel units, so its resistance is twice that of a unit. The units are vertical strips at
 a 1.89 um pitch in one row, drawn by the kit's device generator. Two dummy strips stand at
 each end with both heads on VSS. The kit's p-tap ring around the row is widened on li and
@@ -118,8 +118,8 @@ pairs are joined head to head on met1: strips 1 and 2 at the top to TOP, 1 to 4 
 bottom, 3 to 6 at the top, 5 to 8 at the bottom and 7 and 8 at the top to BOT.
 
 The unit's resistance from the kit model at tt and 27 C is 325 Ω/sq over
-(93.6 + 0.247) / 1.409 squares, less 0.15 % for the temperature below the model's 30 C,
-plus a head of 221 Ω, which is 21.83 kΩ. The leg is then 43.67 kΩ. The test
+(122.2 + 0.247) / 1.409 squares, less 0.15 % for the temperature below the model's 30 C,
+plus a head of 221 Ω, which is 28.42 kΩ. The leg is then 56.84 kΩ. The test
 tests/test_cells.py holds the leg bench to this figure within 0.2 %.
 
 Characterisation
@@ -131,9 +131,9 @@ Their rows are stretch rows of our own in signoff/dac10.toml, and `jeslad size` 
 them. The on-resistance is measured with 10 mV across the switch, and the delay from D to
 LEG at half swing, into 100 fF, worst of both edges. The leg has half of VREF across it.
 
-The figures below are from the whole sign-off of ae07311 (`signoff run signoff/dac10.toml`,
-2026-12-24) with the sized cells (13 NMOS and 15 PMOS fingers, units of 93.6 um), read from
-build/signoff/dac10/spec/values.csv.
+The figures below are from the whole sign-off of 1783775 (`signoff run signoff/dac10.toml`,
+2026-12-25) with the sized cells (11 NMOS and 13 PMOS fingers, the PMOS at 0.175 um, units of
+122.2 um), read from build/signoff/dac10/spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -147,32 +147,32 @@ build/signoff/dac10/spec/values.csv.
      - Leg, kΩ
    * - tt
      - −40 / 27 / 125
-     - 45.9 / 46.9 / 47.7
-     - 37.0 / 43.1 / 52.8
-     - 67.7 / 64.1 / 61.3
-     - 231 / 236 / 246
-     - 42.47 / 43.71 / 46.36
+     - 58.4 / 60.3 / 62.0
+     - 43.7 / 50.8 / 61.8
+     - 90.9 / 86.4 / 82.3
+     - 234 / 240 / 248
+     - 55.27 / 56.88 / 60.35
    * - ss, high R and C
      - −40 / 27 / 125
-     - 56.6 / 56.7 / 56.5
-     - 43.0 / 50.7 / 62.1
-     - 76.1 / 71.4 / 67.4
-     - 311 / 314 / 316
-     - 47.97 / 49.36 / 52.36
+     - 72.6 / 73.6 / 74.0
+     - 50.7 / 59.8 / 73.3
+     - 100.6 / 95.2 / 90.2
+     - 312 / 317 / 321
+     - 62.43 / 64.24 / 68.16
    * - ff, low R and C
      - −40 / 27 / 125
-     - 39.9 / 41.0 / 41.9
-     - 33.1 / 38.0 / 48.8
-     - 60.0 / 57.7 / 56.0
-     - 184 / 192 / 203
-     - 36.50 / 37.56 / 39.84
+     - 50.4 / 52.4 / 54.2
+     - 39.0 / 44.7 / 53.8
+     - 82.0 / 78.4 / 75.3
+     - 187 / 193 / 203
+     - 47.49 / 48.88 / 51.85
    * - ss, low R and C
      - −40 / 27 / 125
-     - 56.6 / 56.7 / 56.5
-     - 43.0 / 50.7 / 62.1
-     - 76.1 / 71.4 / 67.4
-     - 311 / 314 / 316
-     - 35.94 / 36.98 / 39.23
+     - 72.6 / 73.6 / 74.0
+     - 50.7 / 59.8 / 73.3
+     - 100.6 / 95.2 / 90.2
+     - 312 / 317 / 321
+     - 46.76 / 48.12 / 51.05
 
 The extracted switch reads higher than the schematic one, and sign-off measures the
 extracted one, so `jeslad size` sizes on it. Runs of the switch at tt and 27 C, as first
@@ -202,7 +202,7 @@ Each drain strip carries a via1 row along its whole length into a met2 strap ove
 finger height. One via1 in the middle of each strip cost about 2 Ω more on each device.
 
 The leg bench agrees with the hand calculation above at the schematic level. The
-extracted leg adds 40 Ω of wiring at tt and 27 C, 43.71 kΩ against 43.67 kΩ.
+extracted leg adds 40 Ω of wiring at tt and 27 C, 56.88 kΩ against 56.84 kΩ.
 
 Resistor mismatch
 -----------------
@@ -518,7 +518,7 @@ digests of the two inputs, and sign-off holds the committed files to fresh ones.
 
 The row is three cells of the kit's res_high_po generator, the two dummies at each end and
 the units between them, drawn by the same procedures as dac10_leg (layout/common.tcl). Strip
-i lies at (i − 48)·1.89 um for dac10. The routing description gives every other shape:
+i lies at (i − 42.5)·1.89 um for dac10. The routing description gives every other shape:
 
 ===========  =========================================================================
 part         drawn as
@@ -550,32 +550,31 @@ an endpoint fit and the VREF current at full scale and at its highest. It then h
 vdd/2 with every port at 0 V, and prints each leg's resistance, the ladder branch's (vdd/2
 over the sum of the ladder ports' currents) and their spread.
 
-The whole sign-off of 2a0a20e (`signoff run signoff/dac10.toml`, 2026-12-24) passed DRC,
-LVS and extraction on dac10_array, 27864 um² for its bounding box, and measured its own rows
+The whole sign-off of 1783775 (`signoff run signoff/dac10.toml`, 2026-12-25) passed DRC,
+LVS and extraction on dac10_array, 30431 um² for its bounding box, and measured its own rows
 at every corner and temperature:
 
 =================  ===========================  ==========================
 row                limit                        worst, corner
 =================  ===========================  ==========================
-array_dnl_high     at most 0.015 LSB            0.0115 LSB, ss_lowres −40 C
-array_dnl_low      at least −0.015 LSB          −0.0034 LSB, ss_lowres −40 C
-array_inl_high     at most 0.04 LSB             0.0071 LSB, ss_lowres −40 C
-array_inl_low      at least −0.04 LSB           −0.0103 LSB, ss_lowres −40 C
-array_leg_match    at most 5 Ω                  1.8 Ω, tt 125 C
+array_dnl_high     at most 0.015 LSB            0.0074 LSB, ss_lowres −40 C
+array_dnl_low      at least −0.015 LSB          −0.0008 LSB, ss_lowres −40 C
+array_inl_high     at most 0.04 LSB             0.0057 LSB, ss_lowres −40 C
+array_inl_low      at least −0.04 LSB           −0.0057 LSB, ss_lowres −40 C
+array_leg_match    at most 5 Ω                  3.0 Ω, tt 27 C
 =================  ===========================  ==========================
 
 The routed network is held to the extracted array by tests/test_array_extracted.py, which
 runs the array bench on the extracted layout and on the schematic at tt and 27 C (`signoff
-sim`). The extracted legs read 57 to 59 Ω over the schematic. 37.9 Ω of that is heads and
-contacts, which the leg cell shows in the same four pairs of two units, so the legs carry
-19.4 to 21.1 Ω of wiring against 17.5 to 19.2 Ω in the routed network, about 1.9 Ω more on
-every leg and within the 30 % asked. Four legs pass the architecture's 20 Ω series budget by
-up to 1.1 Ω (pending, jeslad:array:wire_budget). The spread, which moves codes, is 1.7 Ω in
-both. The peak DNL is 0.0094 LSB extracted against 0.0027 LSB predicted, and the peak INL
-0.0085 against 0.0054 LSB. The thermometer and bit 6 steps agree within 0.0005 LSB, but the
-carries into ladder bits 2 to 5 do not, most of all bit 5 (+0.0067 LSB extracted over the
-model). The cause is not found yet, so the model stands unmended and the miss is listed
-(pending, jeslad:array:wiring_model). The array's own rows hold with that error in them.
+sim`). In the run of 2026-12-25 the leg cell showed 37.9 Ω of heads and contacts in the same
+four pairs of two units, and with that taken off the legs carry 17.5 to 18.3 Ω of wiring
+against 15.7 to 16.5 Ω in the routed network, about 1.8 Ω more on every leg, within the 30 %
+asked and inside the architecture's 20 Ω series budget. The peak DNL is 0.0061 LSB extracted
+against 0.0077 LSB predicted, and the peak INL 0.0047 against 0.0069 LSB, within the 1.5
+times asked. The array of the earlier sizing, 93 units of 93.6 um, had read up to 21.1 Ω on
+four legs and 0.0094 LSB of DNL against 0.0027 LSB predicted, most of it at the carries into
+ladder bits 2 to 5. The cause of that excess was not found, and with this placement it is
+not seen.
 
 `jeslad check-layout GDS --placement FILE` reads a built GDS with the klayout module. It
 finds the res_high_po strips, counts from each end the strips whose two heads sit under the
@@ -594,7 +593,7 @@ Drive, dac10_drive
 
 dac10_drive turns D[9:0] into the fifteen switched element ends that dac10_array takes,
 leg0 to leg6, bit0 to bit6 and term. It is three rows of dac10_switch cells over one row of
-logic, 190.2 × 64.0 um, drawn by hand-written Magic Tcl (layout/dac10_drive.tcl). The
+logic, 168.6 × 70.4 um, drawn by hand-written Magic Tcl (layout/dac10_drive.tcl). The
 schematic xschem/dac10_drive.sch and its symbol are typed out by xschem/dac10_drive.py.
 Its ports are D[9:0] on met4 buses with their pins at the left end, VREF on the met5 sheet
 at the middle, VDD on the logic row's rail at the left end, VSS on met3 where a tab from the
@@ -629,10 +628,16 @@ on.
 
 The switches stand in fifteen columns, in the order of the array's ports, three in a
 thermometer column and one in the top row of every other column, next to the output jogs. The
-columns stand as near under their ports as the 12.2 um pitch allows, by a least-squares
+columns stand as near under their ports as the 11.2 um pitch allows, by a least-squares
 placement in order that pools neighbours which would come closer than the pitch. Each output
-rises on 1.6 um met4 over its column, jogs on 2.6 um met3 and rises again on met4 to its pin.
-The longest jog is 10.6 um (leg6), read off build/gds/dac10_drive.gds with the klayout module.
+rises on 1.6 um met4 over its column, jogs on 2.6 um met3 and rises again on 1.2 um met4 to
+its pin, narrower than the first riser because the ports of neighbouring strips stand
+1.89 um apart. An output whose column stands under another output's port must jog below it,
+so the outputs take their jog levels in an order that places every such output first, and
+each takes the lowest level clear of those before it. The array's legs end near the middle
+of its row, so the columns of the outer legs jog far: the longest jog is 34.2 um (leg0), on
+the fourth of four levels, read off build/gds/dac10_drive.gds with the klayout module. The
+VSS tab through the termination's logic slot ends 1.7 um short of the next column.
 
 VREF is a met5 sheet over every switch, and each switch's VREF bar reaches it through a stack
 of via rows that run the length of the bar. VSS runs on met3 in two bands along each row,
@@ -655,7 +660,7 @@ reach the pin through extracted resistors of at most 100 Ω each, device termina
 so it is the supply's metal without wells and substrate. The figure is the largest
 difference between the pin and any piece of its feed, in µV.
 
-The whole sign-off of ae07311 (`signoff run signoff/dac10.toml`, 2026-12-24) passed DRC, LVS
+The whole sign-off of 1783775 (`signoff run signoff/dac10.toml`, 2026-12-25) passed DRC, LVS
 with pins and device sizes, and extraction on dac10_drive, and measured its own rows at every
 corner and at −40, 27 and 125 C, with VREF at the corner's vdd and again at 1.4 V:
 
@@ -663,24 +668,21 @@ corner and at −40, 27 and 125 C, with VREF at the corner's vdd and again at 1.
 row                limit     worst, VREF = vdd    worst, VREF = 1.4 V
 =================  ========  ===================  ==========================
 drive_levels       0         0                    0
-drive_vref_drop    70 µV     31.5 µV, ff −40 C    22.6 µV, ss_lowres −40 C
-drive_vss_drop     70 µV     65.9 µV, ff 125 C    26.7 µV, ss_lowres −40 C
-drive_delay        stretch   1425 ps, ss_lowres   1377 ps, ss −40 C
-                             −40 C
-drive_skew         stretch   60.9 ps, ss 125 C    130.6 ps, tt 27 C
+drive_vref_drop    70 µV     23.9 µV, ff −40 C    17.2 µV, ss_lowres −40 C
+drive_vss_drop     70 µV     49.3 µV, ff −40 C    35.4 µV, ss_lowres −40 C
+drive_delay        stretch   1297 ps, ss −40 C    1251 ps, ss −40 C
+drive_skew         stretch   73.4 ps, ss 125 C    146.6 ps, ff −40 C
 =================  ========  ===================  ==========================
 
-The VSS drop at ff and 125 C is 65.9 µV where it is 36.7 µV at 27 C, because the off PMOS
-of every switch leaks from VREF when VREF equals VDD. With every output low, the operating
-point of that run draws 433 µA from VREF and 373 µA from the loads. With VREF at 1.4 V the
-PMOS gates sit 0.58 V above their sources, and the same point draws no current from VREF.
-benches/switch_leakage.sp runs one 6 um pfet_01v8 finger at ff and 125 C with 1.98 V across
-it and its gate on its source. Run once with `ngspice -b` on 2026-12-24, it leaks 1.0 µA at
-l = 0.15 um, which for 15 fingers and 29 switches gives 434 µA against the 433 µA above,
-and 8 nA at l = 0.18 um. The leakage also sits in the VREF current that the specification's iref row
-will measure on the top cell, so it is on the pending list (jeslad:switch:leakage).
+The first drawing of the drive, with the switch PMOS at the minimum length, read a VSS drop
+of 65.9 µV at ff and 125 C against 36.7 µV at 27 C (sign-off of ae07311), because the off
+PMOS of every switch leaked from VREF when VREF equals VDD: with every output low that
+operating point drew 433 µA from VREF and 373 µA from the loads. With the PMOS at 0.175 um
+the VSS drop at ff and 125 C is 47.9 µV, and the worst lies at −40 C, where it follows the
+loads' current. The leakage also sits in the VREF current that the specification's iref row
+measures on the top cell (see Static rows of the top cell below).
 
-The skew is about 130 ps with VREF at 1.4 V against 31 to 61 ps at vdd. At the 511 to 512
+The skew is 119 to 147 ps with VREF at 1.4 V against 42 to 73 ps at vdd. At the 511 to 512
 step leg3 rises while the bits fall, and the switch's PMOS then has 0.4 V less gate drive
 than its NMOS, which probably explains it. The glitch bench on the top cell will show what
 the skew costs (review D7).
@@ -688,13 +690,14 @@ the skew costs (review D7).
 tests/test_drive.py holds the drop to a hand calculation, which takes the met5 sheet as
 a line from the pin with each switch's current drawn at its stack, the cuts of each stack in
 parallel at Magic's resistance a cut, and half of one PMOS source strip. At tt and 27 C it
-gives 26.2 µV against 23.9 µV from the extracted bench, 288 µA from VREF
-(test_vref_feed_against_the_hand_calculation, 2026-12-24).
+gives 19.0 µV against 18.2 µV from the extracted bench, 221 µA from VREF
+(test_vref_feed_against_the_hand_calculation, 2026-12-25).
 
-The drawn drive, 12184 um² for its bounding box, stands beside the 12090 um² that `size`
-models for it: the array row's width of 185.4 um over three switch rows, the logic row with
-its channel and D buses, and the jogs. The model follows the drawn floorplan, so the two are
-0.8 % apart.
+The drawn drive, 11875 um² for its bounding box (168.6 × 70.4 um), stands beside the 11080 um²
+that `size` models for it: fifteen columns of switch cells at their pitch over three switch
+rows, the logic row with its channel and D buses, and the jogs. The model's 9.4 um above the
+switch rows holds two jog levels, and the drawn drive needs four, because the legs' ports
+now stand near the middle of the row (pending, jeslad:area:model).
 
 Top cell, dac10
 ---------------
@@ -764,3 +767,60 @@ step 63 to 64, where the model puts its largest systematic error, was −0.03631
 against −0.03648 LSB modelled, the INL of code 480 −0.03781 against −0.03793 LSB, and the
 highest VREF current 112.10 µA against 112.09 µA, both at code 555. The test asks 5 %, which
 a doubled switch or a swapped edge would break.
+
+Static rows of the top cell
+---------------------------
+
+The whole sign-off of 1783775 (`signoff run signoff/dac10.toml`, 2026-12-25) passed DRC, LVS
+with pins and device sizes, and extraction on dac10, 45064 um² for its bounding box against
+the area row's 60000 um² (25 % margin), and measured our own budget rows on the carries at
+every corner and temperature:
+
+============================  ==============  =============================  ======
+row                           limit           worst, corner                  margin
+============================  ==============  =============================  ======
+carries_dnl_high              0.10 LSB        0.0035 LSB, ss_lowres 125 C    0.097
+carries_dnl_low               −0.10 LSB       −0.0612 LSB, ss_lowres 27 C    0.039
+carries_inl_high              0.25 LSB        0.0347 LSB, ss_lowres 125 C    0.215
+carries_inl_low               −0.25 LSB       −0.0705 LSB, ss_lowres −40 C   0.180
+carries_monotonic             0 of 37         0                              
+carries_dnl_high_vref_low     0.10 LSB        0.0033 LSB, ss_lowres 125 C    0.097
+carries_dnl_low_vref_low      −0.10 LSB       −0.0769 LSB, ss_lowres −40 C   0.023
+carries_inl_high_vref_low     0.25 LSB        0.0308 LSB, ss_lowres 125 C    0.219
+carries_inl_low_vref_low      −0.25 LSB       −0.1308 LSB, ss_lowres −40 C   0.119
+============================  ==============  =============================  ======
+
+The worst step is the step into code 64 at every point, and the worst INL lies at a multiple
+of 32 between 448 and 576.
+
+Note that no row of the specification can see a doubled switch. The planted fault
+switch_halved draws and netlists every switch at half its finger width, and moves the lowest
+DNL at ss with low-R passives, −40 C and VREF at 1.4 V from −0.077 to −0.159 LSB, which the
+budget row catches and the ±0.5 LSB rows do not. The other faults of the top cell are
+msb_inl, leg 0's eight units drawn 1.395 um wide in layout and schematic, which moves INL at
+code 128 to −1.20 LSB at tt and 27 C; short_lvs, a met2 jumper between the tracks of ladder
+nodes n0 and n1, which LVS finds; and short_spec, the same jumper, which makes the step into
+code 2 nearly flat (−1.00 LSB) on the simulated layout. All seven planted faults failed their
+checks in the same sign-off.
+
+The budget splits the systematic DNL of 0.10 LSB into 0.075 for the switches, 0.015 for the
+array's wiring and heads, and 0.010 for the supply feeds and the routes between the cells
+(review case A2). At the sizing's worst point, ss with low-R passives, −40 C and VREF at
+1.4 V, the three can be set side by side:
+
+==========================  ===============  ===============  ===============================
+share                       DNL, LSB         INL, LSB         from
+==========================  ===============  ===============  ===============================
+switches                    −0.0746          −0.135           the network model of `size`, on
+                                                              the extracted switch
+array wiring and heads      −0.0008, 0.0074  ±0.0057          array bench, extracted array,
+                                                              ideal sources
+whole top cell              −0.0769          −0.131           carries bench, extracted top
+                                                              cell
+==========================  ===============  ===============  ===============================
+
+The switches take almost all of it, as the sizing meant. The top cell reads 0.0023 LSB more
+DNL at the step into code 64 than the switches alone, which is what the array, the feeds and
+the straps add there together, inside their 0.025 LSB. Its INL reads 0.004 LSB less than the
+switches alone, because the array's own INL at that code has the other sign. The same holds
+at every point: at tt and 27 C the model gives −0.0412 LSB of DNL and the top cell −0.0433.

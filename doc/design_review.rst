@@ -46,17 +46,22 @@ First review
        test_switch_figures_pick_each_worst_in_either_order,
        test_a_real_sizing_just_inside_and_just_past_a_row and
        test_switch_runs_against_the_switch_bench (the sizing's on-resistance against the
-       switch bench on the schematic within 0.1 %). Pending: the budget rows with the
-       linearity bench (jeslad:rows:budget) and the fault with the top cell
-       (jeslad:fault:switch_halved).
+       switch bench on the schematic within 0.1 %). The budget rows run on the extracted top
+       cell at its carries, and the planted fault switch_halved, which halves every switch
+       finger in layout and schematic, moves the lowest DNL at ss with low-R passives, −40 C
+       and VREF 1.4 V from −0.077 to −0.159 LSB, caught by budget_dnl_low_worst under
+       `signoff run` (sign-off of 1783775, 2026-12-25).
    * - R3
      - CI overruns 60 minutes on two cores if the locked 500-sample row runs in it.
      - high
      - Move the 500-sample yield to its own locked configuration run by `make mc-long`,
        let `verify` read the 40 sign-off samples, and let each spec fault name one row.
      - Partly. The locked file dac10_mc_long.limits.toml is in signoff/, and .ci/run prints
-       the time of each step. The configuration, `make mc-long` and the timed full run
-       wait for the top cell (pending, jeslad:mc-long).
+       the time of each step. The configuration and `make mc-long` are not written yet
+       (pending, jeslad:mc-long). The top cell's 40 sign-off samples could not run in CI
+       either: one run at every code of the extracted top cell takes 30 minutes to 2 hours,
+       so the static rows run in signoff/dac10_static.toml outside CI (pending,
+       jeslad:static:time).
    * - R4
      - The settling model puts the whole array's strip capacitance on the output pole and
        predicts 133 ns where a transient of the bare array settles in 74 ns.
@@ -118,8 +123,9 @@ Each was checked with the shortest run that could show it.
        `jeslad size` sizes the switches at VREF 1.4 V as well as at vdd
        (test_committed_sizing_meets_every_row counts both in every sizing's points), and the
        worst systematic DNL of both committed sizings lies at 1.4 V (their row switch_dnl).
-       Our own linearity rows at VREF = 1.4 V wait for the linearity bench (pending,
-       jeslad:rows:vref_low).
+       Our own linearity rows at VREF = 1.4 V run on the extracted top cell: at its carries in
+       CI (carries_dnl_low_vref_low and three more) and at every code in
+       signoff/dac10_static.toml outside CI.
    * - C2
      - With bit 6 and the branch series R at the array centre, a quadratic gradient leaves
        the ladder branch about 0.3 g less resistive than the thermometer legs, and every
@@ -277,8 +283,8 @@ every finding below.
        design notes say that the ladder branch must carry wiring matched to a leg within
        10 Ω. The total is held by our own budget rows on the extracted top cell.
      - test_wiring_in_series_with_the_legs (the leg step moves by the closed-form figure, about
-       −128 times the relative wiring). Pending: the budget rows (jeslad:rows:budget) on the
-       extracted top cell.
+       −128 times the relative wiring). The budget rows on the extracted top cell, at its
+       carries (review case A2 below).
    * - S3
      - The stale-fit rule cannot see a change of the mismatch coefficients. The nominal run
        has no mismatch in it, so a kit whose body coefficient went back to 3.552e-2 (the
@@ -369,12 +375,12 @@ for every finding below before the placements were committed.
        the array is about 5 Ω.
      - high
      - The OUT spine runs along the bottom channel, and the branch R is turned so that its
-       OUT end lands there too. A net with heads in both channels has a met3 strap, 4.7 Ω for
-       dac10, counted in the elements whose current crosses it.
-     - test_wiring_of_a_leg_in_closed_form (the track resistance of one leg) and
+       OUT end lands there too. A net with heads in both channels has a met3 strap, 6.1 Ω for
+       dac10 with its 122.2 µm units, counted in the elements whose current crosses it.
+     - test_wiring_of_a_leg_in_closed_form (the track resistance of one leg),
        test_channels_and_straps_of_dac10 (the channel of every end, the straps of series 1 to
-       5 and bit 6, and 4.7 Ω a strap). The estimate waits for the drawn array to be checked
-       (pending, jeslad:rows:budget).
+       6, and 6.1 Ω a strap), and the drawn array against the routed network in
+       tests/test_array_extracted.py.
    * - P3
      - Case C2 was not one placement. Over 300 orders of the outer pairs the quadratic DNL
        ran from 0.108 to 0.282 LSB, and a descent on the pair order alone reached 0.0885 LSB.
@@ -466,10 +472,10 @@ the plan, and in netgen. Every finding changed the plan before the array was com
      - high
      - The search ends with a swap descent on the routed network, whose budget is 20 Ω a
        leg and 5 Ω of spread over the legs and the branch. The committed placement has
-       17.5 to 19.2 Ω.
-     - test_committed_dac10_placement_meets_its_aims. Extracted, four legs still read up to
-       21.1 Ω (test_leg_wiring_against_the_routed_network; pending,
-       jeslad:array:wire_budget).
+       15.7 to 16.5 Ω on its legs and 19.3 Ω on the branch.
+     - test_committed_dac10_placement_meets_its_aims. Extracted, the legs read 17.5 to
+       18.3 Ω (test_leg_wiring_against_the_routed_network, 2026-12-25). The placement of the
+       earlier sizing read up to 21.1 Ω on four legs.
    * - Q4
      - The spread of the legs and the branch was 4.77 Ω, and the wiring's DNL 0.018 LSB at a
        stand-in for the low-R corner, past the 0.015 LSB row. The ring via and stub were not
@@ -518,9 +524,9 @@ Review cases A1, A3 and A4
    * - A3
      - The series estimate misses shared tracks and the spine.
      - `jeslad order` records and checks the routed network's figures. The comparison with
-       the extracted array is test_array_linearity_against_the_routed_network: the spread
-       agrees, the peak DNL does not (0.0094 extracted against 0.0027 LSB; pending,
-       jeslad:array:wiring_model).
+       the extracted array is test_array_linearity_against_the_routed_network: 0.0061 LSB of
+       peak DNL extracted against 0.0077 LSB predicted (2026-12-25). The placement of the
+       earlier sizing read 0.0094 against 0.0027 LSB, and the cause was not found.
    * - A4
      - 10 Ω on one leg costs 0.036 LSB at the low-R corner, so a 10 Ω row is looser than the
        DNL row beside it.
@@ -556,8 +562,8 @@ in arithmetic on the switch cell's coordinates. The findings and what became of 
        VREF 1.4 V. The stacks are drawn with many cuts (a bar's via rows run its whole
        length), so that no private stack comes near the figure.
      - The rows drive_vref_drop and drive_vss_drop under `signoff run`. The weighing in LSB
-       waits for our own budget rows on the extracted top cell (pending,
-       jeslad:rows:budget).
+       is our own budget rows on the extracted top cell at its carries, which hold the feeds
+       with the switches and the array (review case A2 below).
    * - D2
      - A VSS strap over the NMOS half of row 1 alone, fed at its middle, reads 94 µV at its
        far end before any stack.
@@ -575,10 +581,11 @@ in arithmetic on the switch cell's coordinates. The findings and what became of 
      - high
      - A single switch sits in the top row, next to the jogs. Outputs rise on 1.6 µm met4
        and jog on 2.6 µm met3. The columns stand under their ports as closely as the pitch
-       allows (least-squares placement in order), which leaves the longest jog at 10.6 µm.
+       allows (least-squares placement in order). With the array of the later sizing the
+       longest jog is 34.2 µm, 0.6 Ω of met3.
      - test_drive_outputs_stand_under_the_array_pads. No row measures the route resistance
-       yet; the routes sit in the feeds-and-routes share that our budget rows on the top
-       cell will judge (pending, jeslad:rows:budget).
+       alone; the routes sit in the feeds-and-routes share that our budget rows on the top
+       cell judge (review case A2 below).
    * - D4
      - No cut counts were given; one cut on a met4-to-met1 stack is 11.3 Ω, 301 µV at a
        bit's current.
@@ -718,4 +725,11 @@ Review case A2
        test_sizing_on_resistance_against_the_extracted_switch compares its on-resistance
        with the switch bench on the extracted cell at tt and 27 C. The feed part: the rows
        drive_vref_drop and drive_vss_drop, 70 µV at every corner and temperature and at
-       VREF 1.4 V, under `signoff run`. The routes between the cells wait for the top cell.
+       VREF 1.4 V, under `signoff run`. The whole part: the budget rows on the extracted top
+       cell, measured at its carries at every corner and temperature with VREF at vdd and at
+       1.4 V (carries_dnl_low_vref_low and the others, sign-off of 1783775, 2026-12-25). At
+       ss with low-R passives, −40 C and VREF 1.4 V the switches' share is −0.0746 LSB of DNL
+       in the model of `size`, the extracted array's own DNL lies between −0.0008 and
+       0.0074 LSB, and the whole top cell reads −0.0769 LSB, so the array, the feeds and the
+       straps add 0.0023 LSB at the worst step. The rows at every code run outside CI in
+       signoff/dac10_static.toml.

@@ -11,6 +11,22 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Magic's internal units to um, and um to its 5 nm grid; not named snap, which is Magic's own
+# command and the kit's device generators call it
+proc um_of {value} {
+    return [expr {$value / 200.0}]
+}
+
+proc on_grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+# a rectangle from any two corners, on the grid
+proc draw {layer x1 y1 x2 y2} {
+    rect $layer [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
+}
+
 # move an instance so that its bounding box is centred on the origin, as the kit generator draws its cells
 proc centre_instance {name} {
     select cell $name

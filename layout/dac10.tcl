@@ -7,19 +7,6 @@ addpath [file normalize ../dac10_array]
 addpath [file normalize ../dac10_drive]
 addpath [file normalize ../dac10_switch]
 
-proc um_of {value} {
-    return [expr {$value / 200.0}]
-}
-
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-}
-
 # bounding box and named pins of a saved cell, um in its own frame
 proc outline {cell names} {
     load $cell
@@ -46,13 +33,13 @@ lassign [dict get $drive box] drive_x1 drive_y1 drive_x2 drive_y2
 set pad_y1 [lindex $array_ports 2]
 set pad_y2 [lindex $array_ports 4]
 set out_top [lindex [dict get $drive [lindex $outputs 0]] 3]
-set dy [snap [expr {$pad_y1 - $gap - $out_top}]]
+set dy [on_grid [expr {$pad_y1 - $gap - $out_top}]]
 
 load dac10 -force
 box ${array_x1}um ${array_y1}um ${array_x1}um ${array_y1}um
 getcell dac10_array
 identify xarray
-box ${drive_x1}um [snap [expr {$drive_y1 + $dy}]]um ${drive_x1}um [snap [expr {$drive_y1 + $dy}]]um
+box ${drive_x1}um [on_grid [expr {$drive_y1 + $dy}]]um ${drive_x1}um [on_grid [expr {$drive_y1 + $dy}]]um
 getcell dac10_drive
 identify xdrive
 
@@ -69,7 +56,7 @@ foreach {name x1 y1 x2 y2} $array_ports {
 # upper met3 band, drawn by the drive at 6.25 to 9.35 um over the row's switch origin, runs out
 # to a met3 riser, which drops to the ring's lower side on via2 and via1 side by side.
 lassign [dict get $switch box] - sw_y1 - sw_y2
-set row_pitch [snap [expr {$sw_y2 - $sw_y1 + 1.2}]]
+set row_pitch [on_grid [expr {$sw_y2 - $sw_y1 + 1.2}]]
 set top_band_y1 [expr {2 * $row_pitch - $sw_y1 + 6.25 + $dy}]
 set top_band_y2 [expr {2 * $row_pitch - $sw_y1 + 9.35 + $dy}]
 set riser_x1 [expr {$drive_x2 + 0.6}]
@@ -86,7 +73,7 @@ foreach {name layer} {D9 metal4 D8 metal4 D7 metal4 D6 metal4 D5 metal4 D4 metal
         D2 metal4 D1 metal4 D0 metal4 VREF metal5 VDD metal1 VSS metal3} {
     lassign [dict get $drive $name] x1 y1 x2 y2
     draw $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
-    pin $name $layer $x1 [snap [expr {$y1 + $dy}]] $x2 [snap [expr {$y2 + $dy}]]
+    pin $name $layer $x1 [on_grid [expr {$y1 + $dy}]] $x2 [on_grid [expr {$y2 + $dy}]]
 }
 lassign [dict get $array OUT] x1 y1 x2 y2
 draw metal3 $x1 $y1 $x2 $y2

@@ -6,19 +6,6 @@ source [file join $jeslad_layout dac10 ports.tcl]
 # the switch cell as Magic saved it beside its GDS
 addpath [file normalize ../dac10_switch]
 
-proc um_of {value} {
-    return [expr {$value / 200.0}]
-}
-
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-}
-
 # pieces of at most 2.5 um with 0.3 um between, so that no island counts as wide metal
 proc segments {a b} {
     set count [expr {max(1, int(ceil(($b - $a + 0.3) / 2.8)))}]
@@ -32,7 +19,7 @@ proc segments {a b} {
 }
 
 proc clear {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     erase $layer
 }
 
@@ -63,8 +50,8 @@ set columns [llength $outputs]
 # floorplan
 set col_gap 0.8
 set row_gap 1.2
-set pitch [snap [expr {$sw_w + $col_gap}]]
-set row_pitch [snap [expr {$sw_h + $row_gap}]]
+set pitch [on_grid [expr {$sw_w + $col_gap}]]
+set row_pitch [on_grid [expr {$sw_h + $row_gap}]]
 set rows 3
 set gate_h [gate_height]
 # switch row 1 has its bounding box on y = 0; the logic row sits under a channel of met3 lines
@@ -95,7 +82,7 @@ set k 0
 foreach pool $pools {
     lassign $pool sum count
     for {set i 0} {$i < $count} {incr i} {
-        lappend col_ox [snap [expr {$sum / $count + $k * $pitch}]]
+        lappend col_ox [on_grid [expr {$sum / $count + $k * $pitch}]]
         incr k
     }
 }
@@ -124,8 +111,8 @@ foreach output $outputs {
     dict set rows_of $name $used
     foreach row $used {
         lassign [column_origin $k $row] ox oy
-        box [snap [expr {$ox + $sw_x1}]]um [snap [expr {$oy + $sw_y1}]]um \
-            [snap [expr {$ox + $sw_x1}]]um [snap [expr {$oy + $sw_y1}]]um
+        box [on_grid [expr {$ox + $sw_x1}]]um [on_grid [expr {$oy + $sw_y1}]]um \
+            [on_grid [expr {$ox + $sw_x1}]]um [on_grid [expr {$oy + $sw_y1}]]um
         getcell dac10_switch
         identify x${name}_$row
     }
@@ -418,8 +405,8 @@ foreach output $outputs {
     draw via3 [expr {$port_x - $riser + 0.15}] [expr {$jog_y + 1.8}] [expr {$port_x + $riser - 0.15}] \
         [expr {$jog_y + 2.5}]
     draw metal4 [expr {$port_x - $riser}] [expr {$jog_y + 1.7}] [expr {$port_x + $riser}] $out_top
-    pin $name metal4 [snap [expr {$port_x - $riser}]] [snap [expr {$out_top - 0.6}]] \
-        [snap [expr {$port_x + $riser}]] [snap $out_top]
+    pin $name metal4 [on_grid [expr {$port_x - $riser}]] [on_grid [expr {$out_top - 0.6}]] \
+        [on_grid [expr {$port_x + $riser}]] [on_grid $out_top]
     incr k
 }
 
@@ -427,8 +414,8 @@ foreach output $outputs {
 for {set bit 9} {$bit >= 0} {incr bit -1} {
     set y [bus_y $bit]
     draw metal4 $logic_x1 [expr {$y - 0.25}] $logic_x2 [expr {$y + 0.25}]
-    pin D$bit metal4 [snap $logic_x1] [snap [expr {$y - 0.25}]] [snap [expr {$logic_x1 + 1.0}]] \
-        [snap [expr {$y + 0.25}]]
+    pin D$bit metal4 [on_grid $logic_x1] [on_grid [expr {$y - 0.25}]] [on_grid [expr {$logic_x1 + 1.0}]] \
+        [on_grid [expr {$y + 0.25}]]
 }
 
 # the logic row's VSS rail joins the row-1 band beside every slice, so that the logic's own
@@ -470,12 +457,12 @@ foreach {a b} [segments [expr {$tab_x1 + 0.3}] [expr {$tab_x2 - 0.3}]] {
     draw metal2 [expr {$a - 0.06}] [expr {$logic_bottom + 0.05}] [expr {$b + 0.06}] [expr {$logic_bottom + 0.43}]
     draw via2 [expr {$a + 0.03}] [expr {$logic_bottom + 0.1}] [expr {$b - 0.03}] [expr {$logic_bottom + 0.38}]
 }
-pin VSS metal3 [snap $tab_x1] [snap [expr {$sheet_y1 - 0.6}]] [snap $tab_x2] [snap $sheet_y1]
+pin VSS metal3 [on_grid $tab_x1] [on_grid [expr {$sheet_y1 - 0.6}]] [on_grid $tab_x2] [on_grid $sheet_y1]
 
 # VREF on the met5 sheet at the middle, VDD on the logic row's rail at the left end
-pin VREF metal5 -2 [snap [expr {($sheet_y1 + $sheet_y2) / 2.0 - 1.0}]] 2 \
-    [snap [expr {($sheet_y1 + $sheet_y2) / 2.0 + 1.0}]]
-pin VDD metal1 [snap $logic_x1] [snap [expr {$logic_top - 0.48}]] [snap [expr {$logic_x1 + 1.0}]] \
-    [snap $logic_top]
+pin VREF metal5 -2 [on_grid [expr {($sheet_y1 + $sheet_y2) / 2.0 - 1.0}]] 2 \
+    [on_grid [expr {($sheet_y1 + $sheet_y2) / 2.0 + 1.0}]]
+pin VDD metal1 [on_grid $logic_x1] [on_grid [expr {$logic_top - 0.48}]] [on_grid [expr {$logic_x1 + 1.0}]] \
+    [on_grid $logic_top]
 
 finish dac10_drive 1

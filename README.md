@@ -7,12 +7,13 @@ that the tool sized, drawn in Magic, netlisted from xschem and signed off. The f
 is the tool and one laid-out 10-bit DAC, dac10: three thermometer-coded MSBs over a 7-bit
 R-2R ladder, built from res_high_po units.
 
-So far the cells under dac10's top are built: the leg switch with its gate driver
+The cells of dac10 and its top cell are built: the leg switch with its gate driver
 (dac10_switch), one thermometer leg of eight resistor units with end dummies and a guard
-ring (dac10_leg), the whole resistor array of 93 units (dac10_array), and the drive
+ring (dac10_leg), the whole resistor array of 82 units (dac10_array), the drive
 (dac10_drive), which holds the thermometer decoder, the ladder bit path and the 29 switches,
-all sized by the tool. Of the tool, `fit-mismatch`, `size`, `order`, `emit` and `check-layout` are built;
-`verify` is not built yet and says so. signoff/pending lists everything of the specification that is still open.
+and dac10, which places the array over the drive. All are sized by the tool. Of the tool,
+`fit-mismatch`, `size`, `order`, `emit` and `check-layout` are built; `verify` is not built
+yet and says so. signoff/pending lists everything of the specification that is still open.
 
 ## Set-up
 
@@ -69,24 +70,25 @@ the chosen sizing with each predicted figure at its worst case, the largest outp
 that still settles, and the best candidate of every device.
 
     $ jeslad size --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
-    dac10: 10 bits, 3 thermometer, 93 units of res_high_po 1.41 x 93.6 um, top bit 8, branch 9
-    switch: NMOS 11 x 2 um, PMOS 13 x 6 um, L 0.15 um; thermometer legs three in parallel
+    dac10: 10 bits, 3 thermometer, 82 units of res_high_po 1.41 x 122.2 um, top bit 2, branch 4
+    switch: NMOS 11 x 2 um, L 0.15 um, PMOS 13 x 6 um, L 0.175 um; thermometer legs three in parallel
     row          predicted     limit  unit  worst case
-    sigma_dnl      0.09995       0.1  LSB   step 895 to 896, tt 27 C
-    sigma_inl       0.1165       0.2  LSB   code 576, tt 27 C
-    switch_dnl      0.0792      0.08  LSB   ss_lowres -40 C, VREF 1.4 V
-    switch_inl      0.1408      0.25  LSB   ss_lowres -40 C, VREF 1.4 V
-    iref             192.2       200  uA    ff -40 C, VREF 1.98 V
-    settling         73.22       200  ns    ss 125 C, VREF 1.62 V
-    area             37174     60000  um2
-    largest output filter: 2.38 pF of cap_mim_m3_1, 1189 um2, settling within 90 % of its row
+    sigma_dnl      0.09998       0.1  LSB   step 895 to 896, tt 27 C
+    sigma_inl        0.106       0.2  LSB   code 575, tt 27 C
+    switch_dnl     0.07455     0.075  LSB   ss_lowres -40 C, VREF 1.4 V
+    switch_inl      0.1353      0.17  LSB   ss_lowres -40 C, VREF 1.4 V
+    iref             147.7       200  uA    ff -40 C, VREF 1.98 V
+    settling         97.71       200  ns    ss 125 C, VREF 1.62 V
+    area             41448     60000  um2
+    largest output filter: 1.41 pF of cap_mim_m3_1, 706 um2, settling within 90 % of its row
     device study:
-      res_high_po: 1.41 x 93.6 um, top bit 8, branch 9, 37174 um2, meets every row
-      res_xhigh_po: no sizing meets every row; area binds, 86.6 % over at 5.73 x 108.6 um, top bit 8, branch 9 (also over: settling 47.1 %)
+      res_high_po: 1.41 x 122.2 um, top bit 2, branch 4, 41448 um2, meets every row
+      res_xhigh_po: no sizing meets every row; area binds, 131.7 % over at 5.73 x 123.2 um, top bit 2, branch 9 (also over: settling 75.2 %)
     wrote design/dac10/sizing.toml
 
-That run wrote the committed design/dac10/sizing.toml on 2026-12-24, in 37 s of wall time
-on an 8-core machine (progress lines on standard error left out). `--bits 8 --therm 2`
+That run wrote the committed design/dac10/sizing.toml on 2026-12-24 (`make sizing` into
+build/design, copied by `make update-sizing`), in 42 s of wall time for both blocks on an
+8-core machine (progress lines on standard error left out). `--bits 8 --therm 2`
 sizes trim8 the same way. The limits of the VREF current, settling and area rows are
 options (`--iref 200u`, `--settle 200n`, `--area 60000`), and the random and switch budgets
 are shares of the DNL and INL rows. The sizing file holds the unit, the allocation of units,
@@ -131,13 +133,13 @@ met2 figure by default). The run that made the committed dac10 placement, with
 `--out build/design/dac10/placement.toml`, printed this before the file was copied into
 design/dac10:
 
-    search: seeded annealing of pair swaps and swap descent on the series estimate, then swap descent on the routed network, seed 1, 30000 steps, 17 descent passes and 22 on the routed network; of 4011 swaps of units of different elements, 4011 raise the score and none lowers it
+    search: seeded annealing of pair swaps and swap descent on the series estimate, then swap descent on the routed network, seed 1, 30000 steps, 7 descent passes and 11 on the routed network; of 3111 swaps of units of different elements, 3111 raise the score and none lowers it
     gradient    peak DNL  at step  peak INL  at code  LSB, aims 0.01 and 0.02
-    linear        0.0026      275    0.0053      531
-    quadratic     0.0027      191    0.0052      362
-    wiring        0.0027      415    0.0054      215
-    wiring: most 19.2 ohm (leg0), legs 17.5 to 19.2 ohm, spread 1.73 ohm; budget 20 ohm, spread within 5
-    tracks: top 17, bottom 17, a channel holds 22
+    linear        0.0077      623    0.0110      198
+    quadratic     0.0077      575    0.0143      752
+    wiring        0.0077      319    0.0069      964
+    wiring: most 19.3 ohm (branch), legs 15.7 to 16.5 ohm, spread 3.65 ohm; budget 20 ohm, spread within 5
+    tracks: top 20, bottom 19, a channel holds 22
     wrote build/design/dac10/placement.toml
 
 `jeslad order --check design/dac10/placement.toml` rescores a placement on its routed
@@ -160,12 +162,14 @@ committed view differs from its rebuilt copy.
 
 `jeslad check-layout build/gds/dac10_array.gds --placement design/dac10/placement.toml`
 reads a built GDS and checks what extraction cannot see: the dummy strips at each end of the
-row against the placement, and a closed guard ring of tap and of met1 around it.
+row against the placement, and a closed guard ring of tap and of met1 around it. It reads the
+flattened top cell, so `jeslad check-layout build/gds/dac10.gds --placement
+design/dac10/placement.toml` checks the array inside dac10 as well.
 
-    build/gds/dac10_array.gds, cell dac10_array: 97 res_high_po strips in the row
+    build/gds/dac10_array.gds, cell dac10_array: 86 res_high_po strips in the row
     dummies tied to the met1 ring: 2 at the left end, 2 at the right
     guard ring closed on tap (65/44) and on met1 (68/20)
-    matches the placement design/dac10/placement.toml: 97 strips, 2 and 2 end dummies
+    matches the placement design/dac10/placement.toml: 86 strips, 2 and 2 end dummies
 
 It fails, naming what it found, on a missing, empty or garbled file, a missing layer, no
 resistor row, a dummy missing at either end and a ring that is open or missing.
@@ -183,6 +187,22 @@ benches/drive.sp, by benches/drive.py, which also judges each run as the bench's
     python3 benches/drive.py deck     # after a change of the sizing
 
 Both generated files are held to their scripts by tests/test_drive.py.
+
+## The top cell and its linearity
+
+layout/dac10.tcl, hand-written Magic Tcl, places the array over the drive and straps each
+drive output up to its array port, and xschem/dac10.sch instantiates the two cells. Two
+benches measure its static linearity. benches/linearity.sp steps every code in one `.dc`
+and benches/linearity.py judges each run. One run on the extracted top cell takes 30 minutes
+to two hours, so the specification's static rows run in signoff/dac10_static.toml outside
+CI:
+
+    make static                       # every code, every corner and mismatch sample, outside CI
+
+CI's signoff/dac10.toml measures the top cell at its carries, 72 codes where the systematic
+DNL and INL peak, with benches/carries.sp, which benches/carries.py types out and judges:
+
+    python3 benches/carries.py deck   # after a change of the code set
 
 ## Layout
 
