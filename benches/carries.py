@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The short linearity bench of dac10, which measures only the codes around the carries, where
-its systematic DNL and INL peak, and so runs in minutes on the extracted top cell.
+its systematic DNL and INL peak, and the few codes where its VREF current and the error of a
+shared VREF feed peak, and so runs in minutes on the extracted top cell.
 
 `carries.py deck` types out benches/carries.sp, one dc sweep over an index into the code set.
 `carries.py post` runs in $SIGNOFF_DIR after each run of that deck and judges it with the
@@ -24,9 +25,16 @@ BITS = 10
 SEGMENT = 32
 
 # the ends, the first carry of each low bit, and both sides of every carry into a multiple of 32
-CODES = sorted({0, 2 ** BITS - 1, 1, 2, 3, 4, 7, 8, 15, 16}
-               | {code for k in range(1, 2 ** BITS // SEGMENT)
-                  for code in (SEGMENT * k - 1, SEGMENT * k)})
+CARRIES = ({0, 2 ** BITS - 1, 1, 2, 3, 4, 7, 8, 15, 16}
+           | {code for k in range(1, 2 ** BITS // SEGMENT)
+              for code in (SEGMENT * k - 1, SEGMENT * k)})
+
+# The VREF current peaks where the bits alternate, at 555 and, with the off switches' leakage
+# at 125 C, at 469. A resistance in series with VREF moves the step into 993 and the INL at
+# 725 most. None of them is a carry.
+IREF_PEAKS = {469, 555}
+FEED_CODES = {725, 993}
+CODES = sorted(CARRIES | IREF_PEAKS | FEED_CODES)
 
 
 # the deck
@@ -71,44 +79,48 @@ def deck():
 
 # the post script
 
-def figures(vout):
+def figures(vout, current):
     """The printed figures of the set's transfer, with the steps' and codes' own values."""
     steps = linearity.dnl(vout, CODES)
     levels = linearity.inl(vout, CODES)
+    supplied = linearity.iref_ua(current)
     return {"dnl_max": max(steps),
             "dnl_min": min(steps),
             "inl_max": max(levels),
             "inl_min": min(levels),
-            "reversals": linearity.reversals(vout, CODES)}, steps, levels
+            "reversals": linearity.reversals(vout, CODES),
+            "iref_max_ua": max(supplied)}, steps, levels, supplied
 
 
-def write_codes(path, vout, steps, levels):
-    """Each code's output and INL, and the DNL of the step into it where that step is judged."""
+def write_codes(path, vout, steps, levels, supplied):
+    """Each code's output, INL and VREF current, and the DNL of the step into it where that step
+    is judged."""
     into = dict(zip((CODES[i] for i in linearity.judged(CODES)), steps))
     try:
         with open(path, "w") as out:
-            out.write("code,vout,dnl,inl\n")
-            for code, value, level in zip(CODES, vout, levels):
+            out.write("code,vout,dnl,inl,iref_ua\n")
+            for code, value, level, current in zip(CODES, vout, levels, supplied):
                 step = f"{into[code]:.9g}" if code in into else ""
-                out.write(f"{code},{value:.12e},{step},{level:.9g}\n")
+                out.write(f"{code},{value:.12e},{step},{level:.9g},{current:.9g}\n")
     except OSError as error:
         raise BenchError(f"cannot write {Path(path).name}: {error.strerror}")
 
 
 def post(folder):
     folder = Path(folder)
-    vout, _ = linearity.read_data(folder / DATA_FILE, len(CODES), "index", "indices")
-    found, steps, levels = figures(vout)
-    write_codes(folder / CODES_FILE, vout, steps, levels)
+    vout, current = linearity.read_data(folder / DATA_FILE, len(CODES), "index", "indices")
+    found, steps, levels, supplied = figures(vout, current)
+    write_codes(folder / CODES_FILE, vout, steps, levels, supplied)
 
     into = [CODES[i] for i in linearity.judged(CODES)]
-    for name in ("dnl_max", "dnl_min", "inl_max", "inl_min"):
+    for name in ("dnl_max", "dnl_min", "inl_max", "inl_min", "iref_max_ua"):
         print(f"{name} = {found[name]:.6g}")
     print(f"reversals = {found['reversals']}")
     print(f"* dnl_max at the step into code {into[steps.index(found['dnl_max'])]}, "
           f"dnl_min at the step into code {into[steps.index(found['dnl_min'])]}")
     print(f"* inl_max at code {CODES[levels.index(found['inl_max'])]}, "
           f"inl_min at code {CODES[levels.index(found['inl_min'])]}")
+    print(f"* iref_max_ua at code {CODES[supplied.index(found['iref_max_ua'])]}")
 
 
 def main(argv):

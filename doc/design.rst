@@ -748,17 +748,28 @@ takes under a minute. CI cannot hold that, so the full bench runs in its own con
 signoff/dac10_static.toml (`make static`), outside CI, as the 500-sample yield does.
 
 CI measures the top cell at its carries instead. benches/carries.sp is typed out by
-benches/carries.py and steps 72 codes in one `.dc`: both ends, the first carry of each low bit
-(1, 2, 3, 4, 7, 8, 15, 16) and the pair 32k − 1, 32k for every k from 1 to 31, so 37 steps
-are judged. The systematic DNL and INL of this DAC peak there: the sizing puts its worst step
-at the step into code 64 and its worst INL at a multiple of 32, and on the schematic at tt and
-27 C the carries give the full bench's dnl_max, dnl_min, inl_max and inl_min exactly
-(within 2e-10 LSB). carries.py uses linearity.py's arithmetic, and tests/test_carries.py
-holds the two to each other on a 1024-code transfer with leg and bit errors. Our own budget
-rows run on the carries at every corner and temperature, with VREF at vdd and at 1.4 V, and
-the planted faults of the top cell name one-point rows on them. A mismatch sample can put
-its worst step anywhere, so the mismatch rows need every code, and no row on the carries
-stands in for a row of the specification.
+benches/carries.py and steps 76 codes in one `.dc`: both ends, the first carry of each low bit
+(1, 2, 3, 4, 7, 8, 15, 16), the pair 32k − 1, 32k for every k from 1 to 31, and four codes
+that are not carries, so 38 steps are judged. The systematic DNL and INL of this DAC peak at
+the carries: the sizing puts its worst step at the step into code 64 and its worst INL at a
+multiple of 32, and on the schematic at tt and 27 C the carries give the full bench's dnl_max,
+dnl_min, inl_max and inl_min exactly (within 2e-10 LSB). The VREF current does not peak at a
+carry. It is highest where the bits alternate, at code 555 and, once the off switches leak at
+125 C, at 469, so both are in the set and the bench prints the highest VREF current over it.
+A resistance in series with VREF, shared by every switch, moves the step into 993 and the INL
+at 725 most, so those two are in the set as well (ninth review, F1 and F2). carries.py uses
+linearity.py's arithmetic, and tests/test_carries.py holds the two to each other on a
+1024-code transfer with leg and bit errors.
+
+Our own budget rows run on the carries at every corner and temperature, with VREF at vdd and
+at 1.4 V, and so does carries_iref, the specification's 200 µA limit over the set. The planted
+faults of the top cell name one-point rows on the carries. The set's INL is only a lower bound
+of the full bench's. Where the low bits err with mixed signs, the worst INL sits at a code
+with mixed low bits, which the set does not hold. The planted short_spec shows this, with INL
+of −0.931 LSB at code 126 on the full bench of the schematic and −0.498 LSB on the carries
+(ninth review, F3). A mismatch sample can do the same, and it can put its worst step anywhere,
+so the mismatch rows need every code, and no row on the carries stands in for a row of the
+specification.
 
 The network model is held to the linearity bench on the schematic netlist at tt and 27 C
 (tests/test_top_linearity.py), with the unit of the sizing and the on-resistance of the

@@ -31,13 +31,16 @@ carries = load("carries", SCRIPT)
 linearity = load("linearity", LINEARITY)
 CODES = carries.CODES
 
-# the budget rows' limits, as the full bench's sign-off holds them
+# the budget rows' limits, as the full bench's sign-off holds them, and CI's VREF current row
 ROWS = {row["name"]: row for row in
         tomllib.loads((ROOT / "signoff" / "dac10_static.toml").read_text())["spec"]}
 DNL_HIGH = ROWS["budget_dnl_high"]["max"]
 DNL_LOW = ROWS["budget_dnl_low"]["min"]
 INL_HIGH = ROWS["budget_inl_high"]["max"]
 INL_LOW = ROWS["budget_inl_low"]["min"]
+IREF_MAX = {row["name"]: row for row in
+            tomllib.loads((ROOT / "signoff" / "dac10.toml").read_text())["spec"]}[
+                "carries_iref"]["max"]
 
 
 def transfer(steps=None, offset=0.0):
@@ -56,9 +59,10 @@ def write_rows(path, values, current=None):
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_data(folder, vout):
+def write_data(folder, vout, current=None):
     """The set's codes of a transfer over every code, as the carries deck writes them."""
-    write_rows(folder / carries.DATA_FILE, [vout[code] for code in CODES])
+    current = None if current is None else [current[code] for code in CODES]
+    write_rows(folder / carries.DATA_FILE, [vout[code] for code in CODES], current)
 
 
 def post(folder, script=SCRIPT):
@@ -69,8 +73,8 @@ def post(folder, script=SCRIPT):
     return result.returncode, read_figures(result.stdout), result.stderr
 
 
-def judged(folder, vout):
-    write_data(folder, vout)
+def judged(folder, vout, current=None):
+    write_data(folder, vout, current)
     code, figures, errors = post(folder)
     assert code == 0, errors
     return figures
@@ -88,9 +92,10 @@ def test_code_set(note):
     assert CODES == sorted(set(CODES))
     assert CODES[0] == 0 and CODES[-1] == 1023
     into = [CODES[i] for i in linearity.judged(CODES)]
-    assert into == [1, 2, 3, 4, 8, 16] + [32 * k for k in range(1, 32)]
+    assert into == [1, 2, 3, 4, 8, 16] + [32 * k for k in range(1, 32)] + [993]
     assert set(CODES) == ({0, 1023} | {1, 2, 3, 4, 7, 8, 15, 16}
-                          | {32 * k - 1 for k in range(1, 32)} | {32 * k for k in range(1, 32)})
+                          | {32 * k - 1 for k in range(1, 32)} | {32 * k for k in range(1, 32)}
+                          | {469, 555, 725, 993})
     note(f"carries: {len(CODES)} codes, {len(into)} judged steps")
 
 
@@ -131,6 +136,48 @@ def test_inl_limit(tmp_path, limit, share):
     assert found == pytest.approx(bow, abs=1e-6)
     assert (abs(found) > abs(limit)) == (share > 1)
     assert abs(figures["dnl_max"]) < abs(DNL_HIGH) and abs(figures["dnl_min"]) < abs(DNL_LOW)
+
+
+# the VREF current: the highest over the set, two unequal peaks in both orders, and the row's
+# limit a thousandth past and inside; the source reads negative while it supplies the DAC
+
+def currents(peaks, base=100.0):
+    """Source current at every code, in A, with the given codes' supplied current in uA."""
+    supplied = np.full(1024, base)
+    for code, value in peaks.items():
+        supplied[code] = value
+    return -supplied * 1e-6
+
+
+@pytest.mark.parametrize("peaks, code", [({469: 120.0, 555: 110.0}, 469),
+                                         ({469: 110.0, 555: 120.0}, 555)])
+def test_iref_highest(tmp_path, peaks, code):
+    assert post_iref(tmp_path, currents(peaks)) == (120.0, code)
+
+
+@pytest.mark.parametrize("share", [1.001, 0.999])
+def test_iref_limit(tmp_path, share):
+    value, code = post_iref(tmp_path, currents({555: IREF_MAX * share}))
+    assert value == pytest.approx(IREF_MAX * share, rel=1e-6)
+    assert code == 555
+    assert (value > IREF_MAX) == (share > 1)
+
+
+def test_iref_outside_the_set_is_not_seen(tmp_path):
+    value, code = post_iref(tmp_path, currents({554: 150.0, 556: 150.0, 32: 101.0}))
+    assert (value, code) == (101.0, 32)
+
+
+def post_iref(folder, current):
+    """The printed VREF current and the code it names."""
+    write_data(folder, transfer(), current)
+    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    at = [line for line in result.stdout.splitlines() if line.startswith("* iref_max_ua at code")]
+    assert len(at) == 1, result.stdout
+    return read_figures(result.stdout)["iref_max_ua"], int(at[0].split()[-1])
 
 
 # reversals, on judged steps only
@@ -182,9 +229,9 @@ def test_codes_file(tmp_path):
     vout = transfer({64: 1.51, 128: 0.49})
     judged(tmp_path, vout)
     header, rows = read_codes(tmp_path / carries.CODES_FILE)
-    assert header == "code,vout,dnl,inl"
+    assert header == "code,vout,dnl,inl,iref_ua"
     assert list(rows) == CODES
-    assert rows[0] == [f"{vout[0]:.12e}", "", "0"]
+    assert rows[0] == [f"{vout[0]:.12e}", "", "0", "100"]
     assert rows[7][1] == ""
     assert float(rows[64][1]) == pytest.approx(0.51, abs=1e-6)
     assert float(rows[64][2]) == pytest.approx(0.51, abs=1e-6)
@@ -241,10 +288,11 @@ def test_same_as_linearity(tmp_path):
     # every line of carries_codes.csv against the same code of linearity_codes.csv
     _, whole = read_codes(tmp_path / "full" / linearity.CODES_FILE)
     _, rows = read_codes(tmp_path / "set" / carries.CODES_FILE)
-    for k, (value, step, level) in rows.items():
+    for k, (value, step, level, supplied) in rows.items():
         assert value == whole[k][0], k
         assert step == (whole[k][1] if k in into else ""), k
         assert level == whole[k][2], k
+        assert supplied == whole[k][3], k
 
 
 # inputs that must fail, with no figure printed and no per-code file
@@ -286,6 +334,13 @@ def test_infinite_value(tmp_path):
     vout[992] = np.inf
     write_data(tmp_path, vout)
     failed(tmp_path, "not finite")
+
+
+def test_current_not_finite(tmp_path):
+    current = currents({})
+    current[555] = np.nan
+    write_data(tmp_path, transfer(), current)
+    failed(tmp_path, f"line {CODES.index(555) + 2} holds a value that is not finite")
 
 
 def test_all_codes_is_too_many(tmp_path):

@@ -199,8 +199,9 @@ CI:
 
     make static                       # every code, every corner and mismatch sample, outside CI
 
-CI's signoff/dac10.toml measures the top cell at its carries, 72 codes where the systematic
-DNL and INL peak, with benches/carries.sp, which benches/carries.py types out and judges:
+CI's signoff/dac10.toml measures the top cell at its carries, 76 codes where the systematic
+DNL and INL and the VREF current peak, with benches/carries.sp, which benches/carries.py types
+out and judges:
 
     python3 benches/carries.py deck   # after a change of the code set
 
