@@ -31,10 +31,12 @@ CARRIES = ({0, 2 ** BITS - 1, 1, 2, 3, 4, 7, 8, 15, 16}
 
 # The VREF current peaks where the bits alternate, at 555 and, with the off switches' leakage
 # at 125 C, at 469. A resistance in series with VREF moves the step into 993 and the INL at
-# 725 most. None of them is a carry.
+# 725 most. The extracted top cell's highest step is the step into 1023. None of them is a
+# carry.
 IREF_PEAKS = {469, 555}
 FEED_CODES = {725, 993}
-CODES = sorted(CARRIES | IREF_PEAKS | FEED_CODES)
+TOP_STEP = {1022}
+CODES = sorted(CARRIES | IREF_PEAKS | FEED_CODES | TOP_STEP)
 
 
 # the deck

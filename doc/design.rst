@@ -742,22 +742,27 @@ most of them on the VSS and VREF nets of the switch cells' rings and wells, and 
 kit's `ngbehavior=hsa` every code takes 12 to 15 Newton iterations even where nothing
 changes. KLU factors the matrix in 12 ms, but its pivots go stale when a gate flips, and it
 falls back to gmin stepping at most codes; Sparse 1.3 converges but takes 0.3 s a factor.
-One code costs 2 to 7 s either way, so one run of all 1024 codes takes 30 to 120 minutes
-and the 64 runs of the static rows about 75 CPU-hours. A run of the schematic netlist
+One code costs 2 to 8 s either way, so one run of all 1024 codes takes 30 minutes to
+2.5 hours and the 64 runs of the static rows about 75 CPU-hours. The slowest is ff at −40 C,
+about 8 s a code, so the bench's time-out in signoff/dac10_static.toml is 240 minutes. A
+single run at that point, started at nice 19 beside CI, reached the former 120 minutes and
+was stopped without a figure. A run of the schematic netlist
 takes under a minute. CI cannot hold that, so the full bench runs in its own configuration,
 signoff/dac10_static.toml (`make static`), outside CI, as the 500-sample yield does.
 
 CI measures the top cell at its carries instead. benches/carries.sp is typed out by
-benches/carries.py and steps 76 codes in one `.dc`: both ends, the first carry of each low bit
-(1, 2, 3, 4, 7, 8, 15, 16), the pair 32k − 1, 32k for every k from 1 to 31, and four codes
-that are not carries, so 38 steps are judged. The systematic DNL and INL of this DAC peak at
+benches/carries.py and steps 77 codes in one `.dc`: both ends, the first carry of each low bit
+(1, 2, 3, 4, 7, 8, 15, 16), the pair 32k − 1, 32k for every k from 1 to 31, and five codes
+that are not carries, so 39 steps are judged. The systematic DNL and INL of this DAC peak at
 the carries: the sizing puts its worst step at the step into code 64 and its worst INL at a
 multiple of 32, and on the schematic at tt and 27 C the carries give the full bench's dnl_max,
 dnl_min, inl_max and inl_min exactly (within 2e-10 LSB). The VREF current does not peak at a
 carry. It is highest where the bits alternate, at code 555 and, once the off switches leak at
 125 C, at 469, so both are in the set and the bench prints the highest VREF current over it.
 A resistance in series with VREF, shared by every switch, moves the step into 993 and the INL
-at 725 most, so those two are in the set as well (ninth review, F1 and F2). carries.py uses
+at 725 most, so those two are in the set as well (ninth review, F1 and F2). Code 1022 is in
+the set because the extracted top cell's highest step is the step into 1023, by 0.0017 LSB
+over the highest carry (static run at ss with low-R passives, −40 C and VREF 1.4 V, below). carries.py uses
 linearity.py's arithmetic, and tests/test_carries.py holds the two to each other on a
 1024-code transfer with leg and bit errors.
 
@@ -782,10 +787,10 @@ a doubled switch or a swapped edge would break.
 Static rows of the top cell
 ---------------------------
 
-The whole sign-off of 1783775 (`signoff run signoff/dac10.toml`, 2026-12-25) passed DRC, LVS
-with pins and device sizes, and extraction on dac10, 45064 um² for its bounding box against
-the area row's 60000 um² (25 % margin), and measured our own budget rows on the carries at
-every corner and temperature:
+The whole sign-off of 9394981 (`signoff run signoff/dac10.toml` in CI's clean-clone run,
+2026-12-25) passed DRC, LVS with pins and device sizes, and extraction on dac10, 45064 um² for
+its bounding box against the area row's 60000 um² (25 % margin), and measured our own budget
+rows and carries_iref on the carries at every corner and temperature:
 
 ============================  ==============  =============================  ======
 row                           limit           worst, corner                  margin
@@ -794,15 +799,55 @@ carries_dnl_high              0.10 LSB        0.0035 LSB, ss_lowres 125 C    0.0
 carries_dnl_low               −0.10 LSB       −0.0612 LSB, ss_lowres 27 C    0.039
 carries_inl_high              0.25 LSB        0.0347 LSB, ss_lowres 125 C    0.215
 carries_inl_low               −0.25 LSB       −0.0705 LSB, ss_lowres −40 C   0.180
-carries_monotonic             0 of 37         0                              
+carries_monotonic             0 of 38         0                              
+carries_iref                  200 µA          147.5 µA, ff −40 C             52.5 µA
 carries_dnl_high_vref_low     0.10 LSB        0.0033 LSB, ss_lowres 125 C    0.097
 carries_dnl_low_vref_low      −0.10 LSB       −0.0769 LSB, ss_lowres −40 C   0.023
 carries_inl_high_vref_low     0.25 LSB        0.0308 LSB, ss_lowres 125 C    0.219
 carries_inl_low_vref_low      −0.25 LSB       −0.1308 LSB, ss_lowres −40 C   0.119
+carries_monotonic_vref_low    0 of 38         0                              
 ============================  ==============  =============================  ======
+
+That run's set held 76 codes. Code 1022 joined it afterwards, so CI's set now judges 39 steps.
 
 The worst step is the step into code 64 at every point, and the worst INL lies at a multiple
 of 32 between 448 and 576.
+
+The specification's static rows need every code, so signoff/dac10_static.toml has not run
+whole (pending, jeslad:static:time). Single runs of its linearity bench on the extracted top
+cell, each `signoff sim build/static/NAME.toml linearity` with one corner and temperature at
+one thread on 2026-12-25, from copies of the configuration under other names, give these
+figures over all 1024 codes:
+
+=================================  =========  =========  =========  =========  ========  =====
+point                              DNL min    DNL max    INL min    INL max    iref µA   falls
+=================================  =========  =========  =========  =========  ========  =====
+tt, 27 C                           −0.0433    0.0023     −0.0358    0.0212     112.0     0
+tt, 27 C, VREF 1.4 V               −0.0563    0.0028     −0.0823    0.0172     87.1      0
+tt, 27 C, mismatch seed 1          −0.1593    0.0508     −0.1632    0.2090     112.0     0
+tt, 27 C, mismatch seed 2          −0.1815    0.0462     −0.1847    0.1878     112.0     0
+ss, −40 C                          −0.0450    0.0022     −0.0528    0.0175     91.8      0
+ss_lowres, −40 C                   −0.0601    0.0029     −0.0705    0.0234     122.6     0
+ss_lowres, −40 C, VREF 1.4 V       −0.0769    0.0039     −0.1308    0.0182     105.9     0
+ss_lowres, 27 C                    −0.0612    0.0031     −0.0552    0.0278     119.1     0
+ss_lowres, 125 C                   −0.0611    0.0035     −0.0338    0.0347     112.3     0
+ff, 125 C                          −0.0450    0.0028     −0.0258    0.0271     138.9     0
+=================================  =========  =========  =========  =========  ========  =====
+
+The specification's rows (DNL within ±0.5 LSB, INL within ±1 LSB, no step that falls, and at
+most 200 µA from VREF) hold at every point run, and so do our own budget rows. At every point
+the carries set gives the full bench's lowest DNL, both INL figures and the VREF current
+exactly, and its highest DNL within 0.0001 LSB (gathered by reading the runs'
+linearity_codes.csv through carries.py's arithmetic). Without mismatch the worst step is the
+step into 64, and the worst INL lies at codes 576 and 31, or at 960 and 63 at 125 C. The VREF
+current peaks at code 555, or at 469 at tt with VREF at vdd and at 125 C, as the ninth
+review's F1 found on the schematic. The mismatch samples are the deck's seeds 1 and up, the
+way `signoff sim` numbers them. The first puts its worst step into 256 and its worst INL at
+codes 223 and 800, all in the set, and the second its worst step into 768 and its worst INL
+at 800 and 351, again all in the set. Both stay well inside the specification's rows. No
+figure came from ff at −40 C, where the carries put the highest VREF current (147.5 µA), and
+no run was made at tt −40 C or 125 C, ss 27 C or 125 C, or ff 27 C, so 6 of the 12 points of
+the specification's rows and 2 of the 40 mismatch samples have run.
 
 Note that no row of the specification can see a doubled switch. The planted fault
 switch_halved draws and netlists every switch at half its finger width, and moves the lowest

@@ -59,7 +59,7 @@ First review
      - Partly. The locked file dac10_mc_long.limits.toml is in signoff/, and .ci/run prints
        the time of each step. The configuration and `make mc-long` are not written yet
        (pending, jeslad:mc-long). The top cell's 40 sign-off samples could not run in CI
-       either: one run at every code of the extracted top cell takes 30 minutes to 2 hours,
+       either: one run at every code of the extracted top cell takes 30 minutes to 2.5 hours,
        so the static rows run in signoff/dac10_static.toml outside CI (pending,
        jeslad:static:time).
    * - R4
@@ -563,7 +563,8 @@ in arithmetic on the switch cell's coordinates. The findings and what became of 
        length), so that no private stack comes near the figure.
      - The rows drive_vref_drop and drive_vss_drop under `signoff run`. The weighing in LSB
        is our own budget rows on the extracted top cell at its carries, which hold the feeds
-       with the switches and the array (review case A2 below).
+       with the switches and the array since the step into 993 and code 725 joined the set
+       (ninth review, F2, and review case A2 below).
    * - D2
      - A VSS strap over the NMOS half of row 1 alone, fed at its middle, reads 94 µV at its
        far end before any stack.
@@ -707,6 +708,93 @@ unchanged. With VREF at 1.4 V the off PMOS gate sits above its source and a fing
 0.0015 to 0.0031 nA, so taking the figure at vdd errs high. The termination's NMOS is never
 off. The larger PMOS gate slows the switch output by under 0.2 ns at ss.
 
+Ninth review, the static rows in CI and outside it
+--------------------------------------------------
+
+This review came after the change was built, not before. The review pass read the change as
+it stood in 7c41ddb. The change splits the static rows. The specification's rows at every code
+run in signoff/dac10_static.toml outside CI, because one extracted run of 1024 codes takes
+30 minutes to 2.5 hours, and CI holds our own budget rows on the carries bench, whose code set
+is chosen where the systematic error peaks. A fresh review pass was given the issue, the
+architecture's sections on the block, its budget and sign-off, the locked limits and the
+change. It worked cases in the network model of the sizing and in ngspice runs of a copy of
+the schematic netlist, with feed resistors and a short added to its own copies, and simulated
+nothing extracted. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - CI had no gate on the VREF current, and the 72 codes of the set read it 13 % low. The
+       current peaks where the bits alternate, not at a carry: on the schematic at tt and
+       27 C it is 112.09 µA at code 555 against 97.12 µA at 479, the highest code of the set.
+       At ff and 125 C, with the off switches' leakage, it peaks at 469.
+     - medium
+     - Codes 469 and 555 are in the set, the carries bench prints the highest VREF current
+       over it, and the row carries_iref holds the specification's 200 µA limit there at
+       every corner and temperature. The specification's iref row still needs every code.
+     - test_iref_highest, test_iref_limit and test_set_holds_the_models_extremes in
+       tests/test_carries.py, and carries_iref under `signoff run`.
+   * - F2
+     - A resistance in series with VREF, shared by every switch, moves the step into 993 and
+       the INL at 597, 725 and 853 most, and the set held none of them. On the schematic at
+       ss with low-R passives, −40 C and VREF 1.4 V with a 4 Ω feed, the full bench read INL
+       −0.2670 LSB at 597, past budget_inl_low, and the carries −0.2279 LSB. The seventh
+       review's D1 and review case A2 had said that the carries rows weigh the feeds.
+     - medium
+     - Codes 725 and 993 are in the set, so the step into 993 is judged. D1 and A2 now say
+       what the set holds. The drive's feeds are still held in µV by drive_vref_drop and
+       drive_vss_drop.
+     - test_set_holds_the_models_extremes holds the set's figures within 0.002 LSB and 5 %
+       of the model's over every code, for NMOS of 30 to 60 Ω, PMOS 1 to 4 times it and VREF
+       feeds up to 2 Ω. test_carries_alone_miss_the_feed shows that the 72 carries alone
+       miss it. Larger feeds and a PMOS stronger than the NMOS are listed misses of
+       test_past_the_spread.
+   * - F3
+     - The set's INL is a lower bound. Where the low bits err with mixed signs, the worst
+       INL sits at a code with mixed low bits. With short_spec on the schematic at tt and
+       27 C the full bench read INL −0.931 LSB at 126 and +0.917 LSB at 961, the carries
+       −0.498 and +0.502 LSB. Over 40 mismatch samples of the model the set missed the
+       extremes by up to 0.041 LSB.
+     - medium
+     - Said in the design notes (Linearity benches). The fault is still caught, by its DNL.
+       The mismatch rows stay on every code outside CI.
+     - Not covered by a test of the set. The systematic case is held by
+       test_set_holds_the_models_extremes.
+   * - F4
+     - No configuration reaches SIGNOFF PASS with every row of the specification.
+       signoff/dac10.toml has no linearity bench, and dac10_static.toml has never run whole,
+       its mismatch rows never at all. The pending rows gave no figure. VREF 1.4 V had no
+       monotonic row in CI.
+     - high
+     - The release gate is both configurations run whole, dac10_static.toml with
+       `--release`. The pending rows give the figures of the single runs made so far. CI
+       has carries_monotonic_vref_low.
+     - signoff/pending and the README, and carries_monotonic_vref_low under `signoff run`.
+       The whole static run is pending (jeslad:static:figures).
+   * - F5
+     - CI's time with the carries bench had not been measured on a clean clone.
+     - low
+     - Measured and given in the README, Run time.
+     - The clean-clone CI run named there.
+
+The review found these sound, with the figures of its own runs, none of them kept. At six
+points (tt 27 C, ss with low-R passives at −40 C and VREF 1.4 V, ff 125 C, ss with low-R
+passives 125 C, ff −40 C at 1.4 V, tt 125 C at 1.4 V) the carries gave the full bench's four
+figures on the schematic to six decimals. At all 24 points of the sizing the model's worst
+step and worst INL lie in the set, except dnl_max at 125 C, on the step into 1023, which is
+less than 3e-6 LSB above the held step into 896. The off switches' leakage depends only on
+each switch's own state, so DNL stays in its classes. A strap, an open or a series fault on
+one element shows at its own carry, and the three faults of the top cell move held codes
+(msb_inl INL −1.1985 LSB at 128, short_spec DNL −1.000 LSB at 2, switch_halved −0.1489 LSB
+at 64, in the model). Over the mismatch samples the set always held dnl_min.
+
 Review case A2
 --------------
 
@@ -727,9 +815,13 @@ Review case A2
        drive_vref_drop and drive_vss_drop, 70 µV at every corner and temperature and at
        VREF 1.4 V, under `signoff run`. The whole part: the budget rows on the extracted top
        cell, measured at its carries at every corner and temperature with VREF at vdd and at
-       1.4 V (carries_dnl_low_vref_low and the others, sign-off of 1783775, 2026-12-25). At
+       1.4 V (carries_dnl_low_vref_low and the others, sign-off of 1783775, 2026-12-25),
+       whose set holds the step and the code where a shared VREF feed errs most since the
+       ninth review (F2). At
        ss with low-R passives, −40 C and VREF 1.4 V the switches' share is −0.0746 LSB of DNL
        in the model of `size`, the extracted array's own DNL lies between −0.0008 and
        0.0074 LSB, and the whole top cell reads −0.0769 LSB, so the array, the feeds and the
        straps add 0.0023 LSB at the worst step. The rows at every code run outside CI in
-       signoff/dac10_static.toml.
+       signoff/dac10_static.toml. Its single run at that point on 2026-12-25 (`signoff sim`
+       of the linearity bench) read the same −0.07688 LSB of DNL at the step into 64 and
+       −0.13084 LSB of INL at code 576 over all 1024 codes.

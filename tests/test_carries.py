@@ -92,10 +92,10 @@ def test_code_set(note):
     assert CODES == sorted(set(CODES))
     assert CODES[0] == 0 and CODES[-1] == 1023
     into = [CODES[i] for i in linearity.judged(CODES)]
-    assert into == [1, 2, 3, 4, 8, 16] + [32 * k for k in range(1, 32)] + [993]
+    assert into == [1, 2, 3, 4, 8, 16] + [32 * k for k in range(1, 32)] + [993, 1023]
     assert set(CODES) == ({0, 1023} | {1, 2, 3, 4, 7, 8, 15, 16}
                           | {32 * k - 1 for k in range(1, 32)} | {32 * k for k in range(1, 32)}
-                          | {469, 555, 725, 993})
+                          | {469, 555, 725, 993, 1022})
     note(f"carries: {len(CODES)} codes, {len(into)} judged steps")
 
 
@@ -393,3 +393,89 @@ def test_deck_sets_the_codes(tmp_path):
     _, output = run_ngspice(deck, tmp_path)
     vout, _ = linearity.read_data(tmp_path / carries.DATA_FILE, len(CODES), "index", "indices")
     assert vout == pytest.approx([VREF * code / 1024 for code in CODES], abs=1e-9), output[-2000:]
+
+
+# the code set against the network model of the sizing: with a spread of switch on-resistance
+# and a resistance in series with VREF, the set's figures must come within a small share of the
+# model's over every code, and its VREF current exactly. With the feed's series resistance
+# R, the linear network's output at each code scales by 1 / (1 + R G), G being the current
+# that VREF supplies per volt at that code.
+
+# the gate's spread: on-resistance about the sizing's corners, and VREF feeds up to about three
+# times what drive_vref_drop lets through at the highest VREF current
+SPREAD_NMOS = [30.0, 45.0, 60.0]
+SPREAD_RATIO = [1.0, 1.3, 2.0, 4.0]
+FEEDS = [0.0, 0.5, 1.0, 2.0]
+# past it, listed and not gated: a PMOS stronger than the NMOS, and larger on-resistance or feeds
+WIDE_NMOS = [120.0]
+STRONG_PMOS = [0.5, 0.75]
+LARGE_FEEDS = [4.0, 8.0]
+SLACK_LSB = 0.002
+SLACK_SHARE = 0.05
+
+
+def gated(key):
+    ron_n, ratio, feed = key
+    return ron_n in SPREAD_NMOS and ratio in SPREAD_RATIO and feed in FEEDS
+
+
+@pytest.fixture(scope="module")
+def model_transfers():
+    from jeslad import network
+    from jeslad.mismatch import read_toml
+
+    sizing = read_toml(ROOT / "design" / "dac10" / "sizing.toml", "sizing")
+    allocation = network.Allocation(sizing["allocation"]["top_bit_units"],
+                                    sizing["allocation"]["branch_units"])
+    net = network.segmented(10, 3, allocation, copies=sizing["switch"]["therm_copies"])
+    found = {}
+    for ron_n in SPREAD_NMOS + WIDE_NMOS:
+        for ratio in SPREAD_RATIO + STRONG_PMOS:
+            solution = network.solve(net, sizing["unit"]["r_ohm"], ron_n * ratio, ron_n, VREF,
+                                     adjoint=False)
+            per_volt = network.vref_current(solution, ron_n * ratio) / VREF
+            for feed in FEEDS + LARGE_FEEDS:
+                found[ron_n, ratio, feed] = (solution.out / (1 + feed * per_volt),
+                                             VREF * per_volt / (1 + feed * per_volt))
+    return found
+
+
+def misses(vout, supplied, codes):
+    """The figures that the set misses by more than the slack: (name, every code, set)."""
+    steps, levels = linearity.dnl(list(vout)), linearity.inl(list(vout))
+    held = [vout[code] for code in codes]
+    part_steps, part_levels = linearity.dnl(held, codes), linearity.inl(held, codes)
+    pairs = {"dnl_max": (max(steps), max(part_steps)),
+             "dnl_min": (min(steps), min(part_steps)),
+             "inl_max": (max(levels), max(part_levels)),
+             "inl_min": (min(levels), min(part_levels))}
+    found = [(name, full, part) for name, (full, part) in pairs.items()
+             if abs(full - part) > SLACK_LSB + SLACK_SHARE * abs(full)]
+    if max(supplied[code] for code in codes) != max(supplied):
+        found.append(("iref_max", max(supplied), max(supplied[code] for code in codes)))
+    return found
+
+
+def test_set_holds_the_models_extremes(model_transfers, note):
+    missed = {key: misses(vout, supplied, CODES)
+              for key, (vout, supplied) in model_transfers.items() if gated(key)}
+    assert {key: found for key, found in missed.items() if found} == {}
+    note(f"carries set against the model: {len(missed)} cases held")
+
+
+def test_carries_alone_miss_the_feed(model_transfers):
+    vout, supplied = model_transfers[45.0, 1.3, 2.0]
+    names = [name for name, _, _ in misses(vout, supplied, sorted(carries.CARRIES))]
+    assert names == ["inl_min", "iref_max"]
+
+
+def test_past_the_spread(model_transfers, note):
+    listed = 0
+    for key, (vout, supplied) in model_transfers.items():
+        if not gated(key):
+            for name, full, part in misses(vout, supplied, CODES):
+                listed += 1
+                note(f"listed miss: with NMOS {key[0]:g} ohm, PMOS {key[1]:g} times it and a "
+                     f"{key[2]:g} ohm VREF feed the set's {name} is {part:.4f} against "
+                     f"{full:.4f} over every code")
+    note(f"carries set against the model past the spread: {listed} listed misses")

@@ -23,6 +23,11 @@ newer, and `signoff`, the sign-off command that judges DRC, LVS, extraction and 
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on signoff/pending.
 
+dac10 is signed off in two configurations. CI runs signoff/dac10.toml, which holds every row
+but the static rows at every code. Those run in signoff/dac10_static.toml (`make static`),
+which takes tens of CPU-hours. A release needs both run whole with `--release`, each ending
+in SIGNOFF PASS.
+
     make          # builds every layout and netlist from source, then runs sign-off
     make test     # installs the tool in build/venv and runs its tests
 
@@ -194,12 +199,12 @@ layout/dac10.tcl, hand-written Magic Tcl, places the array over the drive and st
 drive output up to its array port, and xschem/dac10.sch instantiates the two cells. Two
 benches measure its static linearity. benches/linearity.sp steps every code in one `.dc`
 and benches/linearity.py judges each run. One run on the extracted top cell takes 30 minutes
-to two hours, so the specification's static rows run in signoff/dac10_static.toml outside
+to two and a half hours, so the specification's static rows run in signoff/dac10_static.toml outside
 CI:
 
     make static                       # every code, every corner and mismatch sample, outside CI
 
-CI's signoff/dac10.toml measures the top cell at its carries, 76 codes where the systematic
+CI's signoff/dac10.toml measures the top cell at its carries, 77 codes where the systematic
 DNL and INL and the VREF current peak, with benches/carries.sp, which benches/carries.py types
 out and judges:
 
@@ -232,6 +237,19 @@ The whole sign-off of ae07311, with the drive, took 7 min 41 s of wall time on t
 machine on 2026-12-24. DRC, LVS and extraction of the four cells took under a minute, and
 the drive bench's 24 extracted runs took about 6 minutes of it, from the first run log to
 the last. `make venv && make views` into an empty build/ took 9 min 22 s before it.
+
+A full `bash .ci/run` in a fresh clone of 9394981, the first with the top cell and its
+carries bench, took 2889 s on 2026-12-25 on the 8-core machine: 33 s to install, 459 s to
+build, 582 s of tests and 1815 s of sign-off. Three one-thread `signoff sim` runs of the
+static bench ran beside it at nice 19. Sign-off is past 30 minutes. Its spec group took
+1471 s and its planted faults 343 s. Of the spec group, the 24 carries runs on the extracted
+top cell took 20 minutes of wall time and 7339 s of CPU, from 121 s (ss, −40 C) to 617 s
+(ff, −40 C) a run. The drive bench's 24 runs took about 5 minutes. Each of the three faults
+of the top cell rebuilds its layout and netlist, extracts them and runs one carries point.
+The carries runs are slow for the reason the static bench is (pending, jeslad:static:time).
+KLU that converged without gmin stepping would cut them 4 to 5 times, and an extraction that
+kept the switch rings and wells as fewer resistors would cut them further. The two runs at ff and
+−40 C set the tail, so starting them first would save about 5 minutes.
 
 A full `bash .ci/run` in a fresh clone of 921607d, the first with the drive's notes, took
 1394 s on 2026-12-24 on the 8-core machine: 26 s to install, 558 s to build, 411 s of tests
