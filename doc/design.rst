@@ -787,7 +787,7 @@ a doubled switch or a swapped edge would break.
 Static rows of the top cell
 ---------------------------
 
-The whole sign-off of 9394981 (`signoff run signoff/dac10.toml` in CI's clean-clone run,
+The whole sign-off of b364474 (`signoff run signoff/dac10.toml` in CI's clean-clone run,
 2026-12-25) passed DRC, LVS with pins and device sizes, and extraction on dac10, 45064 um² for
 its bounding box against the area row's 60000 um² (25 % margin), and measured our own budget
 rows and carries_iref on the carries at every corner and temperature:
@@ -799,16 +799,14 @@ carries_dnl_high              0.10 LSB        0.0035 LSB, ss_lowres 125 C    0.0
 carries_dnl_low               −0.10 LSB       −0.0612 LSB, ss_lowres 27 C    0.039
 carries_inl_high              0.25 LSB        0.0347 LSB, ss_lowres 125 C    0.215
 carries_inl_low               −0.25 LSB       −0.0705 LSB, ss_lowres −40 C   0.180
-carries_monotonic             0 of 38         0                              
+carries_monotonic             0 of 39         0                              
 carries_iref                  200 µA          147.5 µA, ff −40 C             52.5 µA
-carries_dnl_high_vref_low     0.10 LSB        0.0033 LSB, ss_lowres 125 C    0.097
+carries_dnl_high_vref_low     0.10 LSB        0.0039 LSB, ss_lowres −40 C    0.096
 carries_dnl_low_vref_low      −0.10 LSB       −0.0769 LSB, ss_lowres −40 C   0.023
 carries_inl_high_vref_low     0.25 LSB        0.0308 LSB, ss_lowres 125 C    0.219
 carries_inl_low_vref_low      −0.25 LSB       −0.1308 LSB, ss_lowres −40 C   0.119
-carries_monotonic_vref_low    0 of 38         0                              
+carries_monotonic_vref_low    0 of 39         0                              
 ============================  ==============  =============================  ======
-
-That run's set held 76 codes. Code 1022 joined it afterwards, so CI's set now judges 39 steps.
 
 The worst step is the step into code 64 at every point, and the worst INL lies at a multiple
 of 32 between 448 and 576.

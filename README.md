@@ -238,13 +238,13 @@ machine on 2026-12-24. DRC, LVS and extraction of the four cells took under a mi
 the drive bench's 24 extracted runs took about 6 minutes of it, from the first run log to
 the last. `make venv && make views` into an empty build/ took 9 min 22 s before it.
 
-A full `bash .ci/run` in a fresh clone of 9394981, the first with the top cell and its
-carries bench, took 2889 s on 2026-12-25 on the 8-core machine: 33 s to install, 459 s to
-build, 582 s of tests and 1815 s of sign-off. Three one-thread `signoff sim` runs of the
-static bench ran beside it at nice 19. Sign-off is past 30 minutes. Its spec group took
-1471 s and its planted faults 343 s. Of the spec group, the 24 carries runs on the extracted
-top cell took 20 minutes of wall time and 7339 s of CPU, from 121 s (ss, −40 C) to 617 s
-(ff, −40 C) a run. The drive bench's 24 runs took about 5 minutes. Each of the three faults
+A full `bash .ci/run` in a fresh clone of b364474, with the top cell and its carries bench,
+took 2679 s on 2026-12-25 on the 8-core machine with nothing else running: 29 s to install,
+429 s to build, 456 s of tests and 1765 s of sign-off. The run of 9394981 before it took
+2889 s with three one-thread static runs beside it at nice 19. Sign-off is close to 30
+minutes. Its spec group took 1436 s and its planted faults 328 s. Of the spec group, the 24
+carries runs on the extracted top cell took 20 minutes of wall time and 7122 s of CPU, from
+109 s (ss, −40 C) to 585 s (ff, −40 C) a run. The drive bench's 24 runs took about 5 minutes. Each of the three faults
 of the top cell rebuilds its layout and netlist, extracts them and runs one carries point.
 The carries runs are slow for the reason the static bench is (pending, jeslad:static:time).
 KLU that converged without gmin stepping would cut them 4 to 5 times, and an extraction that
