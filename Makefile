@@ -33,7 +33,7 @@ SIZE_dac10 := --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 SIZE_trim8 := --bits 8 --therm 2 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 
 .PHONY: all views fits update-fits sizing update-sizing placement update-placement emitted \
-	update-emitted layouts netlists signoff static venv test clean
+	update-emitted layouts netlists signoff static bench-sim venv test clean
 
 all: views signoff
 
@@ -131,6 +131,14 @@ signoff: views
 # every code of the extracted top cell at every corner and mismatch sample, outside CI
 static: views
 	$(SIGNOFF) run signoff/dac10_static.toml
+
+# the top cell as sign-off extracts and simulates it
+build/extracted/dac10.spice: build/gds/dac10.gds build/netlist/dac10.spice
+	$(SIGNOFF) extract signoff/dac10.toml dac10
+
+# what one code of the linearity bench costs on the extracted top cell, one thread a run, outside CI
+bench-sim: build/extracted/dac10.spice | $(VENV)/installed
+	$(VENV)/bin/python benches/simbench.py
 
 # the tool and its tests run in a virtual environment of their own
 venv: $(VENV)/installed
