@@ -1,7 +1,9 @@
 * dac10 linearity: every code in one dc sweep, judged by benches/linearity.py
 
-* KLU for the extracted cell's thousands of resistors, 1 Tohm shunts so its substrate converges
-.option klu rshunt=1e12
+* KLU for the extracted cell's thousands of resistors, 1 Tohm shunts so its substrate converges.
+* Every code is a fresh operating point under the kit's ngbehavior=hsa, and KLU keeps the pivots of
+* its first iterations; a tiny pivrel keeps them on the diagonal, which stays sound as devices turn off.
+.option klu rshunt=1e12 pivrel=1e-12
 .param vref = {vdd}
 vvdd vdd 0 {vdd}
 vvref vref 0 {vref}
