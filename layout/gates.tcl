@@ -4,7 +4,7 @@
 # last input. Every gate has the same height, rails, taps and well, so a row of them abuts.
 
 # device sizes, which the xschem gate schematics repeat
-set gate_l 0.15
+set gate_l 0.175
 set gate_nmos_w 1.0
 set gate_pmos_w 2.0
 
@@ -22,7 +22,8 @@ proc gate_box {x1 y1 x2 y2} {
     return [list [gate_grid $x1] [gate_grid $y1] [gate_grid $x2] [gate_grid $y2]]
 }
 
-# The column pitch is 0.48 um at l = 0.15, because neighbouring input pads need 0.21 um of poly space.
+# The column pitch is 0.48 um at l = 0.15 and at 0.175, because neighbouring input pads need
+# 0.21 um of poly space.
 proc gate_pitch {} {
     global gate_l
     set pitch [expr {max(0.48, $gate_l + 0.28, $gate_l / 2.0 + 0.345)}]
@@ -145,8 +146,11 @@ proc gate {kind x y} {
     set result [dict create width $width]
     foreach name {A B C} column [lrange $columns 0 end-1] {
         if {$column eq ""} break
-        gate_paint poly [expr {$column - $gate_l / 2.0}] [expr {$y + $n_bottom - 0.13}] \
-            [expr {$column + $gate_l / 2.0}] [expr {$y + $p_top + 0.13}]
+        # both edges on the 5 nm grid at exactly gate_l apart, since a centred 0.175 um gate
+        # would round to 0.17 or 0.18
+        set gate_x1 [gate_grid [expr {$column - $gate_l / 2.0}]]
+        gate_paint poly $gate_x1 [expr {$y + $n_bottom - 0.13}] \
+            [expr {$gate_x1 + $gate_l}] [expr {$y + $p_top + 0.13}]
         gate_paint poly [expr {$column - 0.135}] [expr {$pad_y - 0.165}] [expr {$column + 0.135}] [expr {$pad_y + 0.165}]
         gate_paint pc [expr {$column - 0.085}] [expr {$pad_y - 0.085}] [expr {$column + 0.085}] [expr {$pad_y + 0.085}]
         gate_paint locali [expr {$column - 0.085}] [expr {$pad_y - 0.165}] [expr {$column + 0.085}] [expr {$pad_y + 0.165}]

@@ -2,15 +2,15 @@
 # trim8 device sizes, um
 
 # leg switch, one finger width each
-set switch_nmos_l 0.15
-set switch_nmos_nf 4
+set switch_nmos_l 0.175
+set switch_nmos_nf 5
 set switch_nmos_wf 2
 set switch_pmos_l 0.175
 set switch_pmos_nf 6
 set switch_pmos_wf 6
 
 # gate driver on vdd
-set driver_l 0.15
+set driver_l 0.175
 set driver_nmos_nf 1
 set driver_nmos_wf 2
 set driver_pmos_nf 2

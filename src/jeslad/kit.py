@@ -43,13 +43,16 @@ AC_HZ = 1e6
 # The PMOS is longer than the minimum because an off PMOS finger at the minimum length leaks
 # about 1 uA at ff, 125 C and 1.98 V, 433 uA from VREF over the whole switch row. 0.175 um
 # leaks 18 nA and stays inside one of the kit's length bins, which change at 0.18 um.
-SWITCH_NMOS_L = 0.15
+# Every NMOS is at 0.175 um too, because the kit's nfet_01v8 at 0.15 um, on with little drain
+# voltage at -40 C and full gate drive, does not converge by Newton from ngspice's initial
+# guess, and every code of the linearity bench then falls back to gmin stepping.
+SWITCH_NMOS_L = 0.175
 SWITCH_PMOS_L = 0.175
 NMOS_FINGER = 2.0
 PMOS_FINGER = 6.0
 NMOS_FINGERS = range(1, 41)
 PMOS_FINGERS = range(1, 61)
-DRIVER = {"l": 0.15, "nmos_nf": 1, "nmos_wf": 2.0, "pmos_nf": 2, "pmos_wf": 4.0}
+DRIVER = {"l": 0.175, "nmos_nf": 1, "nmos_wf": 2.0, "pmos_nf": 2, "pmos_wf": 4.0}
 DELAY_LOAD = 100e-15
 
 FET = ("{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 L={l} W={w} nf={nf} "
