@@ -69,8 +69,8 @@ Sizing below). The driver is kept as it was drawn.
      - L, um
      - Reason
    * - Switch NMOS
-     - 11 × 2
-     - 0.15
+     - 12 × 2
+     - 0.175
      - With the PMOS, the narrowest switch that holds the systematic DNL within 0.075 LSB at
        every corner, on the extracted switch
    * - Switch PMOS
@@ -79,11 +79,11 @@ Sizing below). The driver is kept as it was drawn.
      - As the NMOS. Longer than the minimum, so that an off PMOS leaks little from VREF
    * - Driver NMOS
      - 1 × 2
-     - 0.15
+     - 0.175
      -
    * - Driver PMOS
      - 2 × 4
-     - 0.15
+     - 0.175
      - Equal delay on both edges into the switch gates
 
 A thermometer leg uses three of these switches in parallel.
@@ -94,10 +94,24 @@ the drive bench drew 433 uA from VREF with every output low, more than the whole
 One finger leaks 166 nA at 0.16 um, 18 nA at 0.175 um and 8 nA at 0.18 um
 (benches/switch_leakage.sp and the eighth review). The kit's pfet_01v8 bins change model at
 0.18 um for a 6 um finger, and ngspice then picks one model or the other from how L is
-written, so the PMOS is drawn at 0.175 um, inside one bin. The NMOS leaks 0.5 nA a finger
-there and stays at 0.15 um. The finger pitch of the layout is 0.48 um at both lengths,
-because the kit stretches the pitch of gates under 0.185 um anyway. `jeslad size` counts the
-leakage of every off finger in its VREF current.
+written, so the PMOS is drawn at 0.175 um, inside one bin. The finger pitch of the layout is
+0.48 um at both lengths, because the kit stretches the pitch of gates under 0.185 um anyway.
+`jeslad size` counts the leakage of every off finger in its VREF current.
+
+Every NMOS of the block, and the driver's PMOS, were drawn at 0.15 um until the extracted top
+cell had to be simulated code by code (see Simulation cost of the extracted top cell below).
+The kit's nfet_01v8 at 0.15 um, switched on with little drain voltage, does not converge by
+Newton from ngspice's junction initial guess at −40 C with full gate drive (tt at 1.8 V,
+ff at 1.98 V). A single device with its gate at vdd and 100 kΩ to 1 TΩ from drain to vdd
+runs 1000 iterations without converging, and only gmin stepping solves it. Every on NMOS of
+the decoder, the drivers and the switches sits there, so every code at −40 C fell back to
+gmin stepping. At 0.175 um the same device converges in about 10 iterations at every load
+from 100 Ω to 1 TΩ, at tt, ss and ff from −40 to 27 C (tenth review, T3). 0.165 and 0.17 um
+still fall back at ff and −40 C with loads of 5.6 to 18 kΩ, so 0.175 um is the shortest
+length with room. The switch NMOS takes 12 fingers there instead of 11, about the same
+on-resistance (50.68 Ω against 50.42 Ω at ss with low-R passives and −40 C), and an off
+finger leaks 0.17 nA instead of 0.55 nA at ff and 125 C. The driver's delay rises by 15 to
+22 %.
 
 The layout puts the driver on the left and the switch on the right. Both NMOS sit at the
 bottom inside one closed p-tap ring on VSS, and each PMOS sits above in its own well with an
@@ -377,8 +391,9 @@ cap_mim_m3_1 fits beside the block in the area row.
 The unit is 28.42 kΩ at tt and 27 C, with σ_u = 0.161 %. The top ladder bit is two units in
 series, like the other bits, and the branch R from the ladder to OUT is four units, two
 series groups of two in parallel, which is the allocation of the plan's first pass. The
-switch is 11 NMOS fingers of 2 um at 0.15 um and 13 PMOS fingers of 6 um at 0.175 um, sized
-on the extracted switch. The largest filter is 1.41 pF (706 um²).
+switch is 12 NMOS fingers of 2 um and 13 PMOS fingers of 6 um, both at 0.175 um, sized on
+the extracted switch. The largest filter is 1.41 pF (705 um²). With the NMOS at 0.15 um the
+switch had 11 NMOS fingers and the same unit and allocation.
 
 Until the switch PMOS was lengthened (see Leg switch above), the sizing took 93 units of
 93.6 um with an 8-unit top bit and a 9-unit branch, at 39900 um². At 0.175 um that
@@ -603,7 +618,7 @@ and the fifteen outputs on met4 at the top edge.
 Each output has a slice of two gate levels in the logic row, and its switches add the
 driver and the switch inverter, so every path from a D pin is four stages deep. The gates are
 static CMOS of our own (layout/gates.tcl), nfet_01v8 1 um and pfet_01v8 2 um wide at
-0.15 um, of one height so that a row of them abuts. The decoder makes leg j high when
+0.175 um, of one height so that a row of them abuts. The decoder makes leg j high when
 D[9:7] > j:
 
 ======  ===============================  ============================================
@@ -737,18 +752,16 @@ tests/test_linearity.py on transfers typed out in tests/cases/linearity, with st
 0.49 LSB in both orders, INL just past 1 LSB, flat and falling steps, and missing, short, NaN
 and garbled files that must fail.
 
-A `.dc` of the extracted top cell is slow. The extracted netlist has about 40000 resistors,
-most of them on the VSS and VREF nets of the switch cells' rings and wells, and with the
-kit's `ngbehavior=hsa` every code takes 12 to 15 Newton iterations even where nothing
-changes. KLU factors the matrix in 12 ms, but its pivots go stale when a gate flips, and it
-falls back to gmin stepping at most codes; Sparse 1.3 converges but takes 0.3 s a factor.
-One code costs 2 to 8 s either way, so one run of all 1024 codes takes 30 minutes to
-2.5 hours and the 64 runs of the static rows about 75 CPU-hours. The slowest is ff at −40 C,
-about 8 s a code, so the bench's time-out in signoff/dac10_static.toml is 240 minutes. A
-single run at that point, started at nice 19 beside CI, reached the former 120 minutes and
-was stopped without a figure. A run of the schematic netlist
-takes under a minute. CI cannot hold that, so the full bench runs in its own configuration,
-signoff/dac10_static.toml (`make static`), outside CI, as the 500-sample yield does.
+A `.dc` of the extracted top cell was slow. Under the kit's `ngbehavior=hsa` every code is a
+fresh operating point, KLU fell back to gmin stepping at most codes, and every code at −40 C
+at tt and ff fell back because of the kit's 0.15 um NMOS, so one code cost 2 to 8 s and one run of all
+1024 codes 30 minutes to 2.5 hours. A single run at ff and −40 C, started at nice 19 beside
+CI, ended after about two hours with no data written and no figure, and a time-out message
+was not looked for. The benches now keep KLU's pivots on the diagonal and every NMOS is at
+0.175 um, and a code costs 0.4 to 0.5 s (Simulation cost of the extracted top cell, below).
+A run of the schematic netlist takes under a minute. The full bench runs in its own
+configuration, signoff/dac10_static.toml (`make static`), outside CI, as the 500-sample
+yield does.
 
 CI measures the top cell at its carries instead. benches/carries.sp is typed out by
 benches/carries.py and steps 77 codes in one `.dc`: both ends, the first carry of each low bit
@@ -878,3 +891,195 @@ DNL at the step into code 64 than the switches alone, which is what the array, t
 the straps add there together, inside their 0.025 LSB. Its INL reads 0.004 LSB less than the
 switches alone, because the array's own INL at that code has the other sign. The same holds
 at every point: at tt and 27 C the model gives −0.0412 LSB of DNL and the top cell −0.0433.
+
+Simulation cost of the extracted top cell
+-----------------------------------------
+
+Every static row of the specification needs every code of the extracted top cell, and its
+mismatch rows need 40 samples of it, so the cost of one code sets what CI and a release run
+can hold. `make bench-sim` measures it. benches/simbench.py takes the linearity bench's own
+deck, narrows its sweep to codes 0 to 191 (across the carries into 64 and 128), and runs it on
+the netlist of `signoff extract` at tt and 27 C and at ff and −40 C, one thread a run, with the
+kit's ngspice settings as sign-off writes them. It prints the equations, the Newton iterations
+a code, the codes that fell back to gmin stepping and the analysis seconds a code, all read
+from ngspice's `rusage` and its notes, and projects a 1024-code run from them. One `.tran` of
+the steps 256 to 768 and back into 1 pF, at a 1 ns step, gives the time points and seconds
+of a transient. One `.dc` cannot say which of its codes fell back, so the benchmark counts
+them. Iterations and fallbacks are counts that a test can hold; seconds depend on the machine
+and its load and are printed only.
+
+The two causes
+~~~~~~~~~~~~~~
+
+Two things made a code cost 2 to 8 s. The first is the kit's `ngbehavior=hsa`, which sign-off
+sets for every run. In that mode ngspice solves each point of a `.dc` sweep as a fresh
+operating point from its junction initial guess, where by default it starts Newton from the
+previous point. The same deck without the setting took 11 iterations a code over codes 0 to
+63 at tt and 27 C and never fell back, and its output agreed within 5 nV of OUT and 30 pA
+of VREF current. So under sign-off
+every code costs a whole operating point, whatever the order of the codes (a Gray-coded
+sweep of codes 0 to 191 took 2503 iterations against 2533 in binary order), and each one
+starts with a new factorisation. KLU picks its pivots in the first iterations, when every
+MOSFET is half on, and keeps them afterwards. With the default pivrel of 1e-3 it may pivot
+off the diagonal on an entry that later collapses as a device turns off. Newton then fails
+within its 100 iterations and the point falls back to gmin stepping. Whether that happens
+depended on how Magic numbered the nodes: two extractions of the same layout took 12
+iterations a code in one and 133 in the other, with 13 of 16 codes falling back. Sparse never
+fell back, because it keeps to the diagonal, but factors ten times slower. With pivrel at
+1e-12 KLU keeps to the diagonal as well, and has not fallen back since.
+
+The second cause is the kit's nfet_01v8 at 0.15 um when cold, described under the leg switch
+above. With every NMOS at 0.15 um every code at ff and −40 C fell back, at about 500
+iterations a code, with KLU or Sparse, on the extracted netlist and on the schematic alike
+(1300 iterations a code there).
+
+The mends are `pivrel=1e-12` in the options of benches/linearity.sp and benches/carries.sp,
+beside `klu` and `rshunt=1e12`, and every NMOS at 0.175 um. pivrel only chooses pivots. The
+answer is the point where the device currents balance, which the convergence test checks with
+the default tolerances whatever the pivots were, and ngspice's tolerances stay at their
+defaults. The full linearity bench at tt and 27 C with pivrel, on the 0.15 um design, gave DNL
+−0.0433 / 0.0023 LSB, INL −0.0358 / 0.0212 LSB and 112.0 uA, the committed bench's figures,
+with no code falling back in 1024. The tenth review held OUT with and without pivrel within
+66 nV at all 24 points on 16 codes each.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - Newton iterations a code
+     - gmin fallbacks
+     - seconds a code
+     - 1024 codes
+   * - committed bench, every NMOS at 0.15 um, tt 27 C, codes 0 to 15, two extractions
+     - 12 to 133
+     - 0 to 13 of 16
+     - 2.8
+     - 30 min to 2.5 h
+   * - committed bench, every NMOS at 0.15 um, ff −40 C, codes 0 to 15
+     - 507
+     - 16 of 16
+     - about 11
+     - about 3 h
+   * - both mends, tt 27 C, codes 0 to 191
+     - 13.2
+     - 0 of 192
+     - 0.39 to 0.52
+     - 7 to 9 min
+   * - both mends, ff −40 C, codes 0 to 191
+     - 17.0
+     - 0 of 192
+     - 0.50 to 0.66
+     - 9 to 11 min
+
+The runs before were made with up to seven runs at once on the 8-core machine, so their
+seconds read high. The issue that asked for this work measured 2.8 s a code at tt and 27 C
+with the machine otherwise idle. The runs after are two runs of benches/simbench.py on
+2026-12-25, on two extractions of the design as committed, with the same counts and seconds
+that moved with the host. Their transient of the steps 256 to 768 and back took 1263 time
+points, about 3640 Newton iterations and 105 to 132 s of analysis.
+
+Attempts
+~~~~~~~~
+
+Each line below ran the linearity deck over codes 0 to 15 at one thread, on the extraction
+whose numbering fell back (13 of 16 codes at tt and 27 C with the committed options), in a
+scratch folder that is not kept. Fallbacks are of 16 codes. The probe with every supply
+shorted was made from a copy of that extraction with every NMOS set to 0.18 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt, tt and 27 C unless named
+     - Newton iterations a code
+     - gmin fallbacks
+     - result
+   * - committed: KLU, rshunt 1e12
+     - 133
+     - 13
+     - the miss
+   * - KLU without rshunt
+     - 42
+     - 3
+     - a miss
+   * - rshunt 1e9, 1e10, 1e11, 1e13 and 1e14
+     - 82 to 138
+     - 7 to 13
+     - misses
+   * - gshunt 1e-12
+     - 42
+     - 3
+     - a miss
+   * - noopiter, straight to gmin stepping
+     - 60
+     - 16
+     - a miss
+   * - itl1 = 400
+     - 98 to 377
+     - 3 to 13
+     - misses
+   * - pivrel 1 and 1e-2
+     - 115 or more
+     - 11 or more
+     - misses
+   * - pivrel 1e-4, on the probe with every supply shorted
+     - 83
+     - 8
+     - a miss
+   * - pivrel 1e-6
+     - 12
+     - 0
+     - met here, 7 of 16 on the probe with every supply shorted
+   * - pivrel 1e-9 and 1e-12
+     - 12
+     - 0
+     - met here and on the probe with every supply shorted
+   * - Sparse, rshunt 1e12
+     - 12
+     - 0
+     - met, 3 s a code
+   * - resistors under 0.1 Ω merged (a probe)
+     - 12
+     - 0
+     - met, but not at ff −40 C
+   * - mesh resistors over 1 GΩ dropped (a probe)
+     - 12
+     - 0
+     - met, but not at ff −40 C
+   * - VSS, VREF and VDD each one node (a probe)
+     - 154
+     - 16
+     - worse
+   * - Gray order of the codes, 192 codes of the built design with both mends
+     - 13.0
+     - 0
+     - no gain, 13.2 in binary order
+   * - every NMOS at 0.15 um, ff −40 C, any option above
+     - 450 or more
+     - 16
+     - the cold miss
+   * - every NMOS at 0.175 um (a probe) with pivrel 1e-12, ff −40 C
+     - 23
+     - 0
+     - met
+   * - every NMOS at 0.18 um (a probe) without pivrel, ff −40 C, both extractions
+     - 31 to 49
+     - 0 to 3
+     - KLU's miss stays
+
+What stands in the way
+~~~~~~~~~~~~~~~~~~~~~~
+
+The mends remove every fallback, and a code now costs 13 to 17 iterations. That is still
+above 0.25 s a code, because each code is a whole operating point and each iteration is
+costly. Of an iteration, the device load takes 15 to 17 ms under `ngbehavior=hsa`, against
+7 ms on the same deck without it (174 iterations over codes 0 to 15 either way), KLU's
+refactorisation about 10 ms, and each code adds a fresh factorisation of about 44 ms. The
+supply meshes are most of the factorisation. A probe of the netlist that shorted every piece
+of VSS, VREF and VDD to its pin ran KLU with pivrel at 0.12 s a code at tt and 27 C, and Sparse
+at 0.34 s. That was a probe, not a layout: extracting the supply nets with far fewer nodes,
+with the drive's feed rows still met, is the next step, and it is not built (pending,
+jeslad:static:time). The device load under `ngbehavior=hsa` and the fresh operating point at
+every code are sign-off's settings and stay as they are.

@@ -795,6 +795,99 @@ one element shows at its own carry, and the three faults of the top cell move he
 (msb_inl INL −1.1985 LSB at 128, short_spec DNL −1.000 LSB at 2, switch_halved −0.1489 LSB
 at 64, in the model). Over the mismatch samples the set always held dnl_min.
 
+Tenth review, the extracted top cell made fast to simulate
+----------------------------------------------------------
+
+One code of the linearity bench on the extracted top cell cost 2 to 8 s. The planned change
+had two parts: `pivrel=1e-12` beside `klu` and `rshunt=1e12` in the linearity and carries
+benches, and every transistor of the block at 0.175 µm, the switch NMOS, the driver and the
+decoder gates, where they were at 0.15 µm (Simulation cost of the extracted top cell in the
+design notes). A fresh review pass was given the architecture, the locked limits and the
+change before it was built. It worked cases in ngspice runs of single devices of the kit at
+every corner and at −40 to 27 C, in Magic and netgen builds of the switch and the drive at
+the new lengths, in `jeslad size` with the new constants, and in runs of the existing
+extraction of the top cell with the lengths edited, at all 24 points of the specification
+over 16 codes each, all in a scratch folder that is not kept. Its findings and what became
+of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - layout/gates.tcl drew each poly column from its centre less and plus half of L and
+       snapped both edges to the 5 nm grid. At 0.175 µm both edges fall halfway between grid
+       points, so of the drive's 72 gate columns 9 came out 0.17 µm and 9 came out 0.18 µm,
+       2.9 % off and, at 0.18 µm, in the kit's next length bin. netgen found the drive's
+       netlists different.
+     - high
+     - gates.tcl snaps the left edge and adds L, as the switch cell already did.
+     - LVS of dac10_drive and dac10 under `signoff run`, which compares sizes within 1 %.
+   * - T2
+     - The lengths are shared with trim8, whose sizing changes too: 5 NMOS fingers instead
+       of 4, and with it its placement and every emitted view of both blocks.
+     - medium
+     - Both sizings, placements and every emitted view are built again and committed.
+     - The [[rebuilt]] entries of signoff/dac10.toml under `signoff run`.
+   * - T3
+     - The margin at ff and −40 C is narrow: 0.165 and 0.17 µm NMOS still fall back to gmin
+       stepping with 5.6 to 18 kΩ loads (58 to 119 mV across the device). 0.175 µm converged
+       in about 10 iterations at every load from 100 Ω to 1 TΩ at tt, ss and ff from −40 to
+       −30 C.
+     - low
+     - 0.175 µm, the shortest length with room, written in the design notes.
+     - test_short_sweep_holds_the_mended_counts in tests/test_simbench.py, at tt 27 C and at
+       ff −40 C on the built extraction, and every cold point of the carries bench under
+       `signoff run`.
+   * - T4
+     - The speed goal is not reached. On the 77 carries codes tt 27 C took 19.6 iterations a
+       code and 125 C about 26, at 29.5 ms an iteration with two runs at once.
+     - medium
+     - Not fixed. The figures and what stands in the way are in the design notes, and the
+       target stays open.
+     - `make bench-sim`; pending, jeslad:static:time.
+
+The review found these sound, with the figures of its own runs. With the lengths at 0.175 µm
+in the existing extraction, pivrel 1e-12 against the default gave OUT within 66 nV at all 24
+points over 16 codes each, identical answers in 4 mismatch samples, within 1 nV on a second
+extraction numbered otherwise, no singular matrix, and no fallback, where the default fell
+back on 1 to 13 codes of 16. At 0.175 µm every point solved by Newton in 13 to 27 iterations
+a code. The on PMOS never fell back at any length from 0.15 to 0.2 µm. The switch with 12
+NMOS fingers at 0.175 µm reads 0.4 to 3.3 % above 11 at 0.15 µm (50.68 Ω against 50.42 Ω at
+ss with low-R passives and −40 C), an off NMOS finger leaks 0.17 nA instead of 0.55 nA at ff
+and 125 C. In the existing extraction with the lengths edited and a twelfth finger copied,
+the systematic DNL at ss with low-R passives, −40 C and VREF 1.4 V moves from −0.0769 to
+−0.0773 LSB and its INL from −0.1308 to −0.1277 LSB, and the VREF current at ff and 125 C from
+138.87 to 138.80 µA. The driver's delay rises 15 to 22 %, to 315 ps at ss and
+125 C. 0.175 µm lies inside one length bin for every width used. The switch cell keeps its
+outline, and the planted fault switch_halved does not depend on L or the finger count. The
+review did not check an RC extraction of the new switch, a build of the new top cell, the
+feed drops, the dynamic benches or the full 1024-code form.
+
+Review case B2
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40
+
+   * - #
+     - Case
+     - Covered by
+   * - B2
+     - The cost was measured at one point, over codes that cross no major carry, and ff at
+       −40 C ran 3.1 times slower than tt. A test on that range would still pass if gmin
+       stepping came back at the carries or at the slow point.
+     - `make bench-sim` runs codes 0 to 191 at tt and 27 C and at ff and −40 C.
+       test_short_sweep_holds_the_mended_counts in tests/test_simbench.py runs codes 60 to 67
+       and 124 to 131 at both points on the extraction of the built top cell, and fails on a
+       single fallback to gmin stepping or on more than 16 and 30 Newton iterations a code.
+
 Review case A2
 --------------
 

@@ -25,8 +25,8 @@ that everything that failed stands on signoff/pending.
 
 dac10 is signed off in two configurations. CI runs signoff/dac10.toml, which holds every row
 but the static rows at every code. Those run in signoff/dac10_static.toml (`make static`),
-which takes tens of CPU-hours. A release needs both run whole with `--release`, each ending
-in SIGNOFF PASS.
+64 runs of minutes each at the cost that `make bench-sim` measures. A release needs both run
+whole with `--release`, each ending in SIGNOFF PASS.
 
     make          # builds every layout and netlist from source, then runs sign-off
     make test     # installs the tool in build/venv and runs its tests
@@ -76,24 +76,24 @@ that still settles, and the best candidate of every device.
 
     $ jeslad size --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
     dac10: 10 bits, 3 thermometer, 82 units of res_high_po 1.41 x 122.2 um, top bit 2, branch 4
-    switch: NMOS 11 x 2 um, L 0.15 um, PMOS 13 x 6 um, L 0.175 um; thermometer legs three in parallel
+    switch: NMOS 12 x 2 um, L 0.175 um, PMOS 13 x 6 um, L 0.175 um; thermometer legs three in parallel
     row          predicted     limit  unit  worst case
     sigma_dnl      0.09998       0.1  LSB   step 895 to 896, tt 27 C
     sigma_inl        0.106       0.2  LSB   code 575, tt 27 C
-    switch_dnl     0.07455     0.075  LSB   ss_lowres -40 C, VREF 1.4 V
-    switch_inl      0.1353      0.17  LSB   ss_lowres -40 C, VREF 1.4 V
+    switch_dnl     0.07462     0.075  LSB   ss_lowres -40 C, VREF 1.4 V
+    switch_inl      0.1349      0.17  LSB   ss_lowres -40 C, VREF 1.4 V
     iref             147.7       200  uA    ff -40 C, VREF 1.98 V
-    settling         97.71       200  ns    ss 125 C, VREF 1.62 V
+    settling         97.75       200  ns    ss 125 C, VREF 1.62 V
     area             41448     60000  um2
-    largest output filter: 1.41 pF of cap_mim_m3_1, 706 um2, settling within 90 % of its row
+    largest output filter: 1.41 pF of cap_mim_m3_1, 705 um2, settling within 90 % of its row
     device study:
       res_high_po: 1.41 x 122.2 um, top bit 2, branch 4, 41448 um2, meets every row
       res_xhigh_po: no sizing meets every row; area binds, 131.7 % over at 5.73 x 123.2 um, top bit 2, branch 9 (also over: settling 75.2 %)
     wrote design/dac10/sizing.toml
 
-That run wrote the committed design/dac10/sizing.toml on 2026-12-24 (`make sizing` into
-build/design, copied by `make update-sizing`), in 42 s of wall time for both blocks on an
-8-core machine (progress lines on standard error left out). `--bits 8 --therm 2`
+That run wrote the committed design/dac10/sizing.toml on 2026-12-25 (`make sizing` into
+build/design, copied by `make update-sizing`) on an 8-core machine (progress lines on
+standard error left out). `--bits 8 --therm 2`
 sizes trim8 the same way. The limits of the VREF current, settling and area rows are
 options (`--iref 200u`, `--settle 200n`, `--area 60000`), and the random and switch budgets
 are shares of the DNL and INL rows. The sizing file holds the unit, the allocation of units,
@@ -198,8 +198,8 @@ Both generated files are held to their scripts by tests/test_drive.py.
 layout/dac10.tcl, hand-written Magic Tcl, places the array over the drive and straps each
 drive output up to its array port, and xschem/dac10.sch instantiates the two cells. Two
 benches measure its static linearity. benches/linearity.sp steps every code in one `.dc`
-and benches/linearity.py judges each run. One run on the extracted top cell takes 30 minutes
-to two and a half hours, so the specification's static rows run in signoff/dac10_static.toml outside
+and benches/linearity.py judges each run. One run on the extracted top cell takes minutes, and
+its 64 runs hours, so the specification's static rows run in signoff/dac10_static.toml outside
 CI:
 
     make static                       # every code, every corner and mismatch sample, outside CI
@@ -209,6 +209,21 @@ DNL and INL and the VREF current peak, with benches/carries.sp, which benches/ca
 out and judges:
 
     python3 benches/carries.py deck   # after a change of the code set
+
+`make bench-sim` measures what one code of the linearity bench costs on the extracted top
+cell. benches/simbench.py runs the bench's own deck over codes 0 to 191 on the netlist of
+`signoff extract`, at tt and 27 C and at ff and −40 C, one thread a run, and one `.tran` of
+the steps between 256 and 768. It prints ngspice's counts and the seconds:
+
+    point       equations  codes  iterations a code  gmin fallbacks  s a code  1024 codes, min
+    tt 27 C         10929    192               13.2               0     0.515              8.9
+    ff -40 C        10929    192               17.0               0     0.661             11.4
+    transient at tt 27 C, steps 256 to 768 and back into 1 pF: 1263 time points, 3643 Newton iterations, 132.0 s of analysis, 142.1 s in all
+
+That run took 2 min 24 s on the 8-core machine on 2026-12-25, its three runs at once, with
+nothing else running. The seconds move with the host: a run of the same design an hour before
+read 0.389 and 0.497 s a code, with the same counts. `--points`, `--codes` and `--netlist`
+choose other points, codes and netlists. doc/design.rst (Simulation cost of the extracted top cell) explains the figures.
 
 ## Layout
 
