@@ -30,8 +30,6 @@ FOLDER = ROOT / "build" / "simbench"
 CODES = 1024
 SWEEP = re.compile(r"^dc vcode 0 1023 1$", re.M)
 OPTIONS = re.compile(r"^\.option .*$", re.M)
-POINTS = (("tt", 27), ("ff", -40))
-RANGES = ((0, 191),)
 TIMEOUT = 7200
 
 # what ngspice prints: its rusage counts, the rows of each sweep and its fallback notes
@@ -95,7 +93,7 @@ def count(text, label):
 
 
 def sweep_counts(text, codes):
-    """Equations, iterations, analysis seconds and gmin fallbacks of a run over codes codes.
+    """Equations, iterations, analysis seconds and gmin fallbacks of a run over that many codes.
     A run that wrote fewer rows than codes ended early."""
     if match := FAILED.search(text):
         raise BenchError(f"ngspice failed: {match.group(0).strip()}")
@@ -104,9 +102,11 @@ def sweep_counts(text, codes):
         written = sum(int(row) for row in rows)
     except ValueError:
         raise BenchError(f"a row count is garbled: {' '.join(rows)}")
-    if written != codes:
+    if written < codes:
         raise BenchError(f"the sweeps wrote {written} rows of {codes} codes, so the run ended "
                          "early")
+    if written > codes:
+        raise BenchError(f"the sweeps wrote {written} rows for {codes} codes")
     if SOURCE.search(text):
         raise BenchError("a code needed source stepping after gmin stepping")
     found = {name: count(text, label) for name, label in COUNTS.items()}

@@ -80,6 +80,12 @@ def test_a_run_that_ended_early_fails():
         simbench.sweep_counts(cut, SWEEP_CODES)
 
 
+def test_more_rows_than_codes_fail():
+    log = text(SWEEP_LOG).replace("No. of Data Rows : 8", "No. of Data Rows : 9", 1)
+    with pytest.raises(BenchError, match="17 rows for 16 codes"):
+        simbench.sweep_counts(log, SWEEP_CODES)
+
+
 def test_a_garbled_row_count_fails():
     log = text(SWEEP_LOG).replace("No. of Data Rows : 8", "No. of Data Rows : 8x", 1)
     with pytest.raises(BenchError, match="garbled"):
