@@ -102,16 +102,18 @@ Every NMOS of the block, and the driver's PMOS, were drawn at 0.15 um until the 
 cell had to be simulated code by code (see Simulation cost of the extracted top cell below).
 The kit's nfet_01v8 at 0.15 um, switched on with little drain voltage, does not converge by
 Newton from ngspice's junction initial guess at −40 C with full gate drive (tt at 1.8 V,
-ff at 1.98 V). A single device with its gate at vdd and 100 kΩ to 1 TΩ from drain to vdd
-runs 1000 iterations without converging, and only gmin stepping solves it. Every on NMOS of
-the decoder, the drivers and the switches sits there, so every code at −40 C fell back to
-gmin stepping. At 0.175 um the same device converges in about 10 iterations at every load
-from 100 Ω to 1 TΩ, at tt, ss and ff from −40 to 27 C (tenth review, T3). 0.165 and 0.17 um
-still fall back at ff and −40 C with loads of 5.6 to 18 kΩ, so 0.175 um is the shortest
-length with room. The switch NMOS takes 12 fingers there instead of 11, about the same
-on-resistance (50.68 Ω against 50.42 Ω at ss with low-R passives and −40 C), and an off
-finger leaks 0.17 nA instead of 0.55 nA at ff and 125 C. The driver's delay rises by 15 to
-22 %.
+ff at 1.98 V). At ff and −40 C a single device with its gate at vdd and 100 kΩ from drain to
+vdd runs 1000 iterations without converging, and only gmin stepping solves it. Every on NMOS
+of the decoder, the drivers and the switches sits there, so every code at −40 C at tt and ff
+fell back to gmin stepping. At 0.175 um the same device converges in about 10 iterations at
+every load from 100 Ω to 1 TΩ at tt, ss and ff at −40 and −30 C, and the top cell solves every
+code by Newton at all 24 points of the specification. 0.165 and 0.17 um still fall back at ff
+and −40 C with loads of 5.6 to 18 kΩ, so 0.175 um is the shortest length with room. The
+switch NMOS takes 12 fingers there instead of 11, with about the same on-resistance (50.68 Ω
+against 50.42 Ω at ss with low-R passives and −40 C), an off finger leaks 0.17 nA instead of
+0.55 nA at ff and 125 C, and the driver's delay rises by 15 to 22 %. The figures from "At
+0.175 um" on are the tenth review's (T3 and what it found sound). The 1000 iterations were
+run for Simulation cost of the extracted top cell, below.
 
 The layout puts the driver on the left and the switch on the right. Both NMOS sit at the
 bottom inside one closed p-tap ring on VSS, and each PMOS sits above in its own well with an
@@ -211,6 +213,9 @@ length of 0.15 um. The contacts and strips that it holds are drawn alike at 0.17
 committed 11 and 13 fingers the prediction at tt and 27 C is 50.79 Ω (NMOS), 60.39 Ω (PMOS)
 and 86.44 Ω (PMOS at VREF 1.4 V), where the switch bench on the extracted cell gives 50.83 Ω,
 60.35 Ω and 86.40 Ω (test_sizing_on_resistance_against_the_extracted_switch, 2026-12-25).
+With every NMOS at 0.175 um and 12 NMOS fingers the same test gave 51.64 Ω predicted against
+51.54 Ω extracted for the NMOS, so the term holds at that length too (clean-clone CI run of
+b8664ed, 2026-12-25).
 
 Each drain strip carries a via1 row along its whole length into a met2 strap over the full
 finger height. One via1 in the middle of each strip cost about 2 Ω more on each device.
@@ -689,6 +694,11 @@ drive_delay        stretch   1297 ps, ss −40 C    1251 ps, ss −40 C
 drive_skew         stretch   73.4 ps, ss 125 C    146.6 ps, ff −40 C
 =================  ========  ===================  ==========================
 
+With every NMOS at 0.175 um the sign-off of the clean-clone CI run of b8664ed (2026-12-25)
+read the same levels and drops, and slower gates: drive_delay 1572 ps at ss and −40 C
+(1521 ps with VREF at 1.4 V), and drive_skew 80.5 ps at ss and 125 C (164.5 ps with VREF at
+1.4 V, at tt and 125 C). Both are stretch rows.
+
 The first drawing of the drive, with the switch PMOS at the minimum length, read a VSS drop
 of 65.9 µV at ff and 125 C against 36.7 µV at 27 C (sign-off of ae07311), because the off
 PMOS of every switch leaked from VREF when VREF equals VDD: with every output low that
@@ -820,6 +830,13 @@ carries_inl_high_vref_low     0.25 LSB        0.0308 LSB, ss_lowres 125 C    0.2
 carries_inl_low_vref_low      −0.25 LSB       −0.1308 LSB, ss_lowres −40 C   0.119
 carries_monotonic_vref_low    0 of 39         0                              
 ============================  ==============  =============================  ======
+
+The sign-off of the clean-clone CI run of b8664ed (2026-12-25), with every NMOS at 0.175 um
+and the benches' pivrel, read the same rows within 0.002 LSB and 0.1 µA: carries_dnl_low
+−0.0615 LSB at ss_lowres 125 C, carries_inl_low −0.0704 LSB at ss_lowres −40 C,
+carries_dnl_low_vref_low −0.0769 LSB and carries_inl_low_vref_low −0.1307 LSB at ss_lowres
+−40 C, and carries_iref 147.5 µA at ff −40 C. None of its 24 carries runs fell back to gmin
+stepping.
 
 The worst step is the step into code 64 at every point, and the worst INL lies at a multiple
 of 32 between 448 and 576.

@@ -241,6 +241,16 @@ choose other points, codes and netlists. doc/design.rst (Simulation cost of the 
 
 ## Run time
 
+A full `bash .ci/run` in a fresh clone of b8664ed, limited to two cores (`taskset -c 0,1`),
+with shared/ beside it and an empty HOME, took 4856 s on 2026-12-25 on the 8-core machine
+with nothing else running: 41 s to install, 1275 s to build, 1280 s of tests and 2260 s of
+sign-off (spec 2107 s, faults 152 s), green and SIGNOFF OPEN with every open item on
+signoff/pending. That is 81 minutes against 104 at f8d3213 and still over the 60-minute
+budget of two cores. The carries runs no longer fall back to gmin stepping at any of their 24
+points, and the spec group took 35 minutes where it took 67. The build and the tests took
+longer than in the two-core run of f8d3213 (1011 s and 724 s), which this run does not
+explain.
+
 One extracted run of the switch characterisation bench, at tt and 27 C, took 5.4 s of wall
 time on an 8-core machine: `ngspice -b run.sp` in build/signoff/dac10/spec/switch/tt_temp_27,
 the deck that `signoff run signoff/dac10.toml` wrote on 2026-12-24, run twice (5.57 s and
