@@ -247,9 +247,17 @@ with nothing else running: 41 s to install, 1275 s to build, 1280 s of tests and
 sign-off (spec 2107 s, faults 152 s), green and SIGNOFF OPEN with every open item on
 signoff/pending. That is 81 minutes against 104 at f8d3213 and still over the 60-minute
 budget of two cores. The carries runs no longer fall back to gmin stepping at any of their 24
-points, and the spec group took 35 minutes where it took 67. The build and the tests took
-longer than in the two-core run of f8d3213 (1011 s and 724 s), which this run does not
-explain.
+points, and the spec group took 35 minutes where it took 67. The tests took longer than in
+the two-core run of f8d3213 (724 s). A run of them alone on two cores with `--durations`
+(1164 s) put 302 s and 285 s in two cases of
+test_a_real_sizing_just_inside_and_just_past_a_row in tests/test_size.py: with every NMOS at
+0.175 um the 4-bit test block sits at its iref limit, so a tighter settling or iref limit
+leaves no sizing and the search tries every candidate. The build took 1275 s against
+1011 s, which this run does not explain.
+
+A full `bash .ci/run` in a fresh clone of 7517b8f on six cores (`taskset -c 2-7`), with the
+test run above on the other two, took 1825 s: 27 s to install, 406 s to build, 606 s of
+tests and 786 s of sign-off (spec 704 s, faults 81 s), green and SIGNOFF OPEN.
 
 One extracted run of the switch characterisation bench, at tt and 27 C, took 5.4 s of wall
 time on an 8-core machine: `ngspice -b run.sp` in build/signoff/dac10/spec/switch/tt_temp_27,
