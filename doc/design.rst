@@ -933,17 +933,17 @@ sets for every run. In that mode ngspice solves each point of a `.dc` sweep as a
 operating point from its junction initial guess, where by default it starts Newton from the
 previous point. The same deck without the setting took 11 iterations a code over codes 0 to
 63 at tt and 27 C and never fell back, and its output agreed within 5 nV of OUT and 30 pA
-of VREF current. So under sign-off
-every code costs a whole operating point, whatever the order of the codes (a Gray-coded
-sweep of codes 0 to 191 took 2503 iterations against 2533 in binary order), and each one
-starts with a new factorisation. KLU picks its pivots in the first iterations, when every
+of VREF current. So under sign-off every code costs a whole operating point, whatever the
+order of the codes (a Gray-coded sweep of codes 0 to 191 took 2503 iterations against 2533
+in binary order), and each one starts with a new factorisation. KLU picks its pivots in the first iterations, when every
 MOSFET is half on, and keeps them afterwards. With the default pivrel of 1e-3 it may pivot
 off the diagonal on an entry that later collapses as a device turns off. Newton then fails
 within its 100 iterations and the point falls back to gmin stepping. Whether that happens
 depended on how Magic numbered the nodes: two extractions of the same layout took 12
-iterations a code in one and 133 in the other, with 13 of 16 codes falling back. Sparse never
-fell back, because it keeps to the diagonal, but factors ten times slower. With pivrel at
-1e-12 KLU keeps to the diagonal as well, and has not fallen back since.
+iterations a code in one and 133 in the other, with 13 of 16 codes falling back. Sparse,
+whose ordering prefers diagonal pivots, never fell back at tt and 27 C, but factors ten times
+slower. With pivrel at 1e-12 KLU keeps to the diagonal as well. No run with it has fallen
+back since: not the tenth review's 24 points, nor the 24 carries runs of CI's sign-off.
 
 The second cause is the kit's nfet_01v8 at 0.15 um when cold, described under the leg switch
 above. With every NMOS at 0.15 um every code at ff and −40 C fell back, at about 500
