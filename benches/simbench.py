@@ -9,9 +9,7 @@ steps between codes 256 and 768 gives the time points and seconds of a .tran.
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
 from jeslad import kit  # noqa: E402
-from jeslad.mismatch import FitError  # noqa: E402
+from jeslad.mismatch import FitError, run_ngspice  # noqa: E402
 
 BENCH = ROOT / "benches" / "linearity.sp"
 NETLIST = ROOT / "build" / "extracted" / "dac10.spice"
@@ -208,25 +206,14 @@ def init():
 
 
 def ngspice(text, folder):
-    """One run in its own folder: its output and wall seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(init())
+    """One run in its own folder, as the sizing runs the kit: its output and wall seconds."""
     start = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1",
-                                         SPICE_USERINIT_DIR=str(folder.resolve())))
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish in {folder} in {TIMEOUT} s")
+        output = run_ngspice(text, folder, timeout=TIMEOUT, init=init())
+    except FitError as error:
+        raise BenchError(str(error))
     wall = time.monotonic() - start
-    output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} in {folder}")
     return output, wall
 
 
