@@ -33,7 +33,7 @@ SIZE_dac10 := --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 SIZE_trim8 := --bits 8 --therm 2 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 
 .PHONY: all views fits update-fits sizing update-sizing placement update-placement emitted \
-	update-emitted layouts netlists signoff static bench-sim venv test clean
+	update-emitted layouts netlists signoff static short-table bench-sim venv test clean
 
 all: views signoff
 
@@ -128,9 +128,18 @@ build/netlist/dac10.spice: xschem/dac10_array.sch xschem/dac10_array.sym xschem/
 signoff: views
 	$(SIGNOFF) run signoff/dac10.toml
 
-# every code of the extracted top cell at every corner and mismatch sample, outside CI
+# the release run: sign-off with the full form of the linearity bench, every code at every corner
+# and mismatch sample, outside CI; then the table of both forms' figures from its runs
+STATIC_OUT := build/signoff/dac10-full
+STATIC_FLAGS ?=
 static: views
-	$(SIGNOFF) run signoff/dac10_static.toml
+	$(SIGNOFF) run -D form=full --out $(STATIC_OUT) $(STATIC_FLAGS) signoff/dac10.toml
+	$(VENV)/bin/python benches/linearity.py table $(STATIC_OUT) signoff/static/dac10_full.csv
+
+# the short form's table from the last sign-off, to commit beside the full form's of the same
+# design
+short-table: | $(VENV)/installed
+	$(VENV)/bin/python benches/linearity.py table build/signoff/dac10 signoff/static/dac10_short.csv
 
 # the top cell as sign-off extracts and simulates it
 build/extracted/dac10.spice: build/gds/dac10.gds build/netlist/dac10.spice

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The simulation benchmark of the extracted dac10: what one code of the linearity bench costs.
 
-It runs the linearity bench's own deck on the netlist that `signoff extract` writes, at one
+It runs the full form of the linearity bench on the netlist that `signoff extract` writes, at one
 thread and under the kit's ngspice settings, as sign-off runs it, but over a range of codes
 instead of all 1024. It reads ngspice's own counts: the equations, the Newton iterations, the
 codes that fell back to gmin stepping and the analysis time. One settling transient of the
@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from jeslad import kit  # noqa: E402
 from jeslad.mismatch import FitError, run_ngspice  # noqa: E402
 
-BENCH = ROOT / "benches" / "linearity.sp"
+BENCH = ROOT / "benches" / "linearity_full.sp"
 NETLIST = ROOT / "build" / "extracted" / "dac10.spice"
 FOLDER = ROOT / "build" / "simbench"
 CODES = 1024

@@ -82,15 +82,18 @@ def read_figures(text):
     return figures
 
 
-def signoff_sim(bench, schematic, timeout=1800, config="signoff/dac10.toml"):
+def signoff_sim(bench, schematic, timeout=1800, config="signoff/dac10.toml", define=None):
     """One dac10 bench at tt and 27 C through signoff sim, without mismatch samples: the run
-    folder, and the figures of its run log and of its post script's log where it has one."""
+    folder, and the figures of its run log and of its post script's log where it has one. A
+    define such as form=full sets an entry of the configuration's [vars]."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH; the test cannot run without it")
     command = ["signoff", "sim", config, bench, "--corner", "tt", "--at", "temp=27",
                "--samples", "0"]
     if schematic:
         command.append("--schematic")
+    if define:
+        command += ["-D", define]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     name = Path(config).stem

@@ -1,4 +1,4 @@
-"""The linearity post script: its arithmetic against hand calculations, a worst picked in both
+"""The linearity post script on the full form: its arithmetic against hand calculations, a worst picked in both
 orders, limits just past and just inside, inputs that must fail, and the deck's bit sources."""
 
 import importlib.util
@@ -19,6 +19,7 @@ LSB = VREF / 1024
 SPEC = importlib.util.spec_from_file_location("linearity", SCRIPT)
 linearity = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(linearity)
+DATA_FILE = linearity.data_file("full")
 
 
 def transfer(steps=None, offset=0.0):
@@ -33,7 +34,7 @@ def write_data(folder, vout, current=None):
     current = np.full(len(vout), -100e-6) if current is None else current
     rows = [" v-sweep v(out) v(vref) i(vvref)"]
     rows += [f" {k} {v:.12e} {VREF} {i:.12e}" for k, (v, i) in enumerate(zip(vout, current))]
-    (folder / linearity.DATA_FILE).write_text("\n".join(rows) + "\n")
+    (folder / DATA_FILE).write_text("\n".join(rows) + "\n")
 
 
 def post(folder):
@@ -157,10 +158,11 @@ def test_codes_file(tmp_path):
     vout = transfer({300: 1.51, 301: 0.49})
     judged(tmp_path, vout)
     lines = (tmp_path / linearity.CODES_FILE).read_text().splitlines()
-    assert lines[0] == "code,vout,dnl,inl,iref_ua"
+    assert lines[0] == "code,simulated,vout,dnl,inl,iref_ua"
     assert len(lines) == 1025
-    assert lines[1].split(",")[:3] == ["0", f"{vout[0]:.12e}", ""]
-    code, _, dnl, inl, iref = lines[301].split(",")
+    assert lines[1].split(",")[:4] == ["0", "1", f"{vout[0]:.12e}", ""]
+    assert all(line.split(",")[1] == "1" for line in lines[1:])
+    code, _, _, dnl, inl, iref = lines[301].split(",")
     assert int(code) == 300
     assert float(dnl) == pytest.approx(0.51, abs=1e-6)
     assert float(inl) == pytest.approx(0.51, abs=1e-6)
@@ -179,11 +181,11 @@ def failed(folder, says):
 
 
 def copy_case(folder, name):
-    (folder / linearity.DATA_FILE).write_text((CASES / name).read_text())
+    (folder / DATA_FILE).write_text((CASES / name).read_text())
 
 
 def test_missing_file(tmp_path):
-    failed(tmp_path, "cannot read linearity.data")
+    failed(tmp_path, "cannot read linearity_full.data or linearity_short.data")
 
 
 def test_short_file(tmp_path):
@@ -210,7 +212,7 @@ def test_infinite_current(tmp_path):
 
 def test_codes_out_of_order(tmp_path):
     write_data(tmp_path, transfer())
-    path = tmp_path / linearity.DATA_FILE
+    path = tmp_path / DATA_FILE
     lines = path.read_text().splitlines()
     lines[11], lines[12] = lines[12], lines[11]
     path.write_text("\n".join(lines) + "\n")
@@ -219,7 +221,7 @@ def test_codes_out_of_order(tmp_path):
 
 def test_missing_column(tmp_path):
     write_data(tmp_path, transfer())
-    path = tmp_path / linearity.DATA_FILE
+    path = tmp_path / DATA_FILE
     lines = path.read_text().splitlines()
     lines[5] = lines[5].rsplit(" ", 1)[0]
     path.write_text("\n".join(lines) + "\n")
@@ -254,9 +256,9 @@ rload vref vss 10k
 def test_deck_counts_in_binary(tmp_path):
     cell = tmp_path / "ideal.spice"
     cell.write_text(IDEAL_DAC)
-    deck = bench_deck((ROOT / "benches" / "linearity.sp").read_text(), cell)
+    deck = bench_deck((ROOT / linearity.deck_path("full")).read_text(), cell)
     _, output = run_ngspice(deck, tmp_path)
-    vout, current = linearity.read_data(tmp_path / linearity.DATA_FILE)
+    vout, current = linearity.read_data(tmp_path / DATA_FILE)
     assert vout == pytest.approx([VREF * k / 1024 for k in range(1024)], abs=1e-9), output[-2000:]
     assert linearity.figures(vout, current)["iref_max_ua"] == pytest.approx(180, rel=1e-6)
     assert linearity.reversals(vout) == 0

@@ -1,6 +1,6 @@
-"""The carries post script: its code set, its figures against the full linearity bench's at the
-same steps and codes, the budget limits just past and just inside, inputs that must fail, and the
-deck's bit sources."""
+"""The linearity bench's short form: its code set, its figures against the full form's at the
+same steps and codes, the rebuilt INL against every code, the budget limits just past and just
+inside, inputs that must fail, and the deck's bit sources."""
 
 import importlib.util
 import os
@@ -13,34 +13,28 @@ import pytest
 
 from conftest import ROOT, bench_deck, read_figures, run_ngspice
 
-CASES = ROOT / "tests" / "cases" / "carries"
-SCRIPT = ROOT / "benches" / "carries.py"
-LINEARITY = ROOT / "benches" / "linearity.py"
+CASES = ROOT / "tests" / "cases" / "linearity_short"
+SCRIPT = ROOT / "benches" / "linearity.py"
 VREF = 1.8
 LSB = VREF / 1024
 
+SPEC = importlib.util.spec_from_file_location("linearity", SCRIPT)
+linearity = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(linearity)
+SET = linearity.SET
+SHORT_DATA = linearity.data_file("short")
+FULL_DATA = linearity.data_file("full")
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-carries = load("carries", SCRIPT)
-linearity = load("linearity", LINEARITY)
-CODES = carries.CODES
-
-# the budget rows' limits, as the full bench's sign-off holds them, and CI's VREF current row
+# the budget rows' limits, and the specification's VREF current row
 ROWS = {row["name"]: row for row in
-        tomllib.loads((ROOT / "signoff" / "dac10_static.toml").read_text())["spec"]}
+        tomllib.loads((ROOT / "signoff" / "dac10.toml").read_text())["spec"]}
+ROWS |= {row["name"]: row for row in
+         tomllib.loads((ROOT / "signoff" / "dac10.limits.toml").read_text())["spec"]}
 DNL_HIGH = ROWS["budget_dnl_high"]["max"]
 DNL_LOW = ROWS["budget_dnl_low"]["min"]
 INL_HIGH = ROWS["budget_inl_high"]["max"]
 INL_LOW = ROWS["budget_inl_low"]["min"]
-IREF_MAX = {row["name"]: row for row in
-            tomllib.loads((ROOT / "signoff" / "dac10.toml").read_text())["spec"]}[
-                "carries_iref"]["max"]
+IREF_MAX = ROWS["iref"]["max"]
 
 
 def transfer(steps=None, offset=0.0):
@@ -60,15 +54,15 @@ def write_rows(path, values, current=None):
 
 
 def write_data(folder, vout, current=None):
-    """The set's codes of a transfer over every code, as the carries deck writes them."""
-    current = None if current is None else [current[code] for code in CODES]
-    write_rows(folder / carries.DATA_FILE, [vout[code] for code in CODES], current)
+    """The set's codes of a transfer over every code, as the short deck writes them."""
+    current = None if current is None else [current[code] for code in SET]
+    write_rows(folder / SHORT_DATA, [vout[code] for code in SET], current)
 
 
-def post(folder, script=SCRIPT):
-    """Run a post script in the folder: exit code, figures printed and stderr."""
+def post(folder):
+    """Run the post script in the folder: exit code, figures printed and stderr."""
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(script), "post"], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
     return result.returncode, read_figures(result.stdout), result.stderr
 
@@ -89,14 +83,30 @@ def read_codes(path):
 # the code set and its judged steps
 
 def test_code_set(note):
-    assert CODES == sorted(set(CODES))
-    assert CODES[0] == 0 and CODES[-1] == 1023
-    into = [CODES[i] for i in linearity.judged(CODES)]
-    assert into == [1, 2, 3, 4, 8, 16] + [32 * k for k in range(1, 32)] + [993, 1023]
-    assert set(CODES) == ({0, 1023} | {1, 2, 3, 4, 7, 8, 15, 16}
-                          | {32 * k - 1 for k in range(1, 32)} | {32 * k for k in range(1, 32)}
-                          | {469, 555, 725, 993, 1022})
-    note(f"carries: {len(CODES)} codes, {len(into)} judged steps")
+    assert SET == sorted(set(SET))
+    assert SET[0] == 0 and SET[-1] == 1023
+    into = [SET[i] for i in linearity.judged(SET)]
+    assert into == ([1, 2, 3, 4, 8, 16] + [32 * k for k in range(1, 32)]
+                    + [993, 1008, 1012, 1016, 1020, 1021, 1022, 1023])
+    assert set(SET) == ({0, 1023} | {1, 2, 3, 4, 7, 8, 15, 16}
+                        | {32 * k - 1 for k in range(1, 32)} | {32 * k for k in range(1, 32)}
+                        | {1007, 1008, 1011, 1012, 1015, 1016, 1019, 1020, 1021}
+                        | {469, 555, 725, 993, 1022})
+    note(f"linearity short form: {len(SET)} codes, {len(into)} judged steps")
+
+
+def test_every_step_has_its_twin():
+    # the step into a code turns on its lowest set bit and turns off every bit below it; the
+    # set holds such a step for each low bit at the bottom and at the top of the range, and
+    # every thermometer and ladder carry itself
+    into = {SET[i] for i in linearity.judged(SET)}
+    for code in range(1, 1024):
+        lowest = (code & -code).bit_length() - 1
+        if lowest >= 5:
+            assert code in into, code
+        else:
+            assert 2 ** lowest in into, code
+            assert any(step >= 992 and (step & -step) == 2 ** lowest for step in into), code
 
 
 # a wide and a narrow judged step in both orders, the endpoint LSB unchanged
@@ -104,7 +114,7 @@ def test_code_set(note):
 @pytest.mark.parametrize("steps", [{64: 1.51, 128: 0.49}, {64: 0.49, 128: 1.51}])
 def test_dnl_pair(tmp_path, steps):
     vout = transfer(steps)
-    assert linearity.endpoint_lsb([vout[code] for code in CODES], CODES) == pytest.approx(
+    assert linearity.endpoint_lsb([vout[code] for code in SET], SET) == pytest.approx(
         LSB, rel=1e-12)
     figures = judged(tmp_path, vout)
     assert figures["dnl_max"] == pytest.approx(0.51, abs=1e-6)
@@ -185,10 +195,9 @@ def post_iref(folder, current):
 def test_no_reversal(tmp_path):
     figures = judged(tmp_path, transfer(offset=3e-4))
     assert figures["reversals"] == 0
-    assert figures["dnl_max"] == pytest.approx(0, abs=1e-6)
-    assert figures["dnl_min"] == pytest.approx(0, abs=1e-6)
-    assert figures["inl_max"] == pytest.approx(0, abs=1e-6)
-    assert figures["inl_min"] == pytest.approx(0, abs=1e-6)
+    for name in ("dnl_max", "dnl_min", "inl_max", "inl_min", "inl_max_set", "inl_min_set"):
+        assert figures[name] == pytest.approx(0, abs=1e-6), name
+    assert figures["inl_ok"] == 1
 
 
 def test_one_reversal(tmp_path):
@@ -219,28 +228,32 @@ def test_error_outside_the_set(tmp_path):
     (tmp_path / "clean").mkdir()
     (tmp_path / "faulted").mkdir()
     assert judged(tmp_path / "clean", clean) == judged(tmp_path / "faulted", faulted)
-    assert ((tmp_path / "clean" / carries.CODES_FILE).read_text()
-            == (tmp_path / "faulted" / carries.CODES_FILE).read_text())
+    assert ((tmp_path / "clean" / linearity.CODES_FILE).read_text()
+            == (tmp_path / "faulted" / linearity.CODES_FILE).read_text())
 
 
-# the per-code file
+# the per-code file: every code, the set's simulated and the others rebuilt
 
 def test_codes_file(tmp_path):
     vout = transfer({64: 1.51, 128: 0.49})
     judged(tmp_path, vout)
-    header, rows = read_codes(tmp_path / carries.CODES_FILE)
-    assert header == "code,vout,dnl,inl,iref_ua"
-    assert list(rows) == CODES
-    assert rows[0] == [f"{vout[0]:.12e}", "", "0", "100"]
-    assert rows[7][1] == ""
-    assert float(rows[64][1]) == pytest.approx(0.51, abs=1e-6)
+    header, rows = read_codes(tmp_path / linearity.CODES_FILE)
+    assert header == "code,simulated,vout,dnl,inl,iref_ua"
+    assert list(rows) == list(range(1024))
+    assert [code for code, row in rows.items() if row[0] == "1"] == SET
+    assert rows[0] == ["1", f"{vout[0]:.12e}", "", "0", "100"]
+    assert rows[7][2] == ""
+    assert rows[5][0] == "0" and rows[5][2] == "" and rows[5][4] == ""
+    assert float(rows[5][1]) == pytest.approx(vout[5], abs=1e-12)
     assert float(rows[64][2]) == pytest.approx(0.51, abs=1e-6)
-    assert float(rows[127][2]) == pytest.approx(0.51, abs=1e-6)
-    assert float(rows[128][2]) == pytest.approx(0, abs=1e-6)
+    assert float(rows[64][3]) == pytest.approx(0.51, abs=1e-6)
+    assert float(rows[100][3]) == pytest.approx(0.51, abs=1e-6)
+    assert float(rows[127][3]) == pytest.approx(0.51, abs=1e-6)
+    assert float(rows[128][3]) == pytest.approx(0, abs=1e-6)
 
 
-# the key check: a transfer over every code with a known error pattern, judged by both scripts;
-# at the set's steps and codes carries.py must print and keep what linearity.py gives
+# the key check: a transfer over every code with a known error pattern, judged in both forms;
+# at the set's steps and codes the short form must print and keep what the full form gives
 
 def known_errors():
     """Output at every code of a DAC with uneven thermometer legs, off-weight ladder bits and a
@@ -258,41 +271,82 @@ def known_errors():
     return LSB * (codes + error)
 
 
-def test_same_as_linearity(tmp_path):
+def test_same_as_the_full_form(tmp_path):
     vout = known_errors()
     (tmp_path / "full").mkdir()
     (tmp_path / "set").mkdir()
-    write_rows(tmp_path / "full" / linearity.DATA_FILE, vout)
+    write_rows(tmp_path / "full" / FULL_DATA, vout)
     write_data(tmp_path / "set", vout)
-    full_code, full, errors = post(tmp_path / "full", LINEARITY)
+    full_code, full, errors = post(tmp_path / "full")
     assert full_code == 0, errors
     code, figures, errors = post(tmp_path / "set")
     assert code == 0, errors
 
-    # linearity.py's values at the judged steps and the set's codes, as it reads them
-    read, _ = linearity.read_data(tmp_path / "full" / linearity.DATA_FILE)
+    # the full form's values at the judged steps and the set's codes, as it reads them
+    read, _ = linearity.read_data(tmp_path / "full" / FULL_DATA)
     steps, levels = linearity.dnl(read), linearity.inl(read)
-    into = [CODES[i] for i in linearity.judged(CODES)]
+    into = [SET[i] for i in linearity.judged(SET)]
     expected = {"dnl_max": max(steps[k - 1] for k in into),
                 "dnl_min": min(steps[k - 1] for k in into),
-                "inl_max": max(levels[k] for k in CODES),
-                "inl_min": min(levels[k] for k in CODES)}
+                "inl_max_set": max(levels[k] for k in SET),
+                "inl_min_set": min(levels[k] for k in SET)}
     for name, value in expected.items():
         assert figures[name] == float(f"{value:.6g}"), name
     assert figures["reversals"] == sum(1 for k in into if read[k] <= read[k - 1]) == 1
 
-    # the pattern reaches past the set, so the set's figures differ from the full bench's
+    # the pattern reaches past the set, so the set's figures differ from the full form's
     assert full["reversals"] == 2
-    assert full["inl_max"] > figures["inl_max"]
+    assert full["inl_max"] > figures["inl_max_set"]
 
-    # every line of carries_codes.csv against the same code of linearity_codes.csv
+    # the set's codes of the short form's file against the same codes of the full form's
     _, whole = read_codes(tmp_path / "full" / linearity.CODES_FILE)
-    _, rows = read_codes(tmp_path / "set" / carries.CODES_FILE)
-    for k, (value, step, level, supplied) in rows.items():
-        assert value == whole[k][0], k
-        assert step == (whole[k][1] if k in into else ""), k
-        assert level == whole[k][2], k
-        assert supplied == whole[k][3], k
+    _, rows = read_codes(tmp_path / "set" / linearity.CODES_FILE)
+    for k, (simulated, value, step, level, supplied) in rows.items():
+        if simulated == "1":
+            assert value == whole[k][1], k
+            assert step == (whole[k][2] if k in into else ""), k
+            assert level == whole[k][3], k
+            assert supplied == whole[k][4], k
+
+
+# the rebuilt INL against the INL of every code, on transfers typed out in tests/cases: where
+# the output is a sum of bit and leg weights with errors of both signs, the rebuild is exact;
+# where one bit's weight depends on another bit, the rebuild must miss
+
+def case_transfer(name):
+    vout, current = linearity.read_data(CASES / name)
+    return vout, current
+
+
+def short_of(vout, current):
+    return linearity.short_figures([vout[k] for k in SET], [current[k] for k in SET])
+
+
+def test_rebuild_of_a_superposed_transfer_is_exact():
+    vout, current = case_transfer("superposed.data")
+    full = linearity.full_figures(vout, current)[0]
+    found, _, rebuilt, levels, _ = short_of(vout, current)
+    assert rebuilt == pytest.approx(vout, abs=1e-12)
+    assert levels == pytest.approx(linearity.inl(vout), abs=1e-9)
+    for name in ("inl_max", "inl_min", "dnl_max", "dnl_min"):
+        assert found[name] == pytest.approx(full[name], abs=1e-9), name
+    # the errors are large enough that a rebuild from ideal weights would miss
+    assert full["inl_max"] > 0.3 and full["inl_min"] < -0.3
+    assert max(linearity.inl([vout[k] for k in SET], SET)) < full["inl_max"] - 0.05
+
+
+def test_rebuild_of_a_transfer_with_an_interaction_misses():
+    vout, current = case_transfer("interaction.data")
+    full = linearity.full_figures(vout, current)[0]
+    found, _, rebuilt, levels, _ = short_of(vout, current)
+    every = linearity.inl(vout)
+    # bit 0 weighs 0.3 LSB more where bit 5 is set, so code 33 sits 0.3 LSB high in the
+    # transfer, while the rebuild spreads that across the segment at 1/31 of it per LSB
+    assert every[33] - levels[33] == pytest.approx(0.3 - 0.3 / 31, abs=0.005)
+    assert max(abs(a - b) for a, b in zip(every, levels)) == pytest.approx(0.3 - 0.3 / 31,
+                                                                          abs=0.005)
+    # and the printed figure misses too, by 0.03 LSB at this pattern
+    assert full["inl_max"] - found["inl_max"] > 0.02
 
 
 # inputs that must fail, with no figure printed and no per-code file
@@ -303,30 +357,36 @@ def failed(folder, says):
     assert figures == {}
     assert len(errors.strip().splitlines()) == 1
     assert says in errors
-    assert not (folder / carries.CODES_FILE).exists()
+    assert not (folder / linearity.CODES_FILE).exists()
 
 
 def copy_case(folder, name):
-    (folder / carries.DATA_FILE).write_text((CASES / name).read_text())
+    (folder / SHORT_DATA).write_text((CASES / name).read_text())
 
 
 def test_missing_file(tmp_path):
-    failed(tmp_path, "cannot read carries.data")
+    failed(tmp_path, "cannot read linearity_full.data or linearity_short.data")
+
+
+def test_both_forms_in_one_folder(tmp_path):
+    write_data(tmp_path, transfer())
+    write_rows(tmp_path / FULL_DATA, transfer())
+    failed(tmp_path, "holds the data of both forms")
 
 
 def test_short_file(tmp_path):
     copy_case(tmp_path, "short.data")
-    failed(tmp_path, f"holds {len(CODES) - 1} indices of {len(CODES)}")
+    failed(tmp_path, f"holds {len(SET) - 1} indices of {len(SET)}")
 
 
 def test_nan(tmp_path):
     copy_case(tmp_path, "nan.data")
-    failed(tmp_path, f"line {CODES.index(512) + 2} holds a value that is not finite")
+    failed(tmp_path, f"line {SET.index(512) + 2} holds a value that is not finite")
 
 
 def test_garbled_line(tmp_path):
     copy_case(tmp_path, "garbled.data")
-    failed(tmp_path, f"line {CODES.index(320) + 2} is garbled")
+    failed(tmp_path, f"line {SET.index(320) + 2} is garbled")
 
 
 def test_infinite_value(tmp_path):
@@ -340,17 +400,17 @@ def test_current_not_finite(tmp_path):
     current = currents({})
     current[555] = np.nan
     write_data(tmp_path, transfer(), current)
-    failed(tmp_path, f"line {CODES.index(555) + 2} holds a value that is not finite")
+    failed(tmp_path, f"line {SET.index(555) + 2} holds a value that is not finite")
 
 
 def test_all_codes_is_too_many(tmp_path):
-    write_rows(tmp_path / carries.DATA_FILE, transfer())
-    failed(tmp_path, f"holds 1024 indices of {len(CODES)}")
+    write_rows(tmp_path / SHORT_DATA, transfer())
+    failed(tmp_path, f"holds 1024 indices of {len(SET)}")
 
 
 def test_indices_out_of_order(tmp_path):
     write_data(tmp_path, transfer())
-    path = tmp_path / carries.DATA_FILE
+    path = tmp_path / SHORT_DATA
     lines = path.read_text().splitlines()
     lines[11], lines[12] = lines[12], lines[11]
     path.write_text("\n".join(lines) + "\n")
@@ -363,6 +423,21 @@ def test_lsb_not_positive(tmp_path, vout):
     failed(tmp_path, "endpoint LSB")
 
 
+def test_low_bits_that_do_not_rise(tmp_path):
+    vout = transfer()
+    for code in (1, 2, 4, 8, 16):
+        vout[code] = vout[0] - LSB
+    write_data(tmp_path, vout)
+    failed(tmp_path, "low 5 bits' weights sum to")
+
+
+def test_rebuild_needs_each_segment_end():
+    codes = [code for code in SET if code != 351]
+    vout = [LSB * code for code in codes]
+    with pytest.raises(linearity.BenchError, match="the set lacks codes 351"):
+        linearity.rebuild(vout, codes)
+
+
 def test_no_folder():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
@@ -372,10 +447,11 @@ def test_no_folder():
     assert "SIGNOFF_DIR is not set" in result.stderr
 
 
-# the deck: as typed out, and its bit sources on an ideal DAC in place of the cell
+# the decks: as typed out, and the short form's bit sources on an ideal DAC in place of the cell
 
-def test_deck_is_current():
-    assert (ROOT / carries.DECK).read_text() == carries.deck()
+@pytest.mark.parametrize("form", ["full", "short"])
+def test_deck_is_current(form):
+    assert (ROOT / linearity.deck_path(form)).read_text() == linearity.deck(form)
 
 
 IDEAL_DAC = """.subckt dac10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vdd vss out
@@ -389,29 +465,30 @@ rload vref vss 10k
 def test_deck_sets_the_codes(tmp_path):
     cell = tmp_path / "ideal.spice"
     cell.write_text(IDEAL_DAC)
-    deck = bench_deck((ROOT / carries.DECK).read_text(), cell)
+    deck = bench_deck((ROOT / linearity.deck_path("short")).read_text(), cell)
     _, output = run_ngspice(deck, tmp_path)
-    vout, _ = linearity.read_data(tmp_path / carries.DATA_FILE, len(CODES), "index", "indices")
-    assert vout == pytest.approx([VREF * code / 1024 for code in CODES], abs=1e-9), output[-2000:]
+    vout, _ = linearity.read_data(tmp_path / SHORT_DATA, len(SET), "index", "indices")
+    assert vout == pytest.approx([VREF * code / 1024 for code in SET], abs=1e-9), output[-2000:]
 
 
 # the code set against the network model of the sizing: with a spread of switch on-resistance
-# and a resistance in series with VREF, the set's figures must come within a small share of the
-# model's over every code, and its VREF current exactly. With the feed's series resistance
-# R, the linear network's output at each code scales by 1 / (1 + R G), G being the current
-# that VREF supplies per volt at that code.
+# and a resistance in series with VREF, the short form's figures must come within 0.001 LSB of
+# the full form's over every code, and its VREF current exactly. With the feed's series
+# resistance R, the linear network's output at each code scales by 1 / (1 + R G), G being the
+# current that VREF supplies per volt at that code.
 
-# the gate's spread: on-resistance about the sizing's corners, and VREF feeds up to about three
-# times what drive_vref_drop lets through at the highest VREF current
+# the gate's spread: on-resistance about the sizing's corners with the PMOS as strong as the
+# NMOS or weaker, as drawn, and VREF feeds up to 2.5 times the extracted drive's 0.08 ohm
 SPREAD_NMOS = [30.0, 45.0, 60.0]
-SPREAD_RATIO = [1.0, 1.3, 2.0, 4.0]
-FEEDS = [0.0, 0.5, 1.0, 2.0]
-# past it, listed and not gated: a PMOS stronger than the NMOS, and larger on-resistance or feeds
+SPREAD_RATIO = [1.0, 1.3, 1.65, 2.0]
+FEEDS = [0.0, 0.1, 0.2]
+# past it, listed and not gated: a PMOS stronger than the NMOS or four times weaker, larger
+# on-resistance, and feeds up to what drive_vref_drop lets through and beyond
 WIDE_NMOS = [120.0]
-STRONG_PMOS = [0.5, 0.75]
-LARGE_FEEDS = [4.0, 8.0]
-SLACK_LSB = 0.002
-SLACK_SHARE = 0.05
+WIDE_RATIO = [0.5, 0.75, 4.0]
+LARGE_FEEDS = [0.3, 1.0, 2.0]
+AGREEMENT_LSB = 0.001
+AGREEMENT_UA = 0.1
 
 
 def gated(key):
@@ -430,7 +507,7 @@ def model_transfers():
     net = network.segmented(10, 3, allocation, copies=sizing["switch"]["therm_copies"])
     found = {}
     for ron_n in SPREAD_NMOS + WIDE_NMOS:
-        for ratio in SPREAD_RATIO + STRONG_PMOS:
+        for ratio in SPREAD_RATIO + WIDE_RATIO:
             solution = network.solve(net, sizing["unit"]["r_ohm"], ron_n * ratio, ron_n, VREF,
                                      adjoint=False)
             per_volt = network.vref_current(solution, ron_n * ratio) / VREF
@@ -440,42 +517,45 @@ def model_transfers():
     return found
 
 
-def misses(vout, supplied, codes):
-    """The figures that the set misses by more than the slack: (name, every code, set)."""
-    steps, levels = linearity.dnl(list(vout)), linearity.inl(list(vout))
-    held = [vout[code] for code in codes]
-    part_steps, part_levels = linearity.dnl(held, codes), linearity.inl(held, codes)
-    pairs = {"dnl_max": (max(steps), max(part_steps)),
-             "dnl_min": (min(steps), min(part_steps)),
-             "inl_max": (max(levels), max(part_levels)),
-             "inl_min": (min(levels), min(part_levels))}
-    found = [(name, full, part) for name, (full, part) in pairs.items()
-             if abs(full - part) > SLACK_LSB + SLACK_SHARE * abs(full)]
-    if max(supplied[code] for code in codes) != max(supplied):
-        found.append(("iref_max", max(supplied), max(supplied[code] for code in codes)))
+def misses(vout, supplied):
+    """The figures where the short form misses the full form: (name, full, short)."""
+    vout, current = list(vout), [-value for value in supplied]
+    full = linearity.full_figures(vout, current)[0]
+    short = short_of(vout, current)[0]
+    found = [(name, full[name], short[name])
+             for name in ("dnl_max", "dnl_min", "inl_max", "inl_min")
+             if abs(full[name] - short[name]) > AGREEMENT_LSB]
+    if full["reversals"] != short["reversals"]:
+        found.append(("reversals", full["reversals"], short["reversals"]))
+    if abs(full["iref_max_ua"] - short["iref_max_ua"]) > AGREEMENT_UA:
+        found.append(("iref_max_ua", full["iref_max_ua"], short["iref_max_ua"]))
     return found
 
 
 def test_set_holds_the_models_extremes(model_transfers, note):
-    missed = {key: misses(vout, supplied, CODES)
+    missed = {key: misses(vout, supplied)
               for key, (vout, supplied) in model_transfers.items() if gated(key)}
     assert {key: found for key, found in missed.items() if found} == {}
-    note(f"carries set against the model: {len(missed)} cases held")
+    note(f"short form against the model: {len(missed)} cases held within {AGREEMENT_LSB} LSB")
 
 
 def test_carries_alone_miss_the_feed(model_transfers):
+    # without 469, 555, 725 and 993 a 2 ohm feed moves the lowest INL and the highest VREF
+    # current off the carries
     vout, supplied = model_transfers[45.0, 1.3, 2.0]
-    names = [name for name, _, _ in misses(vout, supplied, sorted(carries.CARRIES))]
-    assert names == ["inl_min", "iref_max"]
+    codes = sorted(linearity.CARRIES)
+    part = [vout[k] for k in codes]
+    assert max(supplied[k] for k in codes) < max(supplied) - AGREEMENT_UA * 1e-6
+    assert min(linearity.inl(part, codes)) - min(linearity.inl(list(vout))) > AGREEMENT_LSB
 
 
 def test_past_the_spread(model_transfers, note):
     listed = 0
     for key, (vout, supplied) in model_transfers.items():
         if not gated(key):
-            for name, full, part in misses(vout, supplied, CODES):
+            for name, full, part in misses(vout, supplied):
                 listed += 1
                 note(f"listed miss: with NMOS {key[0]:g} ohm, PMOS {key[1]:g} times it and a "
-                     f"{key[2]:g} ohm VREF feed the set's {name} is {part:.4f} against "
+                     f"{key[2]:g} ohm VREF feed the short form's {name} is {part:.4f} against "
                      f"{full:.4f} over every code")
-    note(f"carries set against the model past the spread: {listed} listed misses")
+    note(f"short form against the model past the spread: {listed} listed misses")
