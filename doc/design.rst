@@ -752,52 +752,72 @@ tests/test_layoutcheck.py), beside the drive's own taps and rings, and finds the
 Linearity benches
 -----------------
 
-benches/linearity.sp runs every code from 0 to 1023 in one `.dc` with one model load. The
-bench makes D[9:0] from the code at VDD levels with behavioural sources, ties VREF to a
-parameter that defaults to the corner's vdd, and leaves OUT unloaded. benches/linearity.py
-reads the written data and prints the DNL and INL with an endpoint fit, the steps that do not
-rise, the highest VREF current over all codes and inl_ok, and writes every code's DNL and INL
-to linearity_codes.csv in the run folder for `jeslad verify`. Its arithmetic is checked by
-tests/test_linearity.py on transfers typed out in tests/cases/linearity, with steps of 1.51 and
-0.49 LSB in both orders, INL just past 1 LSB, flat and falling steps, and missing, short, NaN
-and garbled files that must fail.
+One bench, `linearity`, measures the top cell's static linearity in two forms, which a
+variable of signoff/dac10.toml selects (`form`, "short" unless `-D form=full` is given).
+benches/linearity.py types out both decks, benches/linearity_full.sp and
+benches/linearity_short.sp, and judges every run of either. Each deck makes D[9:0] at VDD
+levels with behavioural sources, ties VREF to a parameter that defaults to the corner's vdd,
+leaves OUT unloaded and steps its codes in one `.dc` with one model load. The post script
+prints the same figures for both forms (DNL and INL against the endpoint line, the steps that
+do not rise, the highest VREF current and inl_ok) and writes linearity_codes.csv in the run
+folder, one line for every code, marked simulated or rebuilt, for `jeslad verify`.
 
-A `.dc` of the extracted top cell was slow. Under the kit's `ngbehavior=hsa` every code is a
-fresh operating point, KLU fell back to gmin stepping at most codes, and every code at −40 C
-at tt and ff fell back because of the kit's 0.15 um NMOS, so one code cost 2 to 8 s and one run of all
-1024 codes 30 minutes to 2.5 hours. A single run at ff and −40 C, started at nice 19 beside
-CI, ended after about two hours with no data written and no figure, and a time-out message
-was not looked for. The benches now keep KLU's pivots on the diagonal and every NMOS is at
-0.175 um, and a code costs 0.4 to 0.5 s (Simulation cost of the extracted top cell, below).
-A run of the schematic netlist takes under a minute. The full bench runs in its own
-configuration, signoff/dac10_static.toml (`make static`), outside CI, as the 500-sample
-yield does.
+The full form steps every code from 0 to 1023. It is the release run: `make static` signs off
+with it at every point and over the 40 mismatch samples. The short form steps 86 codes, so CI
+can hold every static and mismatch row of the specification on it (review case B1). Its set
+holds both ends, the first carry of each low bit (1, 2, 3, 4, 7, 8, 15, 16), the pair 32k − 1,
+32k for every k from 1 to 31, the low bits' carries once more at the top of the range (1007,
+1008, 1011, 1012, 1015, 1016, 1019, 1020, 1021), and five codes that are not carries: 469 and
+555, where the VREF current peaks (555 where the bits alternate, 469 once the off switches
+leak at 125 C), 725 and 993, where a resistance in series with VREF moves the INL and the step
+most (ninth review, F1 and F2), and 1022, because the extracted top cell's highest step is the
+step into 1023. 45 of its steps have both codes in the set, and those are judged.
 
-CI measures the top cell at its carries instead. benches/carries.sp is typed out by
-benches/carries.py and steps 77 codes in one `.dc`: both ends, the first carry of each low bit
-(1, 2, 3, 4, 7, 8, 15, 16), the pair 32k − 1, 32k for every k from 1 to 31, and five codes
-that are not carries, so 39 steps are judged. The systematic DNL and INL of this DAC peak at
-the carries: the sizing puts its worst step at the step into code 64 and its worst INL at a
-multiple of 32, and on the schematic at tt and 27 C the carries give the full bench's dnl_max,
-dnl_min, inl_max and inl_min exactly (within 2e-10 LSB). The VREF current does not peak at a
-carry. It is highest where the bits alternate, at code 555 and, once the off switches leak at
-125 C, at 469, so both are in the set and the bench prints the highest VREF current over it.
-A resistance in series with VREF, shared by every switch, moves the step into 993 and the INL
-at 725 most, so those two are in the set as well (ninth review, F1 and F2). Code 1022 is in
-the set because the extracted top cell's highest step is the step into 1023, by 0.0017 LSB
-over the highest carry (static run at ss with low-R passives, −40 C and VREF 1.4 V, below). carries.py uses
-linearity.py's arithmetic, and tests/test_carries.py holds the two to each other on a
-1024-code transfer with leg and bit errors.
+The set rests on an argument about twins. In a linear network whose switches show the same
+resistance to VREF as to VSS, the output is a sum of bit weights, one for each ladder bit and
+one for each thermometer leg that is on. The step into a code turns on its lowest set bit and
+turns off every bit below it, so it depends only on that bit. Take the step from 39 to 40
+(0000100111 to 0000101000): bit 3 turns on and bits 0 to 2 turn off, exactly as in the step
+from 7 to 8, so the two are equal, with or without mismatch in the units. Every step whose
+lowest set bit is bit 5 or higher is a carry into a multiple of 32 and is in the set itself,
+and every other step has its twin among the steps into 1, 2, 4, 8 and 16. So the judged steps
+give the DAC's DNL and reversals, and the short form prints DNL and reversals over them.
 
-Our own budget rows run on the carries at every corner and temperature, with VREF at vdd and
-at 1.4 V, and so does carries_iref, the specification's 200 µA limit over the set. The planted
-faults of the top cell name one-point rows on the carries. The set's INL is only a lower bound
-of the full bench's. Where the low bits err with mixed signs, the worst INL sits at a code
-with mixed low bits, which the set does not hold. The planted short_spec shows this, with INL
-of −0.931 LSB at code 126 on the full bench of the schematic and −0.498 LSB on the carries
-(ninth review, F3). A mismatch sample can do the same, and it can put its worst step anywhere,
-so the mismatch rows need every code, and no row on the carries stands in for a row of the
-specification.
+INL needs every code, so the short form rebuilds the transfer. Each simulated code keeps its
+output. Every other code 32k + j is filled from its segment's two simulated ends with the low
+five bits' weights of the first segment, w_i = v(2^i) − v(0), scaled so that their sum spans
+the segment:
+
+    v(32k + j) = v(32k) + S(j) / S(31) × (v(32k + 31) − v(32k))
+
+where S(j) is the sum of w_i over the bits of j. For a superposed transfer this is exact. The
+short form prints inl_max and inl_min over the rebuilt 1024 codes, and inl_max_set and
+inl_min_set over the simulated codes beside them. The rows read the rebuilt figures.
+
+The drawn circuit is not quite that network. Its switch PMOS shows 15 to 100 % more
+on-resistance than its NMOS (60 against 52 Ω at tt and 27 C, 86 Ω at VREF 1.4 V, 101 against
+51 Ω at ss with low-R passives, −40 C and VREF 1.4 V), every switch
+shares the VREF and VSS feeds, and the switches are not linear. With the PMOS weaker, a low
+bit's step grows with the number of switches on VREF, so the steps into 16 and into 1008 differ
+by 0.0009 to 0.0049 LSB on the schematic (eleventh review, R2), which is why the set holds the low carries at the top
+of the range too. The rebuild misses the INL of a code by up to 0.0015 LSB at tt and 27 C and
+0.0046 LSB at ss with low-R passives, −40 C and VREF 1.4 V on the extracted cell (eleventh
+review, R1). Without mismatch the extremes sit on simulated codes, so the figures agree
+exactly. Under mismatch the extremes move to rebuilt codes, and a fully simulated first
+segment, 22 codes more, would bring the miss to about 0.0003 LSB without feeds but not with
+them, so the set was not grown for it. tests/test_linearity_short.py holds the short form to
+the full form within 0.001 LSB over a spread of the network model with both feeds, lists the
+misses of 40 mismatch samples of the model, and fails past 0.01 LSB. tests/test_linearity_forms.py
+holds the two forms to each other on the drawn circuit at every point and sample that both
+have run (Static rows of the top cell, below).
+
+Our own budget rows read the same bench at every corner and temperature, with VREF at vdd and
+at 1.4 V, and so do the specification's rows. The planted faults of the top cell name
+one-point rows of the bench. The arithmetic of both forms is checked by
+tests/test_linearity.py and tests/test_linearity_short.py on transfers typed out in
+tests/cases/linearity and tests/cases/linearity_short, with steps of 1.51 and 0.49 LSB in both
+orders, limits just past and inside, flat and falling steps, a superposed transfer and one
+with an interaction term, and missing, short, NaN and garbled files that must fail.
 
 The network model is held to the linearity bench on the schematic netlist at tt and 27 C
 (tests/test_top_linearity.py), with the unit of the sizing and the on-resistance of the

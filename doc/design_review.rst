@@ -888,6 +888,114 @@ Review case B2
        and 124 to 131 at both points on the extraction of the built top cell, and fails on a
        single fallback to gmin stepping or on more than 16 and 30 Newton iterations a code.
 
+Eleventh review, the short form of the linearity bench
+------------------------------------------------------
+
+CI cannot run every code of the extracted top cell at 24 points and over 40 samples, so the
+plan was to judge every static and mismatch row of the specification on a short form of the
+linearity bench: the 77 carries codes, DNL and reversals over the 39 steps whose both codes
+are simulated, and INL over every code of a transfer rebuilt from the set (Linearity benches
+in the design notes). A fresh review pass was given the requirement and the plan before the
+short form was built. It wrote its own nodal model of dac10 with a resistance for each unit,
+each switch copy's PMOS and NMOS and both feeds, held it to `jeslad.network` within 57 pV, and
+worked cases in that model over 200 mismatch samples (unit σ 0.1607 % from the sizing, with
+and without 2 % on the switches, an assumed figure), in every-code ngspice runs of the
+schematic at six points and in two runs of the extracted top cell over codes 0 to 31, 544 to
+575 and 1023, all in a scratch folder that is not kept. It did not run the kit's Monte Carlo
+or any leakage case. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the PMOS and NMOS unequal the low bits do not add, and the rebuild spreads the
+       difference over each segment. It missed the INL of a rebuilt code by up to 0.0015 LSB
+       at tt and 27 C and 0.0046 LSB at ss with low-R passives, −40 C and VREF 1.4 V on the
+       extracted cell. Nominal extremes sit on simulated codes, but under mismatch they move,
+       and with 0.05 Ω in each feed 42 of 200 model samples missed inl_max by more than
+       0.001 LSB (worst 0.0020 LSB) and 9 missed inl_min, on the optimistic side (worst
+       0.0015 LSB).
+     - high
+     - Not fixed by the set. A fully simulated first segment (22 codes more, about a quarter
+       of the short form's time) brought the miss to 0.0003 LSB without feeds but left
+       0.0017 LSB with them. The rebuild stays, the misses are listed, and a miss past
+       0.01 LSB fails. The rows that read the rebuilt INL keep at least 0.7 LSB of margin.
+     - test_mismatch_samples in tests/test_linearity_short.py (40 model samples, listed
+       misses); test_short_form_from_the_full_runs and test_short_runs_against_full_runs in
+       tests/test_linearity_forms.py, at every point and sample of `make static`.
+   * - R2
+     - The step into 16 + 32m is not the twin of the step into 16 once the switches differ,
+       because a low bit's step grows with the number of switches on VREF. The step into
+       1008 was 0.0009 to 0.0049 LSB above the step into 16 on the schematic, and under
+       mismatch the highest step is often such a step near the top, which the set read low
+       (6 of 200 samples by more than 0.001 LSB, worst 0.0018 LSB).
+     - high
+     - The low carries at the top of the range are in the set: 1007, 1008, 1011, 1012, 1015,
+       1016, 1019, 1020 and 1021, so 86 codes and 45 judged steps. The review's model then
+       missed DNL by at most 0.00001 LSB over 200 samples.
+     - test_code_set and test_every_step_has_its_twin in tests/test_linearity_short.py; the
+       model's mismatch samples and the tables of both forms list no DNL miss.
+   * - R3
+     - The plan named the VSS feed, but the model spread of the set's test had only a VREF
+       feed. With a VSS feed the nominal INL extremes leave the set (1 Ω moved inl_min from
+       609 to 576 at tt, 27 C and VREF 1.4 V, and the rebuild missed it by 0.009 LSB).
+     - medium
+     - The model test puts both feeds in: the network between VREF and VSS is one
+       conductance G at a code, so the voltage across it is VREF / (1 + (R_ref + R_ss) G)
+       and OUT sits R_ss G times that above VSS. The gate holds feeds up to 0.2 Ω on VREF and
+       0.1 Ω on VSS, about twice what the extracted cell shows; past it the misses are listed.
+     - test_feeds_against_a_direct_solve, test_set_holds_the_models_extremes and
+       test_past_the_spread in tests/test_linearity_short.py.
+   * - R4
+     - A code costs 0.47 to 0.49 s and a run 7 s to load, so the short form's 64 runs take
+       about 2840 CPU-seconds, 24 minutes on two cores, and CI would take about 95 minutes.
+     - medium
+     - The time of each step was cut and measured (README, Run time).
+     - The clean-clone CI on two cores; pending, jeslad:ci:time while it is over.
+   * - R5
+     - The set's model test allowed 0.002 LSB and 5 % of the figure, with no mismatch and no
+       VSS feed, and the short-against-full test could only cover the runs that `make
+       static` had made.
+     - low
+     - The model test holds 0.001 LSB and 0.1 µA, with both feeds and 40 mismatch samples,
+       and `make static` ran whole before the tables were committed.
+     - tests/test_linearity_short.py and tests/test_linearity_forms.py.
+
+The review found these sound, with the figures of its own runs. Both forms take the endpoint
+LSB from simulated codes 0 and 1023. With equal switch resistance the rebuild and the twins
+are exact under unit mismatch, every difference over 200 samples being 0.00000 LSB. At every
+nominal point it ran, six on the schematic and three model cases, the short form gave the
+every-code figures within 0.00001 LSB, because the extremes sit on set codes. The switches'
+own nonlinearity added nothing it could measure (the schematic's rebuild error at tt and 27 C,
+0.00116 LSB, lies below the linear model's at the same on-resistance). The VREF current stays
+on the set: 555 and 469 lie within 0.007 µA of each other and the next codes 1.2 µA lower, and
+in no sample did the every-code peak exceed the set's by 0.01 µA. No reversal was missed.
+
+Review case B1
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40
+
+   * - #
+     - Case
+     - Covered by
+   * - B1
+     - The every-code bench cannot fit a 2-core CI, even at its aim. At 0.25 s a code its 52
+       runs alone take 222 CPU-minutes.
+     - CI runs the short form of the linearity bench and holds every static and mismatch row
+       of the specification on it at every point and over 40 samples; `make static` runs
+       the full form. The clean-clone CI on two cores is quoted in the README (Run time), and
+       tests/test_linearity_forms.py holds the short form to the full form at every point
+       and sample that both have run.
+
 Review case A2
 --------------
 

@@ -471,33 +471,42 @@ def test_deck_sets_the_codes(tmp_path):
     assert vout == pytest.approx([VREF * code / 1024 for code in SET], abs=1e-9), output[-2000:]
 
 
-# the code set against the network model of the sizing: with a spread of switch on-resistance
-# and a resistance in series with VREF, the short form's figures must come within 0.001 LSB of
-# the full form's over every code, and its VREF current exactly. With the feed's series
-# resistance R, the linear network's output at each code scales by 1 / (1 + R G), G being the
-# current that VREF supplies per volt at that code.
+# the short form against the network model of the sizing: with a spread of switch on-resistance
+# and resistances in series with VREF and VSS, the short form's figures must come within
+# 0.001 LSB of the full form's over every code, and its VREF current within 0.1 uA. The linear
+# network's current from VREF is G(c) times the voltage across it, and the same current returns
+# through VSS, so with feeds R_ref and R_ss the voltage across the network is
+# VREF / (1 + (R_ref + R_ss) G) and OUT sits R_ss G times it above VSS besides.
 
 # the gate's spread: on-resistance about the sizing's corners with the PMOS as strong as the
-# NMOS or weaker, as drawn, and VREF feeds up to 2.5 times the extracted drive's 0.08 ohm
+# NMOS or weaker, as drawn, and feeds up to 0.2 ohm to VREF and 0.1 ohm to VSS. The extracted
+# top cell behaves as if about 0.05 ohm were shared by every switch on each side (eleventh
+# review, R1), and the drive's drops to its farthest switch, 18.2 uV on VREF and 37.4 uV on VSS
+# at tt 27 C, bound them at 0.08 and 0.17 ohm
 SPREAD_NMOS = [30.0, 45.0, 60.0]
 SPREAD_RATIO = [1.0, 1.3, 1.65, 2.0]
-FEEDS = [0.0, 0.1, 0.2]
+FEEDS = [(0.0, 0.0), (0.1, 0.0), (0.2, 0.0), (0.0, 0.1), (0.1, 0.1)]
 # past it, listed and not gated: a PMOS stronger than the NMOS or four times weaker, larger
-# on-resistance, and feeds up to what drive_vref_drop lets through and beyond
+# on-resistance, and feeds up to what the drive's 70 uV rows let through and beyond
 WIDE_NMOS = [120.0]
 WIDE_RATIO = [0.5, 0.75, 4.0]
-LARGE_FEEDS = [0.3, 1.0, 2.0]
+LARGE_FEEDS = [(0.0, 0.2), (0.1, 0.2), (0.3, 0.0), (0.0, 0.3), (1.0, 0.0), (0.0, 1.0),
+               (2.0, 2.0)]
 AGREEMENT_LSB = 0.001
 AGREEMENT_UA = 0.1
+# mismatch samples of the units at tt-like switches and feeds, listed where they miss; a miss
+# past this bound fails, since the rebuild would then be broken rather than approximate
+SAMPLES = 40
+SAMPLE_POINT = (45.0, 1.15, (0.05, 0.05))
+BROKEN_LSB = 0.01
 
 
 def gated(key):
-    ron_n, ratio, feed = key
-    return ron_n in SPREAD_NMOS and ratio in SPREAD_RATIO and feed in FEEDS
+    ron_n, ratio, feeds = key
+    return ron_n in SPREAD_NMOS and ratio in SPREAD_RATIO and feeds in FEEDS
 
 
-@pytest.fixture(scope="module")
-def model_transfers():
+def sizing_network():
     from jeslad import network
     from jeslad.mismatch import read_toml
 
@@ -505,15 +514,28 @@ def model_transfers():
     allocation = network.Allocation(sizing["allocation"]["top_bit_units"],
                                     sizing["allocation"]["branch_units"])
     net = network.segmented(10, 3, allocation, copies=sizing["switch"]["therm_copies"])
+    return network, net, sizing
+
+
+def with_feeds(network, solution, ron_p, feeds):
+    """OUT and the VREF current at every code with the feeds in series."""
+    per_volt = network.vref_current(solution, ron_p) / VREF
+    out_per_volt = solution.out / VREF
+    ref, ss = feeds
+    across = VREF / (1 + (ref + ss) * per_volt)
+    return across * (out_per_volt + ss * per_volt), across * per_volt
+
+
+@pytest.fixture(scope="module")
+def model_transfers():
+    network, net, sizing = sizing_network()
     found = {}
     for ron_n in SPREAD_NMOS + WIDE_NMOS:
         for ratio in SPREAD_RATIO + WIDE_RATIO:
             solution = network.solve(net, sizing["unit"]["r_ohm"], ron_n * ratio, ron_n, VREF,
                                      adjoint=False)
-            per_volt = network.vref_current(solution, ron_n * ratio) / VREF
-            for feed in FEEDS + LARGE_FEEDS:
-                found[ron_n, ratio, feed] = (solution.out / (1 + feed * per_volt),
-                                             VREF * per_volt / (1 + feed * per_volt))
+            for feeds in FEEDS + LARGE_FEEDS:
+                found[ron_n, ratio, feeds] = with_feeds(network, solution, ron_n * ratio, feeds)
     return found
 
 
@@ -532,6 +554,26 @@ def misses(vout, supplied):
     return found
 
 
+def test_feeds_against_a_direct_solve():
+    # the closed form of the feeds against the network solved with the feeds as resistors in
+    # series: one code, worked as a divider of the Thevenin source that the network shows
+    network, net, sizing = sizing_network()
+    ron_n, ron_p, feeds = 45.0, 58.5, (0.7, 1.3)
+    code = 555
+    solution = network.solve(net, sizing["unit"]["r_ohm"], ron_p, ron_n, VREF, codes=[code],
+                             adjoint=False)
+    vout, current = with_feeds(network, solution, ron_p, feeds)
+    conductance = network.vref_current(solution, ron_p)[0] / VREF
+    # the network between its VREF and VSS sides is one conductance at a given code
+    across = VREF - current[0] * sum(feeds)
+    assert current[0] == pytest.approx(conductance * across, rel=1e-12)
+    assert vout[0] == pytest.approx(current[0] * feeds[1] + across * solution.out[0] / VREF,
+                                    rel=1e-12)
+    # and a factor of 2 in either feed would show
+    assert abs(vout[0] - with_feeds(network, solution, ron_p, (1.4, 1.3))[0][0]) > 1e-6
+    assert abs(vout[0] - with_feeds(network, solution, ron_p, (0.7, 2.6))[0][0]) > 1e-6
+
+
 def test_set_holds_the_models_extremes(model_transfers, note):
     missed = {key: misses(vout, supplied)
               for key, (vout, supplied) in model_transfers.items() if gated(key)}
@@ -540,9 +582,12 @@ def test_set_holds_the_models_extremes(model_transfers, note):
 
 
 def test_carries_alone_miss_the_feed(model_transfers):
-    # without 469, 555, 725 and 993 a 2 ohm feed moves the lowest INL and the highest VREF
-    # current off the carries
-    vout, supplied = model_transfers[45.0, 1.3, 2.0]
+    # without 469, 555, 725 and 993 a 2 ohm VREF feed moves the lowest INL and the highest
+    # VREF current off the carries
+    network, net, sizing = sizing_network()
+    solution = network.solve(net, sizing["unit"]["r_ohm"], 45.0 * 1.3, 45.0, VREF,
+                             adjoint=False)
+    vout, supplied = with_feeds(network, solution, 45.0 * 1.3, (2.0, 0.0))
     codes = sorted(linearity.CARRIES)
     part = [vout[k] for k in codes]
     assert max(supplied[k] for k in codes) < max(supplied) - AGREEMENT_UA * 1e-6
@@ -555,7 +600,30 @@ def test_past_the_spread(model_transfers, note):
         if not gated(key):
             for name, full, part in misses(vout, supplied):
                 listed += 1
-                note(f"listed miss: with NMOS {key[0]:g} ohm, PMOS {key[1]:g} times it and a "
-                     f"{key[2]:g} ohm VREF feed the short form's {name} is {part:.4f} against "
-                     f"{full:.4f} over every code")
+                note(f"listed miss: with NMOS {key[0]:g} ohm, PMOS {key[1]:g} times it and "
+                     f"feeds of {key[2][0]:g} ohm to VREF and {key[2][1]:g} ohm to VSS the "
+                     f"short form's {name} is {part:.4f} against {full:.4f} over every code")
     note(f"short form against the model past the spread: {listed} listed misses")
+
+
+def test_mismatch_samples(note):
+    network, net, sizing = sizing_network()
+    ron_n, ratio, feeds = SAMPLE_POINT
+    rng = np.random.default_rng(1)
+    listed, worst = 0, 0.0
+    for sample in range(1, SAMPLES + 1):
+        units = sizing["unit"]["r_ohm"] * (1 + sizing["unit"]["sigma_relative"]
+                                           * rng.standard_normal(net.units))
+        solution = network.solve(net, units, ron_n * ratio, ron_n, VREF, adjoint=False)
+        vout, supplied = with_feeds(network, solution, ron_n * ratio, feeds)
+        for name, full, part in misses(vout, supplied):
+            listed += 1
+            if name != "reversals":
+                worst = max(worst, abs(full - part) if "iref" not in name else 0.0)
+            note(f"listed miss: mismatch sample {sample} of the model, NMOS {ron_n:g} ohm, PMOS "
+                 f"{ratio:g} times it, feeds of {feeds[0]:g} and {feeds[1]:g} ohm: the short "
+                 f"form's {name} is {part:.5f} against {full:.5f} over every code")
+            assert name != "reversals", "the short form missed a reversal"
+    note(f"short form against {SAMPLES} mismatch samples of the model: {listed} listed misses, "
+         f"worst {worst:.5f} LSB")
+    assert worst < BROKEN_LSB
