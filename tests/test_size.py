@@ -1,5 +1,6 @@
 """The sizing: its rows, worst cases, inputs, the committed sizings and the kit runs behind them."""
 
+import dataclasses
 import hashlib
 import math
 import re
@@ -45,9 +46,33 @@ def small(folder, **changes):
     return request
 
 
-def sized(request, measured, monkeypatch):
-    monkeypatch.setattr(size, "measure", lambda *args, **kwargs: measured)
-    return size.size(request, report=lambda _: None)
+# The small sizings try four candidates, the two narrowest widths with the first two
+# allocations, where the whole search tries thirty. Every candidate of the 4-bit block sits at its
+# iref limit, so each costs a bisection of its length and several switch searches, 17 s a sizing
+# of all thirty. The four hold the block's choice and the 0.35 um candidates that miss iref by
+# 0.1 %, which decide every case below. make sizes dac10 and trim8 over the whole search.
+NARROW_WIDTHS = 2
+NARROW_ALLOCATIONS = size.ALLOCATIONS[:2]
+
+
+@pytest.fixture(scope="module")
+def narrow(measured):
+    """The kit runs with only the narrowest widths to try; the delays are shared."""
+    widths = {device: found[:NARROW_WIDTHS] for device, found in measured.widths.items()}
+    return dataclasses.replace(measured, widths=widths)
+
+
+def sized(request, measured):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(size, "measure", lambda *args, **kwargs: measured)
+        patch.setattr(size, "ALLOCATIONS", NARROW_ALLOCATIONS)
+        return size.size(request, report=lambda _: None)
+
+
+@pytest.fixture(scope="module")
+def first(one_fit, narrow):
+    """The small block sized at its own limits, which the cases below start from."""
+    return sized(small(one_fit), narrow)
 
 
 # worst cases
@@ -114,26 +139,24 @@ def test_choose_takes_the_least_area_in_either_order():
 
 
 @pytest.mark.parametrize("row", ["settling", "area", "iref"])
-def test_a_real_sizing_just_inside_and_just_past_a_row(one_fit, measured, monkeypatch, row,
-                                                       note):
+def test_a_real_sizing_just_inside_and_just_past_a_row(one_fit, narrow, first, row, note):
     options = {"settling": "settle", "area": "area", "iref": "iref"}[row]
-    first = sized(small(one_fit), measured, monkeypatch).chosen
-    value = first.figures[row]
+    chosen = first.chosen
+    value = chosen.figures[row]
     # just inside: the figure itself; a limit looser by a whole grid step of l would let a
     # binding row take a shorter resistor, which is a different and rightful sizing
-    again = sized(small(one_fit, **{options: value * (1 + 1e-9)}), measured,
-                  monkeypatch).chosen
+    again = sized(small(one_fit, **{options: value * (1 + 1e-9)}), narrow).chosen
     same = (again.device, again.w, again.l, again.allocation) == (
-        first.device, first.w, first.l, first.allocation)
+        chosen.device, chosen.w, chosen.l, chosen.allocation)
     if row == "iref" and not same:
         # The search starts each candidate at its widest switch, whose leakage now counts in
         # the VREF current, so with the limit at the figure it can settle on a longer unit.
         note(f"listed miss: the 4-bit sizing with its iref limit at its own {value * 1e6:.2f} uA "
-             f"took {again.l:g} um units where the first took {first.l:g} um")
+             f"took {again.l:g} um units where the first took {chosen.l:g} um")
     else:
         assert same
     try:
-        other = sized(small(one_fit, **{options: value * 0.99}), measured, monkeypatch).chosen
+        other = sized(small(one_fit, **{options: value * 0.99}), narrow).chosen
     except SizeError as error:
         if row in str(error):
             return
@@ -144,28 +167,26 @@ def test_a_real_sizing_just_inside_and_just_past_a_row(one_fit, measured, monkey
              f"fails naming another row: {error}")
     else:
         assert other.figures[row] <= value * 0.99
-        assert (other.device, other.w, other.l) != (first.device, first.w, first.l)
+        assert (other.device, other.w, other.l) != (chosen.device, chosen.w, chosen.l)
 
 
-def test_no_sizing_names_the_binding_row(one_fit, measured, monkeypatch):
+def test_no_sizing_names_the_binding_row(one_fit, narrow):
     with pytest.raises(SizeError, match=r"settling binds, \d+\.\d % over"):
-        sized(small(one_fit, settle=1e-9), measured, monkeypatch)
+        sized(small(one_fit, settle=1e-9), narrow)
     with pytest.raises(SizeError, match=r"area binds"):
-        sized(small(one_fit, area=10.0), measured, monkeypatch)
+        sized(small(one_fit, area=10.0), narrow)
 
 
-def test_each_row_holds_at_the_chosen_sizing(one_fit, measured, monkeypatch):
-    result = sized(small(one_fit), measured, monkeypatch)
-    limits = result.request.limits()
-    for row, value in result.chosen.figures.items():
+def test_each_row_holds_at_the_chosen_sizing(first):
+    limits = first.request.limits()
+    for row, value in first.chosen.figures.items():
         assert value <= limits[row], row
-    assert result.chosen.filter > 0
+    assert first.chosen.filter > 0
 
 
-def test_no_narrower_switch_meets_at_the_chosen_sizing(one_fit, measured, monkeypatch):
-    result = sized(small(one_fit), measured, monkeypatch)
-    chosen = result.chosen
-    sizer = size.Sizer(result.request, result.fits, measured)
+def test_no_narrower_switch_meets_at_the_chosen_sizing(first, measured):
+    chosen = first.chosen
+    sizer = size.Sizer(first.request, first.fits, measured)
     net = network.segmented(4, 1, chosen.allocation, size.THERM_COPIES)
     assert sizer.switch_meets(net, chosen, chosen.l, chosen.nmos, chosen.pmos)
     cost = size.switch_cost(chosen.nmos, chosen.pmos)
@@ -175,12 +196,11 @@ def test_no_narrower_switch_meets_at_the_chosen_sizing(one_fit, measured, monkey
                 assert not sizer.switch_meets(net, chosen, chosen.l, nmos, pmos), (nmos, pmos)
 
 
-def test_largest_filter_just_settles_within_its_share(one_fit, measured, monkeypatch):
-    result = sized(small(one_fit), measured, monkeypatch)
-    chosen = result.chosen
-    sizer = size.Sizer(result.request, result.fits, measured)
+def test_largest_filter_just_settles_within_its_share(first, measured):
+    chosen = first.chosen
+    sizer = size.Sizer(first.request, first.fits, measured)
     net = network.segmented(4, 1, chosen.allocation, size.THERM_COPIES)
-    limit = size.FILTER_SETTLING * result.request.settle
+    limit = size.FILTER_SETTLING * first.request.settle
 
     def settles(extra):
         points = sizer.settling_points(net, chosen, chosen.l, chosen.nmos, chosen.pmos, extra)
