@@ -82,14 +82,20 @@ def read_figures(text):
     return figures
 
 
-def signoff_sim(bench, schematic, timeout=1800, config="signoff/dac10.toml", define=None):
+def signoff_sim(bench, schematic, timeout=1800, config="signoff/dac10.toml", define=None,
+                vref=None):
     """One dac10 bench at tt and 27 C through signoff sim, without mismatch samples: the run
     folder, and the figures of its run log and of its post script's log where it has one. A
-    define such as form=full sets an entry of the configuration's [vars]."""
+    define such as form=full sets an entry of the configuration's [vars]. A vref sets the
+    bench's vref for every row, so that a bench with rows at the lowest VREF runs once."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH; the test cannot run without it")
     command = ["signoff", "sim", config, bench, "--corner", "tt", "--at", "temp=27",
                "--samples", "0"]
+    point = "tt_temp_27.0"
+    if vref is not None:
+        command += ["--at", f"vref={vref:g}"]
+        point += f"_vref_{vref:g}"
     if schematic:
         command.append("--schematic")
     if define:
@@ -97,13 +103,29 @@ def signoff_sim(bench, schematic, timeout=1800, config="signoff/dac10.toml", def
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     name = Path(config).stem
-    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / "tt_temp_27.0"
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / point
     figures = {}
     for log in ("run.log", "post.log"):
         if (folder / log).exists():
             figures.update(read_figures((folder / log).read_text()))
     assert figures, f"no figures in {folder}"
     return folder, figures
+
+
+def signoff_extract(cell, config="signoff/dac10.toml"):
+    """The extracted netlist of a cell as sign-off simulates it, written by signoff extract."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH; the test cannot run without it")
+    layout = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not layout.exists():
+        pytest.fail(f"{layout} is not built; run make views first")
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True,
+                            text=True, timeout=900, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert netlist.exists(), f"signoff extract wrote no {netlist}"
+    return netlist
 
 
 # lines that tests leave for the end of the run, such as counts and listed misses

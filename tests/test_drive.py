@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, bench_deck, run_ngspice, signoff_sim
+from conftest import ROOT, bench_deck, run_ngspice, signoff_extract, signoff_sim
 from jeslad import kit
 
 CASES = ROOT / "tests" / "cases"
@@ -43,7 +43,7 @@ def truth_table_misses(levels_path):
 
 @pytest.fixture(scope="module")
 def schematic_run():
-    return signoff_sim("drive", True)
+    return signoff_sim("drive", True, vref=1.8)
 
 
 # the decoder
@@ -133,22 +133,43 @@ def hand_vref_drop(gds, vref_current, outputs_high):
 
 
 @pytest.fixture(scope="module")
-def extracted_run():
-    return signoff_sim("drive", False)
+def extracted_high(tmp_path_factory):
+    """The operating point with every output high on the extracted drive at tt and 27 C, and
+    the netlist.
+
+    The drop needs only the bench's first operating point, so its deck is cut there. Sign-off
+    runs the whole bench at every point, and the levels, delays and the rest took two minutes
+    more here.
+    """
+    netlist = signoff_extract("dac10_drive")
+    bench = (ROOT / "benches" / "drive.sp").read_text()
+    write = f"write {drive.HIGH_FILE} all\n"
+    head, control = bench[:bench.index(write)].split(".control\n")
+    assert re.findall(r"^(op|dc|tran|ac)\b", control, re.M) == ["op"], control
+    folder = tmp_path_factory.mktemp("drive_high")
+    (folder / ".spiceinit").write_text(kit.spinit())
+    deck = f"{head}.control\n{control}{write}.endc\n.end\n"
+    _, output = run_ngspice(bench_deck(deck, netlist), folder, timeout=600)
+    if not (folder / drive.HIGH_FILE).exists():
+        pytest.fail(f"the drive's operating point wrote no {drive.HIGH_FILE}: {output[-2000:]}")
+    return netlist, folder / drive.HIGH_FILE
 
 
-def test_vref_feed_against_the_hand_calculation(extracted_run, note):
-    folder, figures = extracted_run
-    # the VREF source's current at full scale, from the operating point the bench wrote
-    head, _, body = (folder / drive.HIGH_FILE).read_text().partition("Values:\n")
+def test_vref_feed_against_the_hand_calculation(extracted_high, note):
+    netlist, raw = extracted_high
+    # the drop as the post script reads it
+    high = drive.read_raw(raw)
+    measured = drive.net_drop(high, "vref", high["vref"], drive.read_cell(netlist), +1) * 1e6
+    # the VREF source's current at full scale, from the same operating point
+    head, _, body = raw.read_text().partition("Values:\n")
     values = dict(zip(re.findall(r"^\t\d+\t(\S+)\t\S+$", head, re.M), body.split()[1:]))
     current = -float(values["i(vvref)"])
     assert current > 0
     hand = hand_vref_drop(ROOT / "build" / "gds" / "dac10_drive.gds", current, 14)
-    note(f"dac10_drive VREF feed at tt 27 C: {figures['vref_drop_uv']:.1f} uV extracted, "
+    note(f"dac10_drive VREF feed at tt 27 C: {measured:.1f} uV extracted, "
          f"{hand * 1e6:.1f} uV from the hand calculation of the drawn sheet, stacks and strips, "
          f"{current * 1e6:.0f} uA from VREF")
-    assert hand * 1e6 == pytest.approx(figures["vref_drop_uv"], rel=0.30)
+    assert hand * 1e6 == pytest.approx(measured, rel=0.30)
 
 
 # the switch sizing against extraction

@@ -5,16 +5,13 @@ The logs in tests/cases/simbench are ngspice's output of two runs of the benchma
 whole. Each bad case is the good log with one line taken out or changed.
 """
 
-import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, signoff_extract
 
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -194,17 +191,7 @@ def test_a_missing_netlist_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def extracted():
-    """The extracted top cell as sign-off simulates it, written by signoff extract."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH; the test cannot run without it")
-    layout = ROOT / "build" / "gds" / "dac10.gds"
-    if not layout.exists():
-        pytest.fail(f"{layout} is not built; run make views first")
-    result = subprocess.run(["signoff", "extract", "signoff/dac10.toml", "dac10"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=900,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return ROOT / "build" / "extracted" / "dac10.spice"
+    return signoff_extract("dac10")
 
 
 def test_short_sweep_holds_the_mended_counts(extracted, tmp_path, note):

@@ -36,7 +36,7 @@ def per_code(folder):
 
 @pytest.fixture(scope="module")
 def measured():
-    folder, figures = signoff_sim("linearity", schematic=True, define="form=full")
+    folder, figures = signoff_sim("linearity", schematic=True, define="form=full", vref=VREF)
     return per_code(folder), figures
 
 
