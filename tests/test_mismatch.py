@@ -7,6 +7,7 @@ import tomllib
 
 import numpy as np
 import pytest
+from scipy.stats import chi2
 
 from conftest import ROOT, need
 from jeslad import mismatch
@@ -386,7 +387,7 @@ def limit_factors(level, where):
     d²/(3c²(1 + d/3)²) over two degrees of freedom.
     """
     c = math.sqrt(2 / 3999)
-    limit = mismatch.chi2.ppf(mismatch.SCATTER_LEVEL, 2) / 2
+    limit = chi2.ppf(mismatch.SCATTER_LEVEL, 2) / 2
     q = c * math.sqrt(3 * level * limit)
     factors = [1.0, 1.0, 1.0]
     factors[where] = 1 + q / (1 - q / 3)

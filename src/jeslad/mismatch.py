@@ -21,8 +21,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import nnls
-from scipy.stats import chi2
+
+# scipy is imported where it is used, because loading it takes most of a second and every
+# jeslad command, even one that fails at its first option, loads this module
 
 
 class FitError(Exception):
@@ -490,6 +491,8 @@ def fit_parts(columns, body_variances, head_variances, draws):
         rows = slice(term * count, (term + 1) * count)
         matrix[rows, term] = 1.0 / relative
         target[rows] = measured[:, term] / columns[:, term] / relative
+    from scipy.optimize import nnls
+    from scipy.stats import chi2
     solution, _ = nnls(matrix, target)
     names = ("body coefficient A", "head coefficient B")
     for value, name in zip(solution, names):
@@ -514,6 +517,7 @@ def fit_parts(columns, body_variances, head_variances, draws):
 
 def sigma_interval(sigma, draws):
     """95 % chi-square interval of a sample sigma from draws normal draws."""
+    from scipy.stats import chi2
     freedom = draws - 1
     return (sigma * math.sqrt(freedom / chi2.ppf(0.975, freedom)),
             sigma * math.sqrt(freedom / chi2.ppf(0.025, freedom)))

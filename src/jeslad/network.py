@@ -10,8 +10,9 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.linalg import eigh
-from scipy.optimize import brentq
+
+# scipy is imported where it is used, because loading it takes most of a second and every
+# jeslad command, even one that fails at its first option, loads this module
 
 VREF, VSS = "VREF", "VSS"
 FIXED = (VREF, VSS)
@@ -352,6 +353,8 @@ def capacitances(network, capacitance):
 
 def settling_time(network, r_unit, ron_p, ron_n, vref, capacitance, start, end, band):
     """Seconds after the switches move from code start to end until OUT stays within band volts."""
+    from scipy.linalg import eigh
+    from scipy.optimize import brentq
     solution = solve(network, r_unit, ron_p, ron_n, vref, codes=[start, end], adjoint=False)
     matrix = conductance_matrix(network, r_unit, ron_p, ron_n, end)
     c = capacitances(network, capacitance)

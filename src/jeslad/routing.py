@@ -14,8 +14,9 @@ import re
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import sparse
-from scipy.sparse.linalg import splu
+
+# scipy is imported where it is used, because loading it takes most of a second and every
+# jeslad command, even one that fails at its first option, loads this module
 
 from . import kit
 
@@ -473,6 +474,8 @@ class Solved:
 def solve(routing, r_unit, ports, contract=False):
     """The wiring and the units as one network. With contract, every wire is a short, which
     gives the same network without wiring."""
+    from scipy import sparse
+    from scipy.sparse.linalg import splu
     names = {}
     parent = {}
 
