@@ -121,10 +121,22 @@ def test_leg_bench_fails_on_open_leg(tmp_path):
     assert not math.isfinite(figures.get("r_leg_kohm", math.nan)) or figures["r_leg_kohm"] > 1e6
 
 
-def test_switch_bench_against_unit_devices(netlists, tmp_path):
-    size = sizes()
+@pytest.fixture(scope="module")
+def switch_run(netlists, tmp_path_factory):
+    """The switch bench on the schematic at tt and 27 C, one run for both of its tests, which
+    also writes the step's waveform after its transient: figures, output and the waveform."""
+    folder = tmp_path_factory.mktemp("switch")
+    raw = folder / "step.raw"
     bench = (ROOT / "benches" / "switch_char.sp").read_text()
-    figures, output = run_ngspice(bench_deck(bench, netlists["dac10_switch"]), tmp_path / "bench")
+    assert bench.count("tran 5p 12n\n") == 1
+    bench = bench.replace("tran 5p 12n\n", f"tran 5p 12n\nwrite {raw} v(d) v(leg_step)\n")
+    figures, output = run_ngspice(bench_deck(bench, netlists["dac10_switch"]), folder)
+    return figures, output, raw
+
+
+def test_switch_bench_against_unit_devices(switch_run, tmp_path):
+    size = sizes()
+    figures, output, _ = switch_run
     for name in ("ron_p_ohm", "ron_n_ohm", "ron_p_vref_low_ohm"):
         assert name in figures, output[-2000:]
 
@@ -170,11 +182,8 @@ def crossing(time, value, level, rising):
     raise AssertionError("no crossing")
 
 
-def test_switch_delay_against_waveform(netlists, tmp_path):
-    bench = (ROOT / "benches" / "switch_char.sp").read_text()
-    raw = tmp_path / "step.raw"
-    bench = bench.replace("tran 5p 12n\n", f"tran 5p 12n\nwrite {raw} v(d) v(leg_step)\n")
-    figures, output = run_ngspice(bench_deck(bench, netlists["dac10_switch"]), tmp_path)
+def test_switch_delay_against_waveform(switch_run):
+    figures, output, raw = switch_run
     assert {"delay_rise_ps", "delay_fall_ps", "delay_ps"} <= set(figures), output[-2000:]
 
     data = RawRead(str(raw), dialect="ngspice", verbose=False)

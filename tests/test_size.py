@@ -383,10 +383,10 @@ def test_emit_refuses_a_stale_missing_or_garbled_sizing(tmp_path, monkeypatch):
 
 # the kit runs
 
-def test_switch_table_holds_every_finger_count(tmp_path):
+def test_switch_table_holds_every_finger_count(measured):
     # the table against the switch bench on the extracted cell is
     # test_sizing_on_resistance_against_the_extracted_switch in tests/test_drive.py
-    table = kit.switch_table(kit.CORNERS[0], tmp_path / "table")
+    table = measured.switches[kit.CORNERS[0].name]
     for temp in kit.TEMPS:
         for values, fingers in ((table.ron_n[temp], kit.NMOS_FINGERS),
                                 (table.ron_p[temp], kit.PMOS_FINGERS),
