@@ -10,7 +10,8 @@ each merge into one polygon whose holes hold every strip body.
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
+# klayout is imported where it is used, because every jeslad command, even one that fails at
+# its first option, loads this module
 
 from .mismatch import read_toml
 from .order import DUMMY, END_DUMMIES
@@ -88,6 +89,7 @@ def read_row(path):
 
 def read_cell(path, name=None):
     """The layout of a GDS file and the cell to check in it."""
+    import klayout.db as db
     path = Path(path)
     try:
         with path.open("rb") as stream:
@@ -126,6 +128,7 @@ def read_cell(path, name=None):
 
 def shapes(layout, cell, layer):
     """Every shape of a layer in the cell and below it, merged; empty if the layer is absent."""
+    import klayout.db as db
     index = layout.find_layer(*layer)
     if index is None:
         return db.Region()
@@ -134,6 +137,7 @@ def shapes(layout, cell, layer):
 
 def ring_state(region, bodies):
     """Whether one polygon of a layer holds every body in its holes, or only runs around them."""
+    import klayout.db as db
     around = None
     for polygon in region.each():
         loop = db.Region(polygon)
@@ -174,6 +178,7 @@ def guard_ring(layout, cell, bodies, where):
 
 
 def check(gds, placement, name=None):
+    import klayout.db as db
     expected = read_row(placement)
     layout, cell = read_cell(gds, name)
     where = f"the cell {cell.name} of {gds}"
