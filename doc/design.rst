@@ -934,8 +934,8 @@ Simulation cost of the extracted top cell
 
 Every static row of the specification needs every code of the extracted top cell, and its
 mismatch rows need 40 samples of it, so the cost of one code sets what CI and a release run
-can hold. `make bench-sim` measures it. benches/simbench.py takes the linearity bench's own
-deck, narrows its sweep to codes 0 to 191 (across the carries into 64 and 128), and runs it on
+can hold. `make bench-sim` measures it. benches/simbench.py takes the full form of the
+linearity bench, narrows its sweep to codes 0 to 191 (across the carries into 64 and 128), and runs it on
 the netlist of `signoff extract` at tt and 27 C and at ff and −40 C, one thread a run, with the
 kit's ngspice settings as sign-off writes them. It prints the equations, the Newton iterations
 a code, the codes that fell back to gmin stepping and the analysis seconds a code, all read
@@ -970,8 +970,13 @@ above. With every NMOS at 0.15 um every code at ff and −40 C fell back, at abo
 iterations a code, with KLU or Sparse, on the extracted netlist and on the schematic alike
 (1300 iterations a code there).
 
-The mends are `pivrel=1e-12` in the options of benches/linearity.sp and benches/carries.sp,
-beside `klu` and `rshunt=1e12`, and every NMOS at 0.175 um. pivrel only chooses pivots. The
+The mends are `pivrel=1e-12` in the options of the linearity bench (then benches/linearity.sp
+and benches/carries.sp, now both forms) and of the drive bench, beside `klu` and
+`rshunt=1e12`, and every NMOS at 0.175 um. Without pivrel the drive bench's operating points
+started gmin stepping up to 18 times a run, at 9 of the 11 points of a two-core sign-off that
+had run, and with it neither run at tt and 27 C (VREF at vdd and at 1.4 V) did. Its figures
+there moved by under 0.5 ps of delay and skew, and its drops not at all (`signoff sim`,
+2026-12-25). pivrel only chooses pivots. The
 answer is the point where the device currents balance, which the convergence test checks with
 the default tolerances whatever the pivots were, and ngspice's tolerances stay at their
 defaults. The full linearity bench at tt and 27 C with pivrel, on the 0.15 um design, gave DNL

@@ -82,6 +82,23 @@ def read_figures(text):
     return figures
 
 
+# signoff's runs for the tests go outside build/, so that a sign-off running beside the tests,
+# whose planted faults copy build/, never meets a folder that a test is writing
+RUNS = []
+
+
+@pytest.fixture(scope="session", autouse=True)
+def signoff_runs(tmp_path_factory):
+    RUNS.append(tmp_path_factory.mktemp("signoff"))
+    return RUNS[0]
+
+
+def run_folder(name):
+    """A fresh folder for one signoff command of the tests."""
+    folder = RUNS[0] / f"{name}-{len(list(RUNS[0].iterdir()))}"
+    return folder
+
+
 def signoff_sim(bench, schematic, timeout=1800, config="signoff/dac10.toml", define=None,
                 vref=None):
     """One dac10 bench at tt and 27 C through signoff sim, without mismatch samples: the run
@@ -100,10 +117,11 @@ def signoff_sim(bench, schematic, timeout=1800, config="signoff/dac10.toml", def
         command.append("--schematic")
     if define:
         command += ["-D", define]
+    out = run_folder(f"sim-{bench}")
+    command += ["--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    name = Path(config).stem
-    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / point
+    folder = out / "spec" / bench / point
     figures = {}
     for log in ("run.log", "post.log"):
         if (folder / log).exists():
@@ -119,9 +137,10 @@ def signoff_extract(cell, config="signoff/dac10.toml"):
     layout = ROOT / "build" / "gds" / f"{cell}.gds"
     if not layout.exists():
         pytest.fail(f"{layout} is not built; run make views first")
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    netlist.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True,
+    out = run_folder(f"extract-{cell}")
+    netlist = out / "extracted" / f"{cell}.spice"
+    result = subprocess.run(["signoff", "extract", config, cell, "--out", str(out / "logs"),
+                             "--to", str(out / "extracted")], cwd=ROOT, capture_output=True,
                             text=True, timeout=900, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert netlist.exists(), f"signoff extract wrote no {netlist}"

@@ -23,10 +23,12 @@ newer, and `signoff`, the sign-off command that judges DRC, LVS, extraction and 
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on signoff/pending.
 
-dac10 is signed off in two configurations. CI runs signoff/dac10.toml, which holds every row
-but the static rows at every code. Those run in signoff/dac10_static.toml (`make static`),
-64 runs of minutes each at the cost that `make bench-sim` measures. A release needs both run
-whole with `--release`, each ending in SIGNOFF PASS.
+dac10 is signed off by signoff/dac10.toml in two forms of its linearity bench. CI runs the
+short form, 86 codes around the carries, which holds every static and mismatch row of the
+specification at every point and over the 40 samples. `make static` runs the same
+configuration with the full form, every code, as the release run; its 64 linearity runs take
+minutes each at the cost that `make bench-sim` measures. A release needs `make static` run
+whole with `--release` (`make static STATIC_FLAGS=--release`), ending in SIGNOFF PASS.
 
     make          # builds every layout and netlist from source, then runs sign-off
     make test     # installs the tool in build/venv and runs its tests
@@ -196,22 +198,28 @@ Both generated files are held to their scripts by tests/test_drive.py.
 ## The top cell and its linearity
 
 layout/dac10.tcl, hand-written Magic Tcl, places the array over the drive and straps each
-drive output up to its array port, and xschem/dac10.sch instantiates the two cells. Two
-benches measure its static linearity. benches/linearity.sp steps every code in one `.dc`
-and benches/linearity.py judges each run. One run on the extracted top cell takes minutes, and
-its 64 runs hours, so the specification's static rows run in signoff/dac10_static.toml outside
-CI:
+drive output up to its array port, and xschem/dac10.sch instantiates the two cells. One bench,
+`linearity`, measures its static linearity in two forms, which the variable `form` of
+signoff/dac10.toml selects. benches/linearity.py types out both decks and judges every run:
 
-    make static                       # every code, every corner and mismatch sample, outside CI
+    python3 benches/linearity.py deck   # after a change of the code set
 
-CI's signoff/dac10.toml measures the top cell at its carries, 77 codes where the systematic
-DNL and INL and the VREF current peak, with benches/carries.sp, which benches/carries.py types
-out and judges:
+The short form, benches/linearity_short.sp, steps 86 codes: both sides of every carry into a
+multiple of 32, the low bits' carries at the bottom and the top of the range, and the codes
+where the VREF current and a shared feed's error peak. It judges DNL and reversals on its 45
+steps whose both codes it holds, and INL over every code of a transfer rebuilt from the set.
+CI runs it at every point and over the 40 mismatch samples. The full form,
+benches/linearity_full.sp, steps every code, and `make static` runs it:
 
-    python3 benches/carries.py deck   # after a change of the code set
+    make static                         # sign-off with the full form, then its table
+    make short-table                    # the short form's table from the last sign-off
+
+Both write a table of their runs under signoff/static, which tests/test_linearity_forms.py
+reads to hold the short form to the full form at every point and sample. doc/design.rst
+(Linearity benches) gives the argument for the set and the rebuild.
 
 `make bench-sim` measures what one code of the linearity bench costs on the extracted top
-cell. benches/simbench.py runs the bench's own deck over codes 0 to 191 on the netlist of
+cell. benches/simbench.py runs the full form's deck over codes 0 to 191 on the netlist of
 `signoff extract`, at tt and 27 C and at ff and −40 C, one thread a run, and one `.tran` of
 the steps between 256 and 768. It prints ngspice's counts and the seconds:
 
