@@ -53,7 +53,7 @@ update-fits: fits
 sizing: $(BLOCKS:%=build/design/%/sizing.toml)
 
 build/design/%/sizing.toml: $(TOOL) $(FITS:%=design/fits/%.toml) | $(VENV)/installed
-	$(JESLAD) size $(SIZE_$*) --out $@
+	$(JESLAD) size $(SIZE_$*) --cache build/cache/ngspice --out $@
 
 # after a change that moves a sizing, commit the new one; the placements and views follow it
 update-sizing: sizing

@@ -411,6 +411,34 @@ def test_unit_runs_against_the_leg_hand_calculation(tmp_path):
     assert 15e-15 < table.capacitance(110.5, 27) < 20e-15
 
 
+def test_run_cache_answers_only_the_same_deck_on_the_same_models(tmp_path, monkeypatch):
+    models = tmp_path / "models.spice"
+    models.write_text('* models\n.include "inner.spice"\n')
+    inner = tmp_path / "inner.spice"
+    inner.write_text("* inner, first\n")
+    deck = f"* jeslad size: cache\n.include {models}\n.end\n"
+    runs = []
+
+    def fake(text, folder, init=None):
+        runs.append(text)
+        return f"output {len(runs)}"
+
+    monkeypatch.setattr(kit, "run_ngspice", fake)
+    kit.model_file.cache_clear()
+    cache = tmp_path / "cache"
+    assert kit.run(deck, tmp_path / "a", cache) == "output 1"
+    assert kit.run(deck, tmp_path / "b", cache) == "output 1"
+    assert kit.run(deck + "* another deck\n", tmp_path / "c", cache) == "output 2"
+
+    # a model file that a model file includes has changed; a process reads each file once
+    inner.write_text("* inner, second\n")
+    kit.model_file.cache_clear()
+    assert kit.run(deck, tmp_path / "d", cache) == "output 3"
+    assert kit.run(deck, tmp_path / "e", cache) == "output 3"
+    assert kit.run(deck, tmp_path / "f") == "output 4"
+    kit.model_file.cache_clear()
+
+
 def test_parse_points_refuses_missing_and_garbled_output():
     with pytest.raises(size.FitError, match="nothing at 125 C"):
         kit.parse_points("point -40\nv1#branch = 1e-6\npoint 27\nv1#branch = 1e-6\n", "t")

@@ -161,6 +161,10 @@ def add_size_options(parser):
     parser.add_argument("--jobs", type=positive, default=cores(),
                         help="ngspice runs and candidates at once (default the cores this "
                              "process may use)")
+    parser.add_argument("--cache", type=Path,
+                        help="folder that keeps each kit run, so that a later sizing on the "
+                             "same kit and ngspice reads it instead of running the deck again "
+                             "(default none)")
 
 
 def si(value):
@@ -192,7 +196,8 @@ def size_command(args, name):
 def size_block(args):
     name = args.name or BLOCKS.get((args.bits, args.therm), f"dac{args.bits}t{args.therm}")
     request = size.Request(name, args.bits, args.therm, args.vref, args.load, args.dnl,
-                           args.inl, args.iref, args.settle, args.area, args.fits, args.jobs)
+                           args.inl, args.iref, args.settle, args.area, args.fits, args.jobs,
+                           args.cache)
     size.check_request(request)
     out = args.out or Path("design") / name / "sizing.toml"
     mismatch.progress(f"jeslad size: {name}, {args.bits} bits, {args.therm} thermometer")

@@ -3,17 +3,25 @@
 Each corner is one ngspice deck with the same model files that sign-off loads for it, and the
 deck steps through the three temperatures itself. Resistance and capacitance of a unit are exactly
 linear in its length in the kit's model, so two lengths of each width serve every length.
+A folder of earlier runs, when given, answers a deck that ngspice has already run on the same
+kit, so that blocks sized one after another run each shared deck once.
 """
 
+import fcntl
+import functools
+import hashlib
 import math
+import os
 import re
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .mismatch import DEVICES, FitError, inner_nodes, pdk_name, pdk_root, run_ngspice
+from .mismatch import (DEVICES, FitError, inner_nodes, ngspice_version, pdk_name, pdk_root,
+                       run_ngspice, write_atomic)
 
 
 @dataclass(frozen=True)
@@ -80,8 +88,74 @@ def spinit():
         raise FitError(f"cannot read the kit's ngspice settings {path}: {error.strerror}")
 
 
-def run(text, folder):
-    return run_ngspice(text, folder, init=spinit())
+# the run cache
+
+def run(text, folder, cache=None):
+    """ngspice's output for a deck, from the cache folder where it holds this run."""
+    init = spinit()
+    if cache is None:
+        return run_ngspice(text, folder, init=init)
+    cache = Path(cache)
+    key = run_key(text, init)
+    path = cache / f"{key}.out"
+    try:
+        cache.mkdir(parents=True, exist_ok=True)
+        # another process on the same deck waits here for its output rather than run it again
+        with open(cache / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if path.is_file():
+                return path.read_text()
+            output = run_ngspice(text, folder, init=init)
+            write_atomic(path, output)
+            return output
+    except OSError as error:
+        raise FitError(f"cannot use the run cache {cache}: {error.strerror}")
+
+
+INCLUDE = re.compile(r'^[ \t]*\.(?:inc|include)[ \t]+"?([^"\s]+)"?', re.I | re.M)
+LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S', re.I | re.M)
+
+
+def included(text, folder):
+    """Paths of the files that SPICE text includes or reads a library section of."""
+    found = INCLUDE.findall(text) + LIBRARY.findall(text)
+    return [(Path(folder) / name).resolve() for name in found]
+
+
+@functools.cache
+def model_file(path):
+    """sha256 of one file and the files that it names in turn, or None where it is missing.
+    A process reads each file once."""
+    try:
+        data = path.read_bytes()
+    except OSError:
+        return None, ()
+    return hashlib.sha256(data).hexdigest(), tuple(included(data.decode("latin-1"), path.parent))
+
+
+@functools.cache
+def simulator():
+    """ngspice's version and where and when its binary was installed."""
+    binary = shutil.which("ngspice")
+    stat = os.stat(binary) if binary else None
+    return (f"{ngspice_version()} {binary} {stat.st_size if stat else 0} "
+            f"{stat.st_mtime_ns if stat else 0}")
+
+
+def run_key(text, init):
+    """What an ngspice run depends on, as one digest: the simulator, its settings, the deck, and
+    the contents of every model file that the deck reaches."""
+    files, waiting = {}, included(text, "/")
+    while waiting:
+        path = waiting.pop()
+        if path not in files:
+            files[path], names = model_file(path)
+            waiting.extend(names)
+    digest = hashlib.sha256()
+    parts = [simulator(), init, text] + [f"{path} {files[path]}" for path in sorted(files)]
+    for part in parts:
+        digest.update(part.encode() + b"\0")
+    return digest.hexdigest()
 
 
 def header(corner, temp=27):
@@ -223,11 +297,11 @@ def unit_deck(corner, cases):
     return "\n".join(lines + control(at_temp)) + "\n"
 
 
-def unit_tables(corner, devices, widths, lengths, folder):
+def unit_tables(corner, devices, widths, lengths, folder, cache=None):
     """UnitTable of every (device, w) at one corner, from two lengths."""
     cases = [(name, w, l) for name in devices for w in widths[name] for l in lengths]
     title = f"the unit runs at {corner.name}"
-    output = run(unit_deck(corner, cases), folder)
+    output = run(unit_deck(corner, cases), folder, cache)
     points = parse_points(output, title)
     tables = []
     for name in devices:
@@ -326,9 +400,9 @@ def switch_deck(corner):
     return "\n".join(lines + control(at_temp)) + "\n"
 
 
-def switch_table(corner, folder):
+def switch_table(corner, folder, cache=None):
     title = f"the switch runs at {corner.name}"
-    points = parse_points(run(switch_deck(corner), folder), title)
+    points = parse_points(run(switch_deck(corner), folder, cache), title)
     table = SwitchTable(corner, {}, {}, {}, {}, {})
 
     def ron(name, temp):
@@ -379,10 +453,10 @@ def delay_deck(corner, pairs):
     return "\n".join(lines + control(at_temp)) + "\n"
 
 
-def switch_delays(corner, pairs, folder):
+def switch_delays(corner, pairs, folder, cache=None):
     """temp -> worst-edge delay of each pair, seconds."""
     title = f"the delay runs at {corner.name}"
-    points = parse_points(run(delay_deck(corner, pairs), folder), title)
+    points = parse_points(run(delay_deck(corner, pairs), folder, cache), title)
     return {temp: np.array([max(value(points, temp, f"rise{k}", title),
                                 value(points, temp, f"fall{k}", title))
                             for k in range(1, len(pairs) + 1)])

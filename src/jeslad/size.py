@@ -91,6 +91,8 @@ class Request:
     area: float = 60000.0
     fits: Path = Path("design/fits")
     jobs: int = 1
+    # folder of earlier kit runs, or None to run every deck
+    cache: Path = None
 
     def limits(self):
         return {"sigma_dnl": SIGMA_SHARE * self.dnl, "sigma_inl": SIGMA_SHARE * self.inl,
@@ -244,13 +246,13 @@ class Kit:
     coefficients: dict
     delays: dict = field(default_factory=dict)
 
-    def measure_delays(self, pairs, work, jobs=1):
+    def measure_delays(self, pairs, work, jobs=1, cache=None):
         pairs = sorted(set(pairs) - set(self.delays))
         if not pairs:
             return
         try:
             found = kit.run_corners(work, lambda corner, folder: kit.switch_delays(
-                corner, pairs, folder / "delay"), jobs)
+                corner, pairs, folder / "delay", cache), jobs)
         except FitError as error:
             raise SizeError(str(error))
         for k, pair in enumerate(pairs):
@@ -258,7 +260,7 @@ class Kit:
                                  for corner, table in zip(CORNERS, found)}
 
 
-def measure(fits, work, jobs=1, report=progress):
+def measure(fits, work, jobs=1, report=progress, cache=None):
     devices = sorted(fits)
     widths = {name: kit_widths(name) for name in devices}
     spacing = {name: res_spacing(name) for name in devices}
@@ -267,8 +269,8 @@ def measure(fits, work, jobs=1, report=progress):
     report(f"  unit and switch runs at {len(CORNERS)} corners")
     try:
         tables = kit.run_corners(work, lambda corner, folder: (
-            kit.unit_tables(corner, devices, widths, LENGTHS, folder / "units"),
-            kit.switch_table(corner, folder / "switch")), jobs)
+            kit.unit_tables(corner, devices, widths, LENGTHS, folder / "units", cache),
+            kit.switch_table(corner, folder / "switch", cache)), jobs)
         units, switches = {}, {}
         for corner, (unit_list, table) in zip(CORNERS, tables):
             switches[corner.name] = table
@@ -279,7 +281,7 @@ def measure(fits, work, jobs=1, report=progress):
         for name in devices:
             w, l = firsts[name]
             table = kit.unit_tables(CORNERS[0], [name], {name: [w]}, (l, 2 * l),
-                                    Path(work) / f"fresh_{name}")[0]
+                                    Path(work) / f"fresh_{name}", cache)[0]
             nominal[name] = table.resistance(l, 27)
     except FitError as error:
         raise SizeError(str(error))
@@ -716,7 +718,7 @@ def size(request, report=progress):
     version = ngspice_version_or_fail()
     work = Path(tempfile.mkdtemp(prefix="jeslad-size-"))
     try:
-        measured = measure(fits, work, request.jobs, report)
+        measured = measure(fits, work, request.jobs, report, request.cache)
     finally:
         shutil.rmtree(work, ignore_errors=True)
     check_fresh(fits, version, measured.nominal, measured.coefficients)
@@ -734,7 +736,8 @@ def size(request, report=progress):
     report("  driver delay runs")
     work = Path(tempfile.mkdtemp(prefix="jeslad-size-"))
     try:
-        measured.measure_delays([(c.nmos, c.pmos) for c in candidates], work, request.jobs)
+        measured.measure_delays([(c.nmos, c.pmos) for c in candidates], work, request.jobs,
+                                request.cache)
     finally:
         shutil.rmtree(work, ignore_errors=True)
     for candidate in candidates:

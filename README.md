@@ -100,7 +100,11 @@ sizes trim8 the same way. The limits of the VREF current, settling and area rows
 options (`--iref 200u`, `--settle 200n`, `--area 60000`), and the random and switch budgets
 are shares of the DNL and INL rows. The sizing file holds the unit, the allocation of units,
 the switch, each row with its worst case, σ(DNL) and σ(INL) at every code, the systematic
-figures at every corner, temperature and VREF, and the device study.
+figures at every corner, temperature and VREF, and the device study. With `--cache DIR` the
+command keeps the output of every kit run in DIR and reads it back for a later run of the same
+deck. The key is the deck, the kit's ngspice settings, the ngspice binary and the contents of
+every model file that the deck includes, so a changed kit or simulator runs the deck again.
+`make` keeps them in build/cache/ngspice, where trim8 reuses the unit and switch runs of dac10.
 
 The command fails when no candidate meets every row, and names the row that binds and by
 how much. It also fails on a missing or garbled fit, and on a stale one: a fit made by
