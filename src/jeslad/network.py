@@ -47,6 +47,10 @@ class Network:
     switches: list = field(default_factory=list)
     # the elimination of the inner nodes at equal units, kept by the first solve that needs it
     reduced: tuple = field(default=None, repr=False, compare=False)
+    # the switch states of every code, kept by the first call that needs them
+    every_state: np.ndarray = field(default=None, repr=False, compare=False)
+    # where each unit lands in the nodal matrix, kept by the first matrix built
+    places: tuple = field(default=None, repr=False, compare=False)
 
     def node(self, name):
         if name not in FIXED and name not in self.nodes:
@@ -54,12 +58,12 @@ class Network:
         return name
 
     def unit(self, a, b, label):
-        self.reduced = None
+        self.reduced = self.every_state = self.places = None
         self.ends.append((self.node(a), self.node(b)))
         self.labels.append(label)
 
     def switch(self, node, copies, driven_by, wire=0.0):
-        self.reduced = None
+        self.reduced = self.every_state = self.places = None
         self.switches.append(Switch(self.node(node), copies, driven_by, wire))
 
     @property
@@ -75,8 +79,19 @@ class Network:
         return len(self.ends)
 
     def states(self, codes=None):
-        """Switch states, codes by switches: True where the switch connects to VREF."""
-        codes = np.arange(self.codes) if codes is None else np.asarray(codes)
+        """Switch states, codes by switches: True where the switch connects to VREF.
+
+        The states of every code are read-only, since one array serves every call.
+        """
+        every = np.arange(self.codes)
+        if codes is None or (np.shape(codes) == every.shape and np.array_equal(codes, every)):
+            if self.every_state is None:
+                self.every_state = self.code_states(every)
+                self.every_state.flags.writeable = False
+            return self.every_state
+        return self.code_states(np.asarray(codes))
+
+    def code_states(self, codes):
         if np.any((codes < 0) | (codes >= self.codes)):
             raise NetworkError(f"a code lies outside 0 to {self.codes - 1}")
         segment = codes >> self.ladder_bits
@@ -243,7 +258,11 @@ def solve(network, r_unit, ron_p, ron_n, vref, codes=None, adjoint=True):
     states = network.states(codes)
     g = np.where(states, [switch.conductance(ron_p) for switch in network.switches],
                  [switch.conductance(ron_n) for switch in network.switches])
-    reduced = schur[None] + g[:, :, None] * np.eye(len(switched))[None]
+    # schur with g on the diagonal; adding zero elsewhere, as g times the identity would
+    size = len(switched)
+    reduced = np.empty((len(codes), size, size))
+    reduced[:] = schur + 0.0
+    reduced.reshape(len(codes), size * size)[:, ::size + 1] += g
     rhs = np.where(states, g * vref, 0.0)
     columns = [rhs] + ([np.broadcast_to(-k.T @ out, rhs.shape)] if adjoint else [])
     try:
@@ -264,21 +283,85 @@ def solve(network, r_unit, ron_p, ron_n, vref, codes=None, adjoint=True):
 def eliminate(network, r_unit):
     """Switch and inner node indices, A^-1 B, A^-1 e_out and the Schur complement on the
     switch nodes, of the units alone."""
-    nodes = {name: k for k, name in enumerate(network.nodes)}
+    places = placing(network)
+    if places.out is None:
+        raise KeyError("OUT")
     matrix = base_matrix(network, r_unit)
-    switched = [nodes[switch.node] for switch in network.switches]
-    inner = [k for k in range(len(nodes)) if k not in switched]
-    a = matrix[np.ix_(inner, inner)]
-    b = matrix[np.ix_(inner, switched)]
-    d = matrix[np.ix_(switched, switched)]
-    out = np.zeros(len(inner))
-    out[inner.index(nodes["OUT"])] = 1.0
+    a = matrix[places.inner_block]
+    b = matrix[places.coupling]
+    d = matrix[places.switch_block]
+    out = np.zeros(len(places.inner))
+    out[places.out] = 1.0
     try:
         reach = np.linalg.solve(a, np.column_stack([b, out]))
     except np.linalg.LinAlgError:
         raise NetworkError("the network has a floating node")
     k = reach[:, :-1]
-    return switched, inner, k, reach[:, -1], d - b.T @ k
+    return list(places.switched), list(places.inner), k, reach[:, -1], d - b.T @ k
+
+
+def out_transfers(network, r_units):
+    """The OUT row of A^-1 B of eliminate for each set of unit resistances, sets by switches.
+
+    The sets are solved in one batch, each exactly as eliminate solves it alone.
+    """
+    places = placing(network)
+    if places.out is None:
+        raise KeyError("OUT")
+    matrices = [base_matrix(network, r_unit) for r_unit in r_units]
+    a = np.stack([matrix[places.inner_block] for matrix in matrices])
+    out = np.zeros(len(places.inner))
+    out[places.out] = 1.0
+    rhs = np.stack([np.column_stack([matrix[places.coupling], out]) for matrix in matrices])
+    try:
+        reach = np.linalg.solve(a, rhs)
+    except np.linalg.LinAlgError:
+        raise NetworkError("the network has a floating node")
+    return reach[:, places.out, :-1]
+
+
+@dataclass
+class Places:
+    """Each unit's entries in the nodal matrix, in the order that a loop over the units adds
+    them, and the switch and inner nodes with the index blocks that eliminate takes."""
+    size: int
+    rows: np.ndarray
+    columns: np.ndarray
+    units: np.ndarray
+    signs: np.ndarray
+    switched: tuple
+    inner: tuple
+    out: int
+    inner_block: tuple
+    coupling: tuple
+    switch_block: tuple
+
+
+def placing(network):
+    if network.places is None:
+        nodes = {name: k for k, name in enumerate(network.nodes)}
+        rows, columns, units, signs = [], [], [], []
+        for unit, (x, y) in enumerate(network.ends):
+            for p, q in ((x, y), (y, x)):
+                if p in nodes:
+                    rows.append(nodes[p])
+                    columns.append(nodes[p])
+                    units.append(unit)
+                    signs.append(1.0)
+                    if q in nodes:
+                        rows.append(nodes[p])
+                        columns.append(nodes[q])
+                        units.append(unit)
+                        signs.append(-1.0)
+        switched = [nodes[switch.node] for switch in network.switches]
+        inner = [k for k in range(len(nodes)) if k not in switched]
+        network.places = Places(len(nodes), np.array(rows, dtype=np.intp),
+                                np.array(columns, dtype=np.intp), np.array(units, dtype=np.intp),
+                                np.array(signs), tuple(switched), tuple(inner),
+                                inner.index(nodes["OUT"]) if "OUT" in nodes else None,
+                                np.ix_(inner, inner), np.ix_(inner, switched),
+                                np.ix_(switched, switched))
+    return network.places
 
 
 def vref_current(solution, ron_p):
@@ -392,16 +475,15 @@ def settling_time(network, r_unit, ron_p, ron_n, vref, capacitance, start, end, 
 
 
 def base_matrix(network, r_unit):
-    """Nodal conductance matrix of the units alone."""
-    nodes = {name: k for k, name in enumerate(network.nodes)}
+    """Nodal conductance matrix of the units alone.
+
+    Each entry takes its units' conductances in unit order, as a loop over the units would add
+    them, so that every sum rounds the same.
+    """
+    places = placing(network)
     r_unit = unit_values(network, r_unit)
-    matrix = np.zeros((len(nodes), len(nodes)))
-    for (x, y), r in zip(network.ends, r_unit):
-        for p, q in ((x, y), (y, x)):
-            if p in nodes:
-                matrix[nodes[p], nodes[p]] += 1.0 / r
-                if q in nodes:
-                    matrix[nodes[p], nodes[q]] -= 1.0 / r
+    matrix = np.zeros((places.size, places.size))
+    np.add.at(matrix, (places.rows, places.columns), (1.0 / r_unit)[places.units] * places.signs)
     return matrix
 
 

@@ -371,8 +371,18 @@ class Sizer:
         self.kit = measured
         self.limits = request.limits()
         self.codes = 2 ** request.bits
+        self.networks = {}
+        # the points solved on each network, which the search asks for again and again
+        self.solved = {}
 
     # the pieces
+
+    def network(self, allocation):
+        """The block's network of an allocation, built once for every candidate that shares it."""
+        if allocation not in self.networks:
+            self.networks[allocation] = network.segmented(self.request.bits, self.request.therm,
+                                                          allocation, THERM_COPIES)
+        return self.networks[allocation]
 
     def tables(self, candidate):
         return self.kit.units[(candidate.device, candidate.w)]
@@ -396,20 +406,29 @@ class Sizer:
         return list(self.points(net, candidate, l, nmos, pmos, lowest))
 
     def points(self, net, candidate, l, nmos, pmos, lowest=True, order=None):
+        # the network is kept beside its points, so that its id cannot pass to another
+        _, solved = self.solved.setdefault(id(net), (net, {}))
         for corner, temp, low in order or [(corner, temp, low) for corner in CORNERS
                                            for temp in TEMPS
                                            for low in ((False, True) if lowest else (False,))]:
-            units = self.tables(candidate)[corner.name]
-            r = units.resistance(l, temp)
-            vref = VREF_LOW if low else corner.vdd
-            table = self.kit.switches[corner.name]
-            ron_p, ron_n, _ = table.at(temp, nmos, pmos, low=low)
-            solution = network.solve(net, r, ron_p, ron_n, vref, adjoint=False)
-            dnl, inl = network.dnl_inl(solution.out)
-            current = (network.vref_current(solution, ron_p)
-                       + leakage(net, solution.codes, table, temp, nmos, pmos)).max()
-            yield (Point(corner.name, temp, vref), dnl.min(), dnl.max(), inl.min(), inl.max(),
-                   current)
+            key = (candidate.device, candidate.w, l, nmos, pmos, corner.name, temp, low)
+            if key not in solved:
+                solved[key] = self.point(net, candidate, l, nmos, pmos, corner, temp, low)
+            yield solved[key]
+
+    def point(self, net, candidate, l, nmos, pmos, corner, temp, low):
+        """(point, DNL min, DNL max, INL min, INL max, iref) at one corner and temperature."""
+        units = self.tables(candidate)[corner.name]
+        r = units.resistance(l, temp)
+        vref = VREF_LOW if low else corner.vdd
+        table = self.kit.switches[corner.name]
+        ron_p, ron_n, _ = table.at(temp, nmos, pmos, low=low)
+        solution = network.solve(net, r, ron_p, ron_n, vref, adjoint=False)
+        dnl, inl = network.dnl_inl(solution.out)
+        current = (network.vref_current(solution, ron_p)
+                   + leakage(net, solution.codes, table, temp, nmos, pmos)).max()
+        return (Point(corner.name, temp, vref), dnl.min(), dnl.max(), inl.min(), inl.max(),
+                current)
 
     def switch_figures(self, rows):
         dnl = worst((str(p), max(-low, high)) for p, low, high, _, _, _ in rows)
@@ -533,7 +552,7 @@ class Sizer:
         result.
         """
         candidate = Candidate(device, w, allocation)
-        net = network.segmented(self.request.bits, self.request.therm, allocation, THERM_COPIES)
+        net = self.network(allocation)
         candidate.units = net.units
         nmos = kit.NMOS_FINGERS[-1]
         pmos = self.pmos(nmos)
@@ -622,8 +641,7 @@ class Sizer:
     def largest_filter(self, candidate):
         """Largest capacitance at OUT that settles within FILTER_SETTLING of the row and whose
         cap_mim_m3_1 fits in the area row beside the block."""
-        net = network.segmented(self.request.bits, self.request.therm, candidate.allocation,
-                                THERM_COPIES)
+        net = self.network(candidate.allocation)
         limit = FILTER_SETTLING * self.limits["settling"]
         room = (self.limits["area"] - candidate.figures["area"]) * MIM_PER_UM2
 
