@@ -9,6 +9,7 @@ placement and `jeslad emit --magic` draws the array from it, so the estimate is 
 drawn.
 """
 
+import functools
 import math
 import re
 from dataclasses import dataclass, field
@@ -78,6 +79,7 @@ def kit_rules():
                  found["via1_ohm"][0] / 1000, found["via2_ohm"][0] / 1000)
 
 
+@functools.lru_cache(maxsize=4096)
 def cuts(rule, width, height):
     """Cuts that Magic's squares-grid rule places in a via box."""
     border, size, space = rule
@@ -143,7 +145,7 @@ class Shape:
         return -(low + self.track), -low
 
 
-@dataclass
+@dataclass(slots=True)
 class Rect:
     layer: str
     x1: float
@@ -154,8 +156,10 @@ class Rect:
     net: str = None
 
     def __post_init__(self):
-        self.x1, self.x2 = sorted((self.x1, self.x2))
-        self.y1, self.y2 = sorted((self.y1, self.y2))
+        if self.x1 > self.x2:
+            self.x1, self.x2 = self.x2, self.x1
+        if self.y1 > self.y2:
+            self.y1, self.y2 = self.y2, self.y1
 
     @property
     def width(self):
@@ -224,12 +228,18 @@ def left_edge(spans):
     return index
 
 
-def route(elements, sides, slot, strips, shape, rules):
+def route(elements, sides, slot, strips, shape, rules, draw=True):
     """The routing of one placement: elements and the channel of each node along them, as
-    order.elements and order.channel_sides give them, and the strip of each unit."""
+    order.elements and order.channel_sides give them, and the strip of each unit.
+
+    Without draw, the shapes that only the layout needs are left out, and the wires, tracks
+    and ports are the same.
+    """
     routing = Routing(shape, strips)
     x = {strip: strip_x(shape, strips, strip) for strip in range(strips)}
     half = shape.pad_w / 2
+    pad_low, pad_high = shape.pad_low, shape.pad_high
+    track_y = functools.cache(shape.track_y)
 
     # every head: (node, channel) -> strips
     heads = {}
@@ -295,13 +305,13 @@ def route(elements, sides, slot, strips, shape, rules):
     track_of = {(t.node, t.channel): t for t in routing.tracks}
 
     def pad_rect(strip, channel, layer="metal1"):
-        y1, y2 = shape.pad_low, shape.pad_high
+        y1, y2 = pad_low, pad_high
         if channel == BOTTOM:
             y1, y2 = -y2, -y1
         return Rect(layer, x[strip] - half, y1, x[strip] + half, y2)
 
     def pad_y(channel):
-        y = (shape.pad_low + shape.pad_high) / 2
+        y = (pad_low + pad_high) / 2
         return y if channel == TOP else -y
 
     def tap(node, channel, strip):
@@ -309,9 +319,10 @@ def route(elements, sides, slot, strips, shape, rules):
 
     # tracks, with a resistor between neighbouring taps
     for t in routing.tracks:
-        y1, y2 = shape.track_y(t.channel, t.index)
-        routing.add("track", Rect("metal2", t.low - half - OVERHANG, y1,
-                                  t.high + half + OVERHANG, y2), t.node)
+        if draw:
+            y1, y2 = track_y(t.channel, t.index)
+            routing.add("track", Rect("metal2", t.low - half - OVERHANG, y1,
+                                      t.high + half + OVERHANG, y2), t.node)
         columns = sorted(taps[(t.node, t.channel)])
         for a, b in zip(columns, columns[1:]):
             routing.wire(tap(t.node, t.channel, a), tap(t.node, t.channel, b),
@@ -334,17 +345,20 @@ def route(elements, sides, slot, strips, shape, rules):
     for (node, channel), columns in sorted(heads.items()):
         for strip in columns:
             pad = ("pad", strip, channel)
-            routing.add("pad", pad_rect(strip, channel), node)
+            if draw:
+                routing.add("pad", pad_rect(strip, channel), node)
             if node == OUT:
-                routing.add("drop", Rect("metal1", x[strip] - half, pad_y(channel),
-                                         x[strip] + half, spine_low - OVERHANG), OUT)
+                if draw:
+                    routing.add("drop", Rect("metal1", x[strip] - half, pad_y(channel),
+                                             x[strip] + half, spine_low - OVERHANG), OUT)
                 box = Rect("via1", x[strip] - half, spine_low, x[strip] + half, spine_high)
-                routing.add("via1", box, OUT)
-                routing.add("stack", Rect("metal2", box.x1, box.y1 - OVERHANG, box.x2,
-                                          box.y2 + OVERHANG), OUT)
                 upper = Rect("via2", box.x1 + OVERHANG, box.y1 + OVERHANG, box.x2 - OVERHANG,
                              box.y2 - OVERHANG)
-                routing.add("via2", upper, OUT)
+                if draw:
+                    routing.add("via1", box, OUT)
+                    routing.add("stack", Rect("metal2", box.x1, box.y1 - OVERHANG, box.x2,
+                                              box.y2 + OVERHANG), OUT)
+                    routing.add("via2", upper, OUT)
                 length = abs(pad_y(channel) - (spine_low + spine_high) / 2)
                 ohm = (rules.met1_ohm * length / shape.pad_w
                        + rules.via1_ohm / cuts(rules.via1, box.width, box.height)
@@ -354,12 +368,13 @@ def route(elements, sides, slot, strips, shape, rules):
             t = track_of.get((node, channel))
             if t is None:
                 continue
-            y1, y2 = shape.track_y(channel, t.index)
-            far = y2 + OVERHANG if channel == TOP else y1 - OVERHANG
-            routing.add("drop", Rect("metal1", x[strip] - half, pad_y(channel),
-                                     x[strip] + half, far), node)
+            y1, y2 = track_y(channel, t.index)
             box = Rect("via1", x[strip] - half, y1, x[strip] + half, y2)
-            routing.add("via1", box, node)
+            if draw:
+                far = y2 + OVERHANG if channel == TOP else y1 - OVERHANG
+                routing.add("drop", Rect("metal1", x[strip] - half, pad_y(channel),
+                                         x[strip] + half, far), node)
+                routing.add("via1", box, node)
             length = abs(pad_y(channel) - (y1 + y2) / 2)
             ohm = (rules.met1_ohm * length / shape.pad_w
                    + rules.via1_ohm / cuts(rules.via1, box.width, box.height))
@@ -441,7 +456,7 @@ def route(elements, sides, slot, strips, shape, rules):
     routing.ports[OUT] = Rect("metal3", pin_x - 1.0, spine_low, pin_x + 1.0, spine_high)
 
     # dummies: both pads on met1 out to the ring
-    for strip in dummy_strips(slot, strips):
+    for strip in dummy_strips(slot, strips) if draw else ():
         for channel in CHANNELS:
             pad = pad_rect(strip, channel)
             routing.add("pad", pad, "VSS")
@@ -492,9 +507,12 @@ def solve(routing, r_unit, ports, contract=False):
             ra, rb = find(a), find(b)
             if ra != rb:
                 parent[ra] = rb
-    edges = [(find(a), find(b), 1.0 / r_unit) for _, a, b in routing.units]
+    # every joined name to its node; any other name is a node of its own
+    root = {name: find(name) for name in parent}
+    edges = [(root.get(a, a), root.get(b, b), 1.0 / r_unit) for _, a, b in routing.units]
     if not contract:
-        edges += [(find(a), find(b), 1.0 / ohm) for a, b, ohm, _ in routing.wires if ohm > 0]
+        edges += [(root.get(a, a), root.get(b, b), 1.0 / ohm)
+                  for a, b, ohm, _ in routing.wires if ohm > 0]
     fixed = [find(("port", p)) for p in ports] + [find(OUT)]
     for a, b, _ in edges:
         for n in (a, b):
@@ -520,10 +538,10 @@ def solve(routing, r_unit, ports, contract=False):
         mask[nodes] = False
         free = np.nonzero(mask)[0]
         try:
-            lu = splu(g[free][:, free].tocsc())
+            lu = splu(submatrix(g, free, free))
         except RuntimeError:
             raise RoutingError("the routed network has a floating part")
-        v = lu.solve(np.asarray(-(g[free][:, nodes] @ sources)))
+        v = lu.solve(np.asarray(-(submatrix(g, free, nodes) @ sources)))
         if not np.all(np.isfinite(v)):
             raise RoutingError("the routed network has a floating part")
         full = np.zeros((size, sources.shape[1]))
@@ -539,6 +557,24 @@ def solve(routing, r_unit, ports, contract=False):
     flow = -(g @ column)[:, 0]
     current = {p: float(flow[driven[k]]) for k, p in enumerate(ports)}
     return Solved(transfer, current)
+
+
+def submatrix(g, rows, columns):
+    """g[rows][:, columns] of a CSC matrix with sorted indices, for increasing rows, with
+    every kept entry as it stands and in the same order, without scipy's general indexing."""
+    index = np.full(g.shape[0], -1)
+    index[rows] = np.arange(len(rows))
+    columns = np.asarray(columns, dtype=np.intp)
+    starts, ends = g.indptr[columns], g.indptr[columns + 1]
+    counts = ends - starts
+    before = np.cumsum(counts) - counts
+    positions = np.arange(counts.sum()) + np.repeat(starts - before, counts)
+    kept = index[g.indices[positions]]
+    keep = kept >= 0
+    column_of = np.repeat(np.arange(len(columns)), counts)[keep]
+    indptr = np.concatenate([[0], np.cumsum(np.bincount(column_of, minlength=len(columns)))])
+    return sparse.csc_matrix((g.data[positions][keep], kept[keep], indptr),
+                             shape=(len(rows), len(columns)))
 
 
 def switch_ports(net):
