@@ -484,8 +484,11 @@ class Scorer:
     def out(self, r):
         """OUT at every code over VREF, with ideal switches: the sum of each high switch
         node's transfer to OUT with every other switch node at VSS."""
-        switched, inner, k, _, _ = network.eliminate(self.net, r)
-        return self.states @ -k[inner.index(self.out_index)]
+        return self.outs([r])[0]
+
+    def outs(self, resistances):
+        """out of each set of unit resistances, from one batched solve."""
+        return [self.states @ -row for row in network.out_transfers(self.net, resistances)]
 
     def check(self, slot):
         slot = np.asarray(slot)
@@ -495,22 +498,27 @@ class Scorer:
                              "dummies")
         return slot
 
-    def gradient_figures(self, slot):
-        return {name: linearity(self.out(1.0 + errors[slot]))
-                for name, errors in self.errors.items()}
+    def gradient_figures(self, slot, wired=None):
+        """The figures under each gradient, and with wired, the output of those unit
+        resistances too, from the same batch."""
+        names = list(self.errors)
+        sets = [1.0 + self.errors[name][slot] for name in names]
+        outs = self.outs(sets + ([wired] if wired is not None else []))
+        figures = {name: linearity(out) for name, out in zip(names, outs)}
+        return figures if wired is None else (figures, outs[-1])
 
-    def route(self, slot):
+    def route(self, slot, draw=True):
         if self.shape is None or self.rules is None:
             raise OrderError("the scorer has no drawn row to route")
         return routing.route(self.elements, self.sides, self.check(slot), self.strips,
-                             self.shape, self.rules)
+                             self.shape, self.rules, draw)
 
     def routed(self, slot):
         """The score with the wiring of the routed network: its DNL and INL at every code
         with ideal switches, and the wiring of each leg and of the ladder branch seen from
         OUT, over the same network without wiring."""
         slot = self.check(slot)
-        drawn = self.route(slot)
+        drawn = self.route(slot, draw=False)
         solved = routing.solve(drawn, self.r_unit, self.ports)
         if self.ideal is None:
             self.ideal = routing.resistances(
@@ -526,12 +534,11 @@ class Scorer:
         """The score with the series estimate of the wiring, which ranks placements in the
         search."""
         slot = self.check(slot)
-        figures = self.gradient_figures(slot)
         wire, tracks = self.wiring(slot)
         r = self.r_unit + self.wire_share * np.array(
             [wire[self.elements[k].name] for k in self.element_index])
-        return Score(figures, wire, tracks, self.geometry.tracks_max,
-                     linearity(self.out(r / self.r_unit)))
+        figures, out = self.gradient_figures(slot, r / self.r_unit)
+        return Score(figures, wire, tracks, self.geometry.tracks_max, linearity(out))
 
     def wiring(self, slot):
         """Each element's series wiring, ohm, and the tracks that each channel needs.
