@@ -319,6 +319,19 @@ def test_search_ends_where_no_swap_lowers_the_score():
     assert list(again) == list(slot)
 
 
+def test_kept_wiring_gives_the_score_of_a_fresh_scorer():
+    scorer, _ = order.place_inputs(ROOT / "design" / "trim8" / "sizing.toml", 1.0)
+    rng = np.random.default_rng(4)
+    slot = order.END_DUMMIES + rng.permutation(scorer.units)
+    for _ in range(40):
+        a, b = rng.integers(scorer.units, size=2)
+        slot[[a, b]] = slot[[b, a]]
+        kept = scorer.score(slot)
+        fresh, _ = order.place_inputs(ROOT / "design" / "trim8" / "sizing.toml", 1.0)
+        assert kept.wire == fresh.score(slot).wire
+        assert kept.key() == fresh.score(slot).key()
+
+
 def test_sheet_resistance_scales_the_track_wiring():
     sizing = ROOT / "design" / "dac10" / "sizing.toml"
     kit_scorer = order.place_inputs(sizing, 1.0)[0]

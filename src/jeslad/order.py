@@ -44,6 +44,8 @@ DUMMY = "dummy"
 TOLERANCE = 1e-8
 # significant digits of the figures in a placement file
 DIGITS = 9
+# elements' wiring that a scorer keeps before it starts afresh
+WIRE_MEMO = 200000
 
 # most units of the paper's table, where the search over orders stays short
 TABLE_MAX = 64
@@ -480,6 +482,23 @@ class Scorer:
             count = len(element.groups)
             for group in element.groups:
                 self.wire_share[group] = len(group) / count
+        # the heads of each net in each channel, and the shared end nodes of each element
+        heads = {}
+        for element, sides in zip(self.elements, self.sides):
+            for g, group in enumerate(element.groups):
+                for end in (g, g + 1):
+                    if element.nodes[end] != "OUT":
+                        heads.setdefault((element.nodes[end], sides[end]), []).extend(group)
+        self.head_keys = list(heads)
+        self.head_units = np.array([u for units in heads.values() for u in units], dtype=int)
+        self.head_starts = np.cumsum([0] + [len(units) for units in heads.values()])[:-1]
+        self.element_units = [[u for group in element.groups for u in group]
+                              for element in self.elements]
+        self.shared_ends = [[(element.nodes[end], sides[end])
+                             for end in (0, len(element.groups))
+                             if element.nodes[end] not in ("OUT", *self.switch_nodes)]
+                            for element, sides in zip(self.elements, self.sides)]
+        self.wire_memo = {}
 
     def out(self, r):
         """OUT at every code over VREF, with ideal switches: the sum of each high switch
@@ -550,44 +569,54 @@ class Scorer:
         of the span of the group beside it (the switch row lies under the bottom channel), and
         at a ladder node shared with other elements at the middle of that node's track. Each
         strap that its current crosses (see straps) comes on top.
+
+        An element's wiring depends only on its own strips and the spans of its shared end
+        nodes, so it is kept by those and taken again where a swap left them.
         """
         x = self.geometry.pitch_um * np.asarray(slot, dtype=float)
-        heads = {}
-        for element, sides in zip(self.elements, self.sides):
-            for g, group in enumerate(element.groups):
-                for end in (g, g + 1):
-                    node = element.nodes[end]
-                    if node != "OUT":
-                        heads.setdefault((node, sides[end]), []).extend(x[group])
-        spans = {key: (min(values), max(values)) for key, values in heads.items()}
+        heads = x[self.head_units]
+        spans = dict(zip(self.head_keys,
+                         zip(np.minimum.reduceat(heads, self.head_starts),
+                             np.maximum.reduceat(heads, self.head_starts))))
+        strips = np.asarray(slot).tolist()
+        if len(self.wire_memo) > WIRE_MEMO:
+            self.wire_memo.clear()
         wire = {}
-        for element, sides in zip(self.elements, self.sides):
-            total = 0.0
-            last = len(element.groups)
-            for end, node in enumerate(element.nodes):
-                if node == "OUT":
-                    continue
-                taps = []
-                if end > 0:
-                    group = element.groups[end - 1]
-                    taps += [(x[u], 1.0 / len(group)) for u in group]
-                if end < last:
-                    group = element.groups[end]
-                    taps += [(x[u], -1.0 / len(group)) for u in group]
-                if end == 0 or end == last:
-                    if node in self.switch_nodes:
-                        beside = x[element.groups[0 if end == 0 else -1]]
-                        low, high = min(beside), max(beside)
-                    else:
-                        low, high = spans[(node, sides[end])]
-                    taps.append(((low + high) / 2, -sum(q for _, q in taps)))
-                total += line_resistance(taps)
-            wire[element.name] = (total * self.geometry.ohm_per_um
-                                  + self.straps[element.name] * self.geometry.strap_ohm)
+        for k, (element, sides) in enumerate(zip(self.elements, self.sides)):
+            key = (k, tuple([strips[u] for u in self.element_units[k]]),
+                   tuple([spans[end] for end in self.shared_ends[k]]))
+            ohm = self.wire_memo.get(key)
+            if ohm is None:
+                ohm = self.wire_memo[key] = self.element_wire(element, sides, x, spans)
+            wire[element.name] = ohm
         tracks = {side: most_overlapping([span for (node, c), span in spans.items()
                                           if c == side])
                   for side in ("top", "bottom")}
         return wire, tracks
+
+    def element_wire(self, element, sides, x, spans):
+        total = 0.0
+        last = len(element.groups)
+        for end, node in enumerate(element.nodes):
+            if node == "OUT":
+                continue
+            taps = []
+            if end > 0:
+                group = element.groups[end - 1]
+                taps += [(x[u], 1.0 / len(group)) for u in group]
+            if end < last:
+                group = element.groups[end]
+                taps += [(x[u], -1.0 / len(group)) for u in group]
+            if end == 0 or end == last:
+                if node in self.switch_nodes:
+                    beside = x[element.groups[0 if end == 0 else -1]]
+                    low, high = min(beside), max(beside)
+                else:
+                    low, high = spans[(node, sides[end])]
+                taps.append(((low + high) / 2, -sum(q for _, q in taps)))
+            total += line_resistance(taps)
+        return (total * self.geometry.ohm_per_um
+                + self.straps[element.name] * self.geometry.strap_ohm)
 
 
 def channel_sides(element):
@@ -711,18 +740,24 @@ def descend(scorer, slot, scoring, passes, what, progress=None):
     slot = np.array(slot)
     pairs = different_pairs(scorer)
     key = scoring(slot).key()
+    # trial keys of swaps from the placement as it stands; the next pass meets them again up
+    # to its first taken swap
+    known = {}
     for done in range(1, passes + 1):
         taken = raising = 0
         for a, b in pairs:
-            slot[[a, b]] = slot[[b, a]]
-            trial = trial_key(scoring, slot)
+            if (a, b) not in known:
+                slot[[a, b]] = slot[[b, a]]
+                known[(a, b)] = trial_key(scoring, slot)
+                slot[[a, b]] = slot[[b, a]]
+            trial = known[(a, b)]
             sense = 1 if trial is None else compare(trial, key)
             if sense < 0:
-                key, taken = trial, taken + 1
-            else:
-                if sense > 0:
-                    raising += 1
                 slot[[a, b]] = slot[[b, a]]
+                key, taken = trial, taken + 1
+                known.clear()
+            elif sense > 0:
+                raising += 1
         if progress:
             progress(f"{what}descent pass {done}: {taken} swaps taken of {len(pairs)}")
         if not taken:
