@@ -211,3 +211,38 @@ def test_wiring_in_series_with_the_legs():
     closed = -1024 * (40 / 57672) * (1 / 64 + 127 / 128 * 7 / 64)
     change = wired[127::128] - clean[127::128]
     assert change == pytest.approx(np.full(7, closed), rel=0.05)
+
+
+# the kept index arrays against the plain loop over the units
+
+def loop_matrix(net, r_unit):
+    nodes = {name: k for k, name in enumerate(net.nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for (x, y), r in zip(net.ends, r_unit):
+        for p, q in ((x, y), (y, x)):
+            if p in nodes:
+                matrix[nodes[p], nodes[p]] += 1.0 / r
+                if q in nodes:
+                    matrix[nodes[p], nodes[q]] -= 1.0 / r
+    return matrix
+
+
+def test_nodal_matrix_and_batched_transfers_bit_for_bit():
+    rng = np.random.default_rng(11)
+    net = network.segmented(10, 3, network.Allocation(2, 4))
+    sets = [1.0 + 0.003 * rng.standard_normal(net.units) for _ in range(3)]
+    rows = network.out_transfers(net, sets)
+    for r_unit, row in zip(sets, rows):
+        assert np.array_equal(network.base_matrix(net, r_unit), loop_matrix(net, r_unit))
+        _, inner, k, _, _ = network.eliminate(net, r_unit)
+        assert np.array_equal(row, k[inner.index(net.nodes.index("OUT"))])
+
+
+def test_kept_states_follow_a_change_of_the_network():
+    net = network.segmented(4, 1)
+    assert net.states() is net.states(np.arange(16))
+    assert not net.states().flags.writeable
+    before = net.states().shape
+    net.switch("extra.sw", 1, ("ladder", 0))
+    assert net.states().shape == (before[0], before[1] + 1)
+

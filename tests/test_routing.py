@@ -138,3 +138,19 @@ def test_strap_landings_count_as_taps_of_their_track():
             x = routing.strip_x(drawn.shape, drawn.strips, strip)
             track = tracks[(node, channel)]
             assert track.low - 1e-9 <= x <= track.high + 1e-9
+
+
+def test_submatrix_is_scipy_s_indexing_entry_for_entry():
+    from scipy import sparse
+    rng = np.random.default_rng(5)
+    for _ in range(50):
+        size = int(rng.integers(4, 40))
+        g = sparse.random(size, size, density=0.3, random_state=rng, format="csc")
+        g.sum_duplicates()
+        rows = np.sort(rng.choice(size, size=int(rng.integers(1, size)), replace=False))
+        columns = rng.choice(size, size=int(rng.integers(1, size)), replace=False)
+        expected, found = g[rows][:, columns], routing.submatrix(g, rows, columns)
+        assert np.array_equal(expected.indptr, found.indptr)
+        assert np.array_equal(expected.indices, found.indices)
+        assert np.array_equal(expected.data, found.data)
+

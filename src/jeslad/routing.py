@@ -240,6 +240,7 @@ def route(elements, sides, slot, strips, shape, rules, draw=True):
     half = shape.pad_w / 2
     pad_low, pad_high = shape.pad_low, shape.pad_high
     track_y = functools.cache(shape.track_y)
+    drops = DROPS.setdefault((shape, rules, strips), {})
 
     # every head: (node, channel) -> strips
     heads = {}
@@ -348,36 +349,43 @@ def route(elements, sides, slot, strips, shape, rules, draw=True):
             if draw:
                 routing.add("pad", pad_rect(strip, channel), node)
             if node == OUT:
+                # a drop's resistance depends only on its strip, its channel and where the
+                # spine or its track lies, so each is worked out once
+                ohm = drops.get((strip, channel, OUT, spine_low))
+                if ohm is None or draw:
+                    box = Rect("via1", x[strip] - half, spine_low, x[strip] + half, spine_high)
+                    upper = Rect("via2", box.x1 + OVERHANG, box.y1 + OVERHANG,
+                                 box.x2 - OVERHANG, box.y2 - OVERHANG)
+                    length = abs(pad_y(channel) - (spine_low + spine_high) / 2)
+                    ohm = (rules.met1_ohm * length / shape.pad_w
+                           + rules.via1_ohm / cuts(rules.via1, box.width, box.height)
+                           + rules.via2_ohm / cuts(rules.via2, upper.width, upper.height))
+                    drops[(strip, channel, OUT, spine_low)] = ohm
                 if draw:
                     routing.add("drop", Rect("metal1", x[strip] - half, pad_y(channel),
                                              x[strip] + half, spine_low - OVERHANG), OUT)
-                box = Rect("via1", x[strip] - half, spine_low, x[strip] + half, spine_high)
-                upper = Rect("via2", box.x1 + OVERHANG, box.y1 + OVERHANG, box.x2 - OVERHANG,
-                             box.y2 - OVERHANG)
-                if draw:
                     routing.add("via1", box, OUT)
                     routing.add("stack", Rect("metal2", box.x1, box.y1 - OVERHANG, box.x2,
                                               box.y2 + OVERHANG), OUT)
                     routing.add("via2", upper, OUT)
-                length = abs(pad_y(channel) - (spine_low + spine_high) / 2)
-                ohm = (rules.met1_ohm * length / shape.pad_w
-                       + rules.via1_ohm / cuts(rules.via1, box.width, box.height)
-                       + rules.via2_ohm / cuts(rules.via2, upper.width, upper.height))
                 routing.wire(pad, ("spine", strip), ohm, "drop to the spine")
                 continue
             t = track_of.get((node, channel))
             if t is None:
                 continue
-            y1, y2 = track_y(channel, t.index)
-            box = Rect("via1", x[strip] - half, y1, x[strip] + half, y2)
+            ohm = drops.get((strip, channel, t.index))
+            if ohm is None or draw:
+                y1, y2 = track_y(channel, t.index)
+                box = Rect("via1", x[strip] - half, y1, x[strip] + half, y2)
+                length = abs(pad_y(channel) - (y1 + y2) / 2)
+                ohm = (rules.met1_ohm * length / shape.pad_w
+                       + rules.via1_ohm / cuts(rules.via1, box.width, box.height))
+                drops[(strip, channel, t.index)] = ohm
             if draw:
                 far = y2 + OVERHANG if channel == TOP else y1 - OVERHANG
                 routing.add("drop", Rect("metal1", x[strip] - half, pad_y(channel),
                                          x[strip] + half, far), node)
                 routing.add("via1", box, node)
-            length = abs(pad_y(channel) - (y1 + y2) / 2)
-            ohm = (rules.met1_ohm * length / shape.pad_w
-                   + rules.via1_ohm / cuts(rules.via1, box.width, box.height))
             routing.wire(pad, tap(node, channel, strip), ohm, f"drop {node}")
 
     # a head on no track is its net's only tap there: its pad is the tap
@@ -465,6 +473,10 @@ def route(elements, sides, slot, strips, shape, rules, draw=True):
             else:
                 routing.add("dummy", Rect("metal1", pad.x1, outer[1], pad.x2, pad.y2), "VSS")
     return routing
+
+
+# the drops worked out for each row and kit, by strip, channel and track or spine
+DROPS = {}
 
 
 def dummy_strips(slot, strips):
