@@ -65,6 +65,10 @@ def run_ngspice(deck, folder, timeout=300):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
     path.write_text(deck)
+    # ngspice sets two OpenMP threads unless told otherwise, whatever OMP_NUM_THREADS says; a
+    # test may have written the kit's settings there first
+    init = folder / ".spiceinit"
+    init.write_text((init.read_text() if init.exists() else "") + "\nset num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=timeout)

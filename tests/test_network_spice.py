@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -56,7 +55,7 @@ def run(deck, folder):
     """One ngspice run of deck in folder with the kit's settings; its output."""
     need("ngspice")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.combined() / "spinit", folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(kit.spinit() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,

@@ -216,14 +216,15 @@ def deck(entry, library, section, sizes, seeds, title):
 def run_ngspice(text, folder, timeout=900, init=None):
     """One ngspice run in its own folder, one thread; its output, or a FitError with its tail.
 
-    init, when given, is written as the folder's .spiceinit.
+    init, when given, goes into the folder's .spiceinit before the thread count.
     """
     title = re.sub(r"^\* jeslad [\w-]+: ", "", text.splitlines()[0])
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(text)
-        if init is not None:
-            (folder / ".spiceinit").write_text(init)
+        # ngspice sets two OpenMP threads unless told otherwise, whatever OMP_NUM_THREADS says,
+        # and two runs of two spinning threads on two cores take minutes where one takes seconds
+        (folder / ".spiceinit").write_text((init or "") + "\nset num_threads=1\n")
     except OSError as error:
         raise FitError(f"cannot write the deck of {title} in {folder}: {error.strerror}")
     env = dict(os.environ, OMP_NUM_THREADS="1")
