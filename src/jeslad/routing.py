@@ -574,6 +574,7 @@ def solve(routing, r_unit, ports, contract=False):
 def submatrix(g, rows, columns):
     """g[rows][:, columns] of a CSC matrix with sorted indices, for increasing rows, with
     every kept entry as it stands and in the same order, without scipy's general indexing."""
+    from scipy import sparse
     index = np.full(g.shape[0], -1)
     index[rows] = np.arange(len(rows))
     columns = np.asarray(columns, dtype=np.intp)
