@@ -367,6 +367,24 @@ def post(folder):
     (post_full if form == "full" else post_short)(folder, vout, current)
 
 
+# the short form held to the full form: figures of DNL and INL within a thousandth of an LSB,
+# the VREF current within 0.1 uA and the same count of reversals
+AGREEMENT_LSB = 0.001
+AGREEMENT_UA = 0.1
+
+
+def form_misses(full, short, lsb=AGREEMENT_LSB, ua=AGREEMENT_UA):
+    """The figures where a short form misses the full form: (name, full, short)."""
+    found = [(name, full[name], short[name]) for name in ("dnl_max", "dnl_min", "inl_max",
+                                                         "inl_min")
+             if abs(full[name] - short[name]) > lsb]
+    if full["reversals"] != short["reversals"]:
+        found.append(("reversals", full["reversals"], short["reversals"]))
+    if abs(full["iref_max_ua"] - short["iref_max_ua"]) > ua:
+        found.append(("iref_max_ua", full["iref_max_ua"], short["iref_max_ua"]))
+    return found
+
+
 # the table of a sign-off's linearity runs: for each run its form, the figures of that form,
 # and the output and VREF current at every code of the set, so that the short form's figures
 # can be taken from a full run and both forms compared at each point and sample

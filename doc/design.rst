@@ -830,72 +830,89 @@ a doubled switch or a swapped edge would break.
 Static rows of the top cell
 ---------------------------
 
-The whole sign-off of b364474 (`signoff run signoff/dac10.toml` in CI's clean-clone run,
-2026-12-25) passed DRC, LVS with pins and device sizes, and extraction on dac10, 45064 um² for
-its bounding box against the area row's 60000 um² (25 % margin), and measured our own budget
-rows and carries_iref on the carries at every corner and temperature:
+`make static` of 56a582d (2026-12-25, `STATIC_FLAGS="-j 6"` on six cores of the 8-core
+machine, 128 minutes) ran the whole sign-off with the full form: DRC, LVS and extraction of
+the five cells, every bench at every point, all 1024 codes of the extracted top cell at the
+24 points and over the 40 mismatch samples, and the seven planted faults, which all failed
+their checks. Every row of the specification and every budget row was met. The run ended in
+SIGNOFF FAIL only because signoff/pending still listed the 11 static and mismatch rows of the
+specification, which it met, and sign-off fails a pending row under which nothing fails.
+Those rows are gone from the list since. The table of its runs, signoff/static/dac10_full.csv,
+was then written from its folder by the command that `make static` runs after sign-off.
 
-============================  ==============  =============================  ======
-row                           limit           worst, corner                  margin
-============================  ==============  =============================  ======
-carries_dnl_high              0.10 LSB        0.0035 LSB, ss_lowres 125 C    0.097
-carries_dnl_low               −0.10 LSB       −0.0612 LSB, ss_lowres 27 C    0.039
-carries_inl_high              0.25 LSB        0.0347 LSB, ss_lowres 125 C    0.215
-carries_inl_low               −0.25 LSB       −0.0705 LSB, ss_lowres −40 C   0.180
-carries_monotonic             0 of 39         0                              
-carries_iref                  200 µA          147.5 µA, ff −40 C             52.5 µA
-carries_dnl_high_vref_low     0.10 LSB        0.0039 LSB, ss_lowres −40 C    0.096
-carries_dnl_low_vref_low      −0.10 LSB       −0.0769 LSB, ss_lowres −40 C   0.023
-carries_inl_high_vref_low     0.25 LSB        0.0308 LSB, ss_lowres 125 C    0.219
-carries_inl_low_vref_low      −0.25 LSB       −0.1308 LSB, ss_lowres −40 C   0.119
-carries_monotonic_vref_low    0 of 39         0                              
-============================  ==============  =============================  ======
+The 24 points, every code, LSB and µA:
 
-The sign-off of the clean-clone CI run of b8664ed (2026-12-25), with every NMOS at 0.175 um
-and the benches' pivrel, read the same rows within 0.002 LSB and 0.1 µA: carries_dnl_low
-−0.0615 LSB at ss_lowres 125 C, carries_inl_low −0.0704 LSB at ss_lowres −40 C,
-carries_dnl_low_vref_low −0.0769 LSB and carries_inl_low_vref_low −0.1307 LSB at ss_lowres
-−40 C, and carries_iref 147.5 µA at ff −40 C. None of its 24 carries runs fell back to gmin
-stepping.
+==============================  =========  =========  =========  =========  ========
+point                           DNL min    DNL max    INL min    INL max    iref µA
+==============================  =========  =========  =========  =========  ========
+tt, −40 C                       −0.0420    0.0021     −0.0439    0.0185     115.2
+tt, 27 C                        −0.0435    0.0023     −0.0349    0.0215     112.0
+tt, 125 C                       −0.0442    0.0027     −0.0242    0.0270     105.9
+ss, −40 C                       −0.0450    0.0022     −0.0527    0.0175     91.8
+ss, 27 C                        −0.0460    0.0023     −0.0404    0.0211     89.2
+ss, 125 C                       −0.0461    0.0027     −0.0250    0.0268     84.2
+ff, −40 C                       −0.0429    0.0023     −0.0421    0.0202     147.5
+ff, 27 C                        −0.0445    0.0025     −0.0342    0.0230     143.3
+ff, 125 C                       −0.0453    0.0028     −0.0253    0.0281     138.8
+ss_lowres, −40 C                −0.0601    0.0029     −0.0704    0.0234     122.6
+ss_lowres, 27 C                 −0.0614    0.0031     −0.0539    0.0282     119.1
+ss_lowres, 125 C                −0.0615    0.0036     −0.0334    0.0358     112.3
+tt, −40 C, VREF 1.4 V           −0.0586    0.0030     −0.1033    0.0134     89.6
+tt, 27 C, VREF 1.4 V            −0.0564    0.0028     −0.0813    0.0175     87.1
+tt, 125 C, VREF 1.4 V           −0.0537    0.0026     −0.0537    0.0226     82.1
+ss, −40 C, VREF 1.4 V           −0.0576    0.0029     −0.0979    0.0137     79.3
+ss, 27 C, VREF 1.4 V            −0.0555    0.0027     −0.0745    0.0182     77.1
+ss, 125 C, VREF 1.4 V           −0.0528    0.0026     −0.0457    0.0237     72.7
+ff, −40 C, VREF 1.4 V           −0.0617    0.0031     −0.1094    0.0144     104.3
+ff, 27 C, VREF 1.4 V            −0.0595    0.0029     −0.0884    0.0183     101.3
+ff, 125 C, VREF 1.4 V           −0.0567    0.0027     −0.0612    0.0232     95.5
+ss_lowres, −40 C, VREF 1.4 V    −0.0769    0.0039     −0.1307    0.0182     105.9
+ss_lowres, 27 C, VREF 1.4 V     −0.0741    0.0036     −0.0995    0.0243     102.9
+ss_lowres, 125 C, VREF 1.4 V    −0.0705    0.0035     −0.0610    0.0317     97.0
+==============================  =========  =========  =========  =========  ========
 
-The worst step is the step into code 64 at every point, and the worst INL lies at a multiple
-of 32 between 448 and 576.
+No step falls at any point. The worst step is the step into 64, or into 192 at 125 C with
+VREF at vdd, and the worst INL lies at 576, or at 960 at 125 C, and at 31 or 63 on the high
+side. The VREF current peaks at 555, or at 469 at 125 C and at tt and ff at 27 C with VREF at vdd, and is highest
+at ff and −40 C, 147.5 µA against the 200 µA limit. The highest steps (0.002 to 0.004 LSB)
+are steps into 1, 49, 121 and 1023.
 
-The specification's static rows need every code, so signoff/dac10_static.toml has not run
-whole (pending, jeslad:static:time). Single runs of its linearity bench on the extracted top
-cell, each `signoff sim build/static/NAME.toml linearity` with one corner and temperature at
-one thread on 2026-12-25, from copies of the configuration under other names, give these
-figures over all 1024 codes:
+Over the 40 mismatch samples at tt and 27 C the lowest DNL was −0.2944 LSB (sample 11), the
+highest 0.2721 LSB (sample 28), the lowest INL −0.3009 LSB (sample 23) and the highest
+0.2916 LSB (sample 21), with no step that falls. Against the specification's ±0.5 and ±1 LSB
+that leaves 0.21 LSB of DNL and 0.70 LSB of INL.
 
-=================================  =========  =========  =========  =========  ========  =====
-point                              DNL min    DNL max    INL min    INL max    iref µA   falls
-=================================  =========  =========  =========  =========  ========  =====
-tt, 27 C                           −0.0433    0.0023     −0.0358    0.0212     112.0     0
-tt, 27 C, VREF 1.4 V               −0.0563    0.0028     −0.0823    0.0172     87.1      0
-tt, 27 C, mismatch seed 1          −0.1593    0.0508     −0.1632    0.2090     112.0     0
-tt, 27 C, mismatch seed 2          −0.1815    0.0462     −0.1847    0.1878     112.0     0
-ss, −40 C                          −0.0450    0.0022     −0.0528    0.0175     91.8      0
-ss_lowres, −40 C                   −0.0601    0.0029     −0.0705    0.0234     122.6     0
-ss_lowres, −40 C, VREF 1.4 V       −0.0769    0.0039     −0.1308    0.0182     105.9     0
-ss_lowres, 27 C                    −0.0612    0.0031     −0.0552    0.0278     119.1     0
-ss_lowres, 125 C                   −0.0611    0.0035     −0.0338    0.0347     112.3     0
-ff, 125 C                          −0.0450    0.0028     −0.0258    0.0271     138.9     0
-=================================  =========  =========  =========  =========  ========  =====
+=========================  ==============  ==================================  ======
+row                        limit           worst, where                        margin
+=========================  ==============  ==================================  ======
+dnl_high                   0.5 LSB         0.0036 LSB, ss_lowres 125 C         0.496
+dnl_low                    −0.5 LSB        −0.0615 LSB, ss_lowres 125 C        0.439
+inl_high                   1 LSB           0.0358 LSB, ss_lowres 125 C         0.964
+inl_low                    −1 LSB          −0.0704 LSB, ss_lowres −40 C        0.930
+monotonic                  0               0
+iref                       200 µA          147.5 µA, ff −40 C                  52.5 µA
+dnl_high_mc                0.5 LSB         0.2721 LSB, sample 28               0.228
+dnl_low_mc                 −0.5 LSB        −0.2944 LSB, sample 11              0.206
+inl_high_mc                1 LSB           0.2916 LSB, sample 21               0.708
+inl_low_mc                 −1 LSB          −0.3009 LSB, sample 23              0.699
+monotonic_mc               0               0
+budget_dnl_low             −0.10 LSB       −0.0615 LSB, ss_lowres 125 C        0.039
+budget_inl_low             −0.25 LSB       −0.0704 LSB, ss_lowres −40 C        0.180
+budget_dnl_low_vref_low    −0.10 LSB       −0.0769 LSB, ss_lowres −40 C        0.023
+budget_inl_low_vref_low    −0.25 LSB       −0.1307 LSB, ss_lowres −40 C        0.119
+=========================  ==============  ==================================  ======
 
-The specification's rows (DNL within ±0.5 LSB, INL within ±1 LSB, no step that falls, and at
-most 200 µA from VREF) hold at every point run, and so do our own budget rows. At every point
-the carries set gives the full bench's lowest DNL, both INL figures and the VREF current
-exactly, and its highest DNL within 0.0001 LSB (gathered by reading the runs'
-linearity_codes.csv through carries.py's arithmetic). Without mismatch the worst step is the
-step into 64, and the worst INL lies at codes 576 and 31, or at 960 and 63 at 125 C. The VREF
-current peaks at code 555, or at 469 at tt with VREF at vdd and at 125 C, as the ninth
-review's F1 found on the schematic. The mismatch samples are the deck's seeds 1 and up, the
-way `signoff sim` numbers them. The first puts its worst step into 256 and its worst INL at
-codes 223 and 800, all in the set, and the second its worst step into 768 and its worst INL
-at 800 and 351, again all in the set. Both stay well inside the specification's rows. No
-figure came from ff at −40 C, where the carries put the highest VREF current (147.5 µA), and
-no run was made at tt −40 C or 125 C, ss 27 C or 125 C, or ff 27 C, so 6 of the 12 points of
-the specification's rows and 2 of the 40 mismatch samples have run.
+The short form against the full form. tests/test_linearity_forms.py takes the 86 codes of each
+full run from the table, judges them with the short form's arithmetic and holds the figures to
+the full run's within 0.001 LSB and 0.1 µA. At the 24 points the two agree within 0.0001 LSB,
+and the short form's highest DNL reads up to 0.00009 LSB low, because the full form's highest
+step falls on a twin outside the set (48 to 49 and the like). Over the 40 samples DNL, the
+reversals and the VREF current agree, and INL misses by more than 0.001 LSB in 7 samples, 11
+figures in all, worst 0.00185 LSB (inl_max of sample 8). Every one of those 11 misses lies on
+the pessimistic side: the rebuilt transfer reads a higher inl_max or a lower inl_min than
+every code. They are listed by the test, and on signoff/pending (jeslad:static:short_form).
+The test also holds the short form's own runs, from signoff/static/dac10_short.csv, to the full
+form's at the same points and samples, which checks that the two decks solve each code alike.
 
 Note that no row of the specification can see a doubled switch. The planted fault
 switch_halved draws and netlists every switch at half its finger width, and moves the lowest
@@ -919,8 +936,8 @@ switches                    −0.0746          −0.135           the network mo
                                                               the extracted switch
 array wiring and heads      −0.0008, 0.0074  ±0.0057          array bench, extracted array,
                                                               ideal sources
-whole top cell              −0.0769          −0.131           carries bench, extracted top
-                                                              cell
+whole top cell              −0.0769          −0.131           linearity bench, extracted top
+                                                              cell, every code
 ==========================  ===============  ===============  ===============================
 
 The switches take almost all of it, as the sizing meant. The top cell reads 0.0023 LSB more

@@ -956,8 +956,9 @@ or any leakage case. Its findings and what became of them:
      - A code costs 0.47 to 0.49 s and a run 7 s to load, so the short form's 64 runs take
        about 2840 CPU-seconds, 24 minutes on two cores, and CI would take about 95 minutes.
      - medium
-     - The time of each step was cut and measured (README, Run time).
-     - The clean-clone CI on two cores; pending, jeslad:ci:time while it is over.
+     - The build and the tests were cut and the tests run beside sign-off; the short form and
+       the drive stay over their lines of the budget (README, Run time).
+     - The clean-clone CI of f647236 on two cores, 3080 s.
    * - R5
      - The set's model test allowed 0.002 LSB and 5 % of the figure, with no mismatch and no
        VSS feed, and the short-against-full test could only cover the runs that `make

@@ -19,8 +19,6 @@ CASES = ROOT / "tests" / "cases" / "linearity_forms"
 CORNERS = ["tt", "ss", "ff", "ss_lowres"]
 TEMPS = [-40, 27, 125]
 SAMPLES = 40
-AGREEMENT_LSB = 0.001
-AGREEMENT_UA = 0.1
 # past this the rebuild is broken rather than approximate, and the test fails
 BROKEN_LSB = 0.01
 # the same code of the same design gives the same output in both forms, since under the kit's
@@ -36,15 +34,7 @@ def expected_runs():
             | {f"tt_sample_{sample}" for sample in range(1, SAMPLES + 1)})
 
 
-def misses(full, short):
-    """The figures where a short form misses the full form: (name, full, short)."""
-    found = [(name, full[name], short[name]) for name in LSB_NAMES
-             if abs(full[name] - short[name]) > AGREEMENT_LSB]
-    if full["reversals"] != short["reversals"]:
-        found.append(("reversals", full["reversals"], short["reversals"]))
-    if abs(full["iref_max_ua"] - short["iref_max_ua"]) > AGREEMENT_UA:
-        found.append(("iref_max_ua", full["iref_max_ua"], short["iref_max_ua"]))
-    return found
+misses = linearity.form_misses
 
 
 def worst_lsb(found):
@@ -126,3 +116,28 @@ def test_a_good_table_reads():
     assert form == "full"
     assert figures["dnl_min"] == -0.0366
     assert len(vout) == len(current) == len(linearity.SET)
+
+
+# the comparison of the two forms: a thousandth of an LSB and 0.1 uA just past and just inside,
+# a miss of either sign, and a different count of reversals
+
+BASE = {"dnl_max": 0.1, "dnl_min": -0.2, "inl_max": 0.3, "inl_min": -0.4, "reversals": 0,
+        "iref_max_ua": 120.0}
+
+
+@pytest.mark.parametrize("name", LSB_NAMES)
+@pytest.mark.parametrize("share, sign", [(1.01, 1), (0.99, 1), (1.01, -1), (0.99, -1)])
+def test_lsb_agreement_just_past_and_inside(name, share, sign):
+    short = dict(BASE, **{name: BASE[name] + sign * share * linearity.AGREEMENT_LSB})
+    found = misses(BASE, short)
+    assert [entry[0] for entry in found] == ([name] if share > 1 else [])
+
+
+@pytest.mark.parametrize("share", [1.01, 0.99])
+def test_current_agreement_just_past_and_inside(share):
+    short = dict(BASE, iref_max_ua=BASE["iref_max_ua"] - share * linearity.AGREEMENT_UA)
+    assert [entry[0] for entry in misses(BASE, short)] == (["iref_max_ua"] if share > 1 else [])
+
+
+def test_a_different_count_of_reversals_misses():
+    assert misses(BASE, dict(BASE, reversals=1)) == [("reversals", 0, 1)]

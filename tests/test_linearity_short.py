@@ -492,8 +492,8 @@ WIDE_NMOS = [120.0]
 WIDE_RATIO = [0.5, 0.75, 4.0]
 LARGE_FEEDS = [(0.0, 0.2), (0.1, 0.2), (0.3, 0.0), (0.0, 0.3), (1.0, 0.0), (0.0, 1.0),
                (2.0, 2.0)]
-AGREEMENT_LSB = 0.001
-AGREEMENT_UA = 0.1
+AGREEMENT_LSB = linearity.AGREEMENT_LSB
+AGREEMENT_UA = linearity.AGREEMENT_UA
 # mismatch samples of the units at tt-like switches and feeds, listed where they miss; a miss
 # past this bound fails, since the rebuild would then be broken rather than approximate
 SAMPLES = 40
@@ -542,16 +542,8 @@ def model_transfers():
 def misses(vout, supplied):
     """The figures where the short form misses the full form: (name, full, short)."""
     vout, current = list(vout), [-value for value in supplied]
-    full = linearity.full_figures(vout, current)[0]
-    short = short_of(vout, current)[0]
-    found = [(name, full[name], short[name])
-             for name in ("dnl_max", "dnl_min", "inl_max", "inl_min")
-             if abs(full[name] - short[name]) > AGREEMENT_LSB]
-    if full["reversals"] != short["reversals"]:
-        found.append(("reversals", full["reversals"], short["reversals"]))
-    if abs(full["iref_max_ua"] - short["iref_max_ua"]) > AGREEMENT_UA:
-        found.append(("iref_max_ua", full["iref_max_ua"], short["iref_max_ua"]))
-    return found
+    return linearity.form_misses(linearity.full_figures(vout, current)[0],
+                                 short_of(vout, current)[0])
 
 
 def test_feeds_against_a_direct_solve():

@@ -253,58 +253,50 @@ choose other points, codes and netlists. doc/design.rst (Simulation cost of the 
 
 ## Run time
 
-A full `bash .ci/run` in a fresh clone of b8664ed, limited to two cores (`taskset -c 0,1`),
-with shared/ beside it and an empty HOME, took 4856 s on 2026-12-25 on the 8-core machine
-with nothing else running: 41 s to install, 1275 s to build, 1280 s of tests and 2260 s of
-sign-off (spec 2107 s, faults 152 s), green and SIGNOFF OPEN with every open item on
-signoff/pending. That is 81 minutes against 104 at f8d3213 and still over the 60-minute
-budget of two cores. The carries runs no longer fall back to gmin stepping at any of their 24
-points, and the spec group took 35 minutes where it took 67. The tests took longer than in
-the two-core run of f8d3213 (724 s). A run of them alone on two cores with `--durations`
-(1164 s) put 302 s and 285 s in two cases of
-test_a_real_sizing_just_inside_and_just_past_a_row in tests/test_size.py: with every NMOS at
-0.175 um the 4-bit test block sits at its iref limit, so a tighter settling or iref limit
-leaves no sizing and the search tries every candidate. The build took 1275 s against
-1011 s, which this run does not explain.
+CI builds with `make -j2 views`, then runs the tests beside sign-off, because most tests hold
+one core and sign-off's runs fill what they leave. The tests keep their own signoff runs out
+of build/, which sign-off's planted faults copy.
 
-A full `bash .ci/run` in a fresh clone of 7517b8f on six cores (`taskset -c 2-7`), with the
-test run above on the other two, took 1825 s: 27 s to install, 406 s to build, 606 s of
-tests and 786 s of sign-off (spec 704 s, faults 81 s), green and SIGNOFF OPEN.
+A full `bash .ci/run` in a fresh clone of f647236, limited to two cores (`taskset -c 0,1`),
+with shared/ beside it and an empty HOME, took 3080 s (51 minutes) on 2026-12-25 on the 8-core
+machine, with `make static` running on the other six cores for its first 27 minutes: 29 s to install, 221 s to build,
+and 2830 s for sign-off with the tests beside it (DRC, LVS and extraction 142 s, spec 2687 s,
+faults 142 s; the tests took 570 s of it). Sign-off ended SIGNOFF OPEN with every open item
+on signoff/pending, and every static and mismatch row of the specification met on the short
+form. The run failed only in tests/test_linearity_forms.py, whose two tables were not yet
+committed; it is the run whose short-form runs made signoff/static/dac10_short.csv.
+f8d3213 took 104 minutes there and b8664ed 81.
 
-One extracted run of the switch characterisation bench, at tt and 27 C, took 5.4 s of wall
-time on an 8-core machine: `ngspice -b run.sp` in build/signoff/dac10/spec/switch/tt_temp_27,
-the deck that `signoff run signoff/dac10.toml` wrote on 2026-12-24, run twice (5.57 s and
-5.35 s). Most of it is the model load. The same run of the leg bench took 0.17 s. The
-whole sign-off, twelve corners of both benches with DRC, LVS and extraction, took 14 s on
-that machine.
+Against the two-core budget of the architecture (Build, CI and time), in minutes of wall time
+of that run; a bench's run time is the sum over its runs, which two cores share:
 
-The whole sign-off of ae07311, with the drive, took 7 min 41 s of wall time on the 8-core
-machine on 2026-12-24. DRC, LVS and extraction of the four cells took under a minute, and
-the drive bench's 24 extracted runs took about 6 minutes of it, from the first run log to
-the last. `make venv && make views` into an empty build/ took 9 min 22 s before it.
+| Step on 2 cores | Budget | f647236 |
+|---|---|---|
+| Install, build | 10 | 4.2 |
+| Tests | 6 | 9.5 beside sign-off; 5.2 alone on two cores |
+| DRC, LVS, extraction | 2 | 2.4 |
+| Short-form linearity: 24 points and 40 samples | 11 | 60 minutes of run time, 64 runs of 56 s |
+| Settling | 7 | not built |
+| Array, drive and cell benches | 3 | 26 minutes of run time, 21 of them the drive's 24 runs of 53 s |
+| Faults | 10 | 2.4 |
+| Total | 49 | 51.3 |
 
-A full `bash .ci/run` in a fresh clone of b364474, with the top cell and its carries bench,
-took 2679 s on 2026-12-25 on the 8-core machine with nothing else running: 29 s to install,
-429 s to build, 456 s of tests and 1765 s of sign-off. The run of 9394981 before it took
-2889 s with three one-thread static runs beside it at nice 19. Sign-off is close to 30
-minutes. Its spec group took 1436 s and its planted faults 328 s. Of the spec group, the 24
-carries runs on the extracted top cell took 20 minutes of wall time and 7122 s of CPU, from
-109 s (ss, −40 C) to 585 s (ff, −40 C) a run. The drive bench's 24 runs took about 5 minutes. Each of the three faults
-of the top cell rebuilds its layout and netlist, extracts them and runs one carries point.
-The carries runs are slow for the reason the static bench is (pending, jeslad:static:time).
-KLU that converged without gmin stepping would cut them 4 to 5 times, and an extraction that
-kept the switch rings and wells as fewer resistors would cut them further. The two runs at ff and
-−40 C set the tail, so starting them first would save about 5 minutes.
+The build fell from 1275 s to 221 s: every ngspice run of the tool now takes one thread
+(ngspice takes two unless told, and two sizings of two such runs on two cores took minutes
+where one took seconds), `jeslad size` keeps each kit run's output in build/cache/ngspice so
+that trim8 reuses dac10's, `jeslad size` and `jeslad order` solve what they need once, and the
+two placements run side by side. The sizings and placements came out byte for byte the same.
+The tests fell from 1280 s to 309 s alone on two cores: the small sizings of tests/test_size.py
+try four candidates, the drive's VREF feed test runs only its first operating point, and a
+`jeslad` command starts in 0.3 s. The short form costs what a code costs (0.45 to 0.5 s,
+pending jeslad:static:time), and the drive's transient takes about two thirds of each of its runs, so those two lines
+stay over their budget. With the settling bench's 7 minutes CI would come to about 58 minutes.
 
-A full `bash .ci/run` in a fresh clone of 921607d, the first with the drive's notes, took
-1394 s on 2026-12-24 on the 8-core machine: 26 s to install, 558 s to build, 411 s of tests
-and 399 s of sign-off.
+`make static` of 56a582d, the full form of every point and sample with the whole sign-off,
+took 128 minutes on six cores (`STATIC_FLAGS="-j 6"`), 694 CPU-minutes, with other work on
+the remaining two cores throughout.
 
-A full `bash .ci/run` in a fresh clone of the commit that added `jeslad order --sheet` took
-498 s on 2026-12-24 on the 8-core machine: 26 s to install, 240 s to build (both fits, both
-sizings, both placements, the layouts and netlists), 211 s of tests and 21 s of sign-off.
-Before the placements it took 203 s, 54 s of it the build. The placements take most of the
-build's growth, because the dac10 search scores about 95000 placements on one core. The same
-run limited to two cores (`taskset -c 0,1`), of the next commit, which only reflows the
-documents, took 1344 s: 24 s to install, 821 s to build, 465 s of tests and 34 s of
-sign-off. Before the placements the two-core run took 1180 s, 709 s of it the build.
+Earlier runs, for the record: a full `bash .ci/run` of b8664ed on two cores took 4856 s (41 s
+install, 1275 s build, 1280 s tests, 2260 s sign-off); of 95db36f on eight cores 1757 s; of
+f8d3213 on two cores 6253 s and on eight cores 2826 s. One extracted run of the switch bench at
+tt and 27 C takes about 5.5 s, most of it the model load, and of the leg bench 0.17 s.
