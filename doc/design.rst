@@ -796,19 +796,19 @@ inl_min_set over the simulated codes beside them. The rows read the rebuilt figu
 
 The drawn circuit is not quite that network. Its switch PMOS shows 15 to 100 % more
 on-resistance than its NMOS (60 against 52 Ω at tt and 27 C, 86 Ω at VREF 1.4 V, 101 against
-51 Ω at ss with low-R passives, −40 C and VREF 1.4 V), every switch
-shares the VREF and VSS feeds, and the switches are not linear. With the PMOS weaker, a low
-bit's step grows with the number of switches on VREF, so the steps into 16 and into 1008 differ
-by 0.0009 to 0.0049 LSB on the schematic (eleventh review, R2), which is why the set holds the low carries at the top
+51 Ω at ss with low-R passives, −40 C and VREF 1.4 V), every switch shares the VREF and VSS
+feeds, and the switches are not linear. With the PMOS weaker, a low bit's step grows with the
+number of switches on VREF, so the steps into 16 and into 1008 differ by 0.0009 to 0.0049 LSB
+on the schematic (eleventh review, R2), which is why the set holds the low carries at the top
 of the range too. The rebuild misses the INL of a code by up to 0.0015 LSB at tt and 27 C and
 0.0046 LSB at ss with low-R passives, −40 C and VREF 1.4 V on the extracted cell (eleventh
 review, R1). Without mismatch the extremes sit on simulated codes, so the figures agree
-exactly. Under mismatch the extremes move to rebuilt codes, and a fully simulated first
+within 0.0001 LSB. Under mismatch the extremes move to rebuilt codes, and a fully simulated first
 segment, 22 codes more, would bring the miss to about 0.0003 LSB without feeds but not with
 them, so the set was not grown for it. tests/test_linearity_short.py holds the short form to
 the full form within 0.001 LSB over a spread of the network model with both feeds, lists the
-misses of 40 mismatch samples of the model, and fails past 0.01 LSB. tests/test_linearity_forms.py
-holds the two forms to each other on the drawn circuit at every point and sample that both
+misses of 40 mismatch samples of the model, and fails past 0.01 LSB.
+tests/test_linearity_forms.py holds the two forms to each other on the drawn circuit at every point and sample that both
 have run (Static rows of the top cell, below).
 
 Our own budget rows read the same bench at every corner and temperature, with VREF at vdd and
@@ -873,8 +873,8 @@ ss_lowres, 125 C, VREF 1.4 V    −0.0705    0.0035     −0.0610    0.0317     
 
 No step falls at any point. The worst step is the step into 64, or into 192 at 125 C with
 VREF at vdd, and the worst INL lies at 576, or at 960 at 125 C, and at 31 or 63 on the high
-side. The VREF current peaks at 555, or at 469 at 125 C and at tt and ff at 27 C with VREF at vdd, and is highest
-at ff and −40 C, 147.5 µA against the 200 µA limit. The highest steps (0.002 to 0.004 LSB)
+side. The VREF current peaks at 555, or at 469 at 125 C and at tt and ff at 27 C with VREF at
+vdd, and is highest at ff and −40 C, 147.5 µA against the 200 µA limit. The highest steps (0.002 to 0.004 LSB)
 are steps into 1, 49, 121 and 1023.
 
 Over the 40 mismatch samples at tt and 27 C the lowest DNL was −0.2944 LSB (sample 11), the
@@ -911,8 +911,11 @@ reversals and the VREF current agree, and INL misses by more than 0.001 LSB in 7
 figures in all, worst 0.00185 LSB (inl_max of sample 8). Every one of those 11 misses lies on
 the pessimistic side: the rebuilt transfer reads a higher inl_max or a lower inl_min than
 every code. They are listed by the test, and on signoff/pending (jeslad:static:short_form).
-The test also holds the short form's own runs, from signoff/static/dac10_short.csv, to the full
-form's at the same points and samples, which checks that the two decks solve each code alike.
+The test also holds the short form's own runs to the full form's at the same points and
+samples. Their table, signoff/static/dac10_short.csv, was written from the short-form runs of
+CI's two-core sign-off of f647236, the same design, by the command that `make short-table`
+runs. Their 86 outputs agreed with the full runs' within 102 nV (0.00006 LSB) at every point
+and sample, so the two decks solve each code alike, and the same 11 misses showed.
 
 Note that no row of the specification can see a doubled switch. The planted fault
 switch_halved draws and netlists every switch at half its finger width, and moves the lowest
@@ -922,7 +925,7 @@ msb_inl, leg 0's eight units drawn 1.395 um wide in layout and schematic, which 
 code 128 to −1.20 LSB at tt and 27 C; short_lvs, a met2 jumper between the tracks of ladder
 nodes n0 and n1, which LVS finds; and short_spec, the same jumper, which makes the step into
 code 2 nearly flat (−1.00 LSB) on the simulated layout. All seven planted faults failed their
-checks in the same sign-off.
+checks in `make static` of 56a582d and in CI's two-core sign-off of f647236.
 
 The budget splits the systematic DNL of 0.10 LSB into 0.075 for the switches, 0.015 for the
 array's wiring and heads, and 0.010 for the supply feeds and the routes between the cells

@@ -958,7 +958,7 @@ or any leakage case. Its findings and what became of them:
      - medium
      - The build and the tests were cut and the tests run beside sign-off; the short form and
        the drive stay over their lines of the budget (README, Run time).
-     - The clean-clone CI of f647236 on two cores, 3080 s.
+     - The clean-clone CI of 8095bcc on two cores, 2934 s (README, Run time).
    * - R5
      - The set's model test allowed 0.002 LSB and 5 % of the figure, with no mismatch and no
        VSS feed, and the short-against-full test could only cover the runs that `make

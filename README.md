@@ -257,44 +257,47 @@ CI builds with `make -j2 views`, then runs the tests beside sign-off, because mo
 one core and sign-off's runs fill what they leave. The tests keep their own signoff runs out
 of build/, which sign-off's planted faults copy.
 
-A full `bash .ci/run` in a fresh clone of f647236, limited to two cores (`taskset -c 0,1`),
-with shared/ beside it and an empty HOME, took 3080 s (51 minutes) on 2026-12-25 on the 8-core
-machine, with `make static` running on the other six cores for its first 27 minutes: 29 s to install, 221 s to build,
-and 2830 s for sign-off with the tests beside it (DRC, LVS and extraction 142 s, spec 2687 s,
-faults 142 s; the tests took 570 s of it). Sign-off ended SIGNOFF OPEN with every open item
-on signoff/pending, and every static and mismatch row of the specification met on the short
-form. The run failed only in tests/test_linearity_forms.py, whose two tables were not yet
-committed; it is the run whose short-form runs made signoff/static/dac10_short.csv.
-f8d3213 took 104 minutes there and b8664ed 81.
+Clean-clone runs of `bash .ci/run` of 8095bcc on 2026-12-25, with shared/ beside the clone and
+an empty HOME, on the 8-core machine, both green and SIGNOFF OPEN with every open item on
+signoff/pending and every static and mismatch row of the specification met on the short form:
 
-Against the two-core budget of the architecture (Build, CI and time), in minutes of wall time
-of that run; a bench's run time is the sum over its runs, which two cores share:
+| | install | build | DRC, LVS, extraction | spec | faults | tests, beside sign-off | total |
+|---|---|---|---|---|---|---|---|
+| 8 cores, nothing else running | 27 s | 151 s | 44 s | 751 s | 81 s | 332 s | 1011 s |
+| 2 cores (`taskset -c 0,1`), the other six idle | 25 s | 208 s | 100 s | 2550 s | 150 s | 580 s | 2934 s |
 
-| Step on 2 cores | Budget | f647236 |
+The two-core run took 49 minutes, against 104 at f8d3213 and 81 at b8664ed. Against the
+two-core budget of the architecture (Build, CI and time), in minutes; a bench's run time is
+the sum over its runs, which the two cores share with each other and with the tests:
+
+| Step on 2 cores | Budget, wall | 8095bcc |
 |---|---|---|
-| Install, build | 10 | 4.2 |
-| Tests | 6 | 9.5 beside sign-off; 5.2 alone on two cores |
-| DRC, LVS, extraction | 2 | 2.4 |
-| Short-form linearity: 24 points and 40 samples | 11 | 60 minutes of run time, 64 runs of 56 s |
+| Install, build | 10 | 3.9 |
+| Tests | 6 | 9.7 beside sign-off; 5.2 alone on two cores (309 s, f647236) |
+| DRC, LVS, extraction | 2 | 1.7 |
+| Short-form linearity: 24 points and 40 samples | 11 | 57 minutes of run time, 64 runs of 53 s |
 | Settling | 7 | not built |
-| Array, drive and cell benches | 3 | 26 minutes of run time, 21 of them the drive's 24 runs of 53 s |
-| Faults | 10 | 2.4 |
-| Total | 49 | 51.3 |
+| Array, drive and cell benches | 3 | 26 minutes of run time, 20 of them the drive's 24 runs of 51 s |
+| Faults | 10 | 2.5 |
+| Total | 49 | 48.9 |
 
-The build fell from 1275 s to 221 s: every ngspice run of the tool now takes one thread
-(ngspice takes two unless told, and two sizings of two such runs on two cores took minutes
-where one took seconds), `jeslad size` keeps each kit run's output in build/cache/ngspice so
-that trim8 reuses dac10's, `jeslad size` and `jeslad order` solve what they need once, and the
-two placements run side by side. The sizings and placements came out byte for byte the same.
-The tests fell from 1280 s to 309 s alone on two cores: the small sizings of tests/test_size.py
-try four candidates, the drive's VREF feed test runs only its first operating point, and a
-`jeslad` command starts in 0.3 s. The short form costs what a code costs (0.45 to 0.5 s,
-pending jeslad:static:time), and the drive's transient takes about two thirds of each of its runs, so those two lines
-stay over their budget. With the settling bench's 7 minutes CI would come to about 58 minutes.
+The build fell from 1275 s to 208 s. Every ngspice run of the tool now takes one thread:
+ngspice takes two unless told, whatever OMP_NUM_THREADS says, and two sizings of two such runs
+on two cores took minutes where one took seconds. `jeslad size` keeps each kit run's output in
+build/cache/ngspice, so that trim8 reuses dac10's, `jeslad size` and `jeslad order` solve what
+they need once, and the two placements run side by side. The sizings and placements came out
+byte for byte the same. The tests fell from 1280 s to 309 s alone on two cores: the small
+sizings of tests/test_size.py try four candidates, the drive's VREF feed test runs only its
+first operating point, and a `jeslad` command starts in 0.3 s. The short form costs what a code
+costs (0.45 to 0.5 s, pending jeslad:static:time), and the drive's transient takes about two
+thirds of each of its runs, so those two lines stay over their budget. The settling bench's
+7 minutes would bring CI to about 56 minutes.
 
 `make static` of 56a582d, the full form of every point and sample with the whole sign-off,
 took 128 minutes on six cores (`STATIC_FLAGS="-j 6"`), 694 CPU-minutes, with other work on
-the remaining two cores throughout.
+the remaining two cores throughout. A two-core run of f647236, the commit before the tables,
+took 3080 s with `make static` on the other six cores for its first 27 minutes; its
+short-form runs made signoff/static/dac10_short.csv.
 
 Earlier runs, for the record: a full `bash .ci/run` of b8664ed on two cores took 4856 s (41 s
 install, 1275 s build, 1280 s tests, 2260 s sign-off); of 95db36f on eight cores 1757 s; of
