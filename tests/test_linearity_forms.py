@@ -53,19 +53,27 @@ def test_the_full_form_ran_whole(full_table):
     assert not missing, f"the full form has not run at {', '.join(missing)}"
 
 
+def list_misses(pairs, note, against):
+    """Notes each miss of the short form's figures against the full form's over (run, full,
+    short) and fails on a missed reversal: the count of misses and the worst in LSB."""
+    listed, worst = 0, 0.0
+    for run, full, short in pairs:
+        found = misses(full, short)
+        for name, value, part in found:
+            listed += 1
+            note(f"listed miss: {run}, the short form's {name} {against} is {part:.5f} "
+                 f"against {value:.5f} over every code")
+        assert all(name != "reversals" for name, _, _ in found), run
+        worst = max(worst, worst_lsb(found))
+    return listed, worst
+
+
 def test_short_form_from_the_full_runs(full_table, note):
     # the short form's arithmetic on the set's codes of each full run: where it misses the
     # every-code figures, the twin argument fails on the drawn circuit at that point
-    listed, worst = 0, 0.0
-    for run, (_, figures, vout, current) in sorted(full_table.items()):
-        short = linearity.short_figures(vout, current)[0]
-        found = misses(figures, short)
-        for name, full, part in found:
-            listed += 1
-            note(f"listed miss: {run}, the short form's {name} from the full run's codes is "
-                 f"{part:.5f} against {full:.5f} over every code")
-        assert all(name != "reversals" for name, _, _ in found), run
-        worst = max(worst, worst_lsb(found))
+    pairs = [(run, figures, linearity.short_figures(vout, current)[0])
+             for run, (_, figures, vout, current) in sorted(full_table.items())]
+    listed, worst = list_misses(pairs, note, "from the full run's codes")
     note(f"short form from {len(full_table)} full runs: {listed} listed misses, worst "
          f"{worst:.5f} LSB")
     assert worst < BROKEN_LSB
@@ -76,20 +84,13 @@ def test_short_runs_against_full_runs(full_table, note):
     assert {form for form, _, _, _ in short_table.values()} == {"short"}
     missing = sorted(set(short_table) - set(full_table))
     assert not missing, f"the full form has not run at {', '.join(missing)}"
-    listed, worst, apart = 0, 0.0, 0.0
-    for run, (_, short, vout, current) in sorted(short_table.items()):
-        _, full, full_vout, full_current = full_table[run]
-        apart = max(apart, max(abs(a - b) for a, b in zip(vout, full_vout)))
-        found = misses(full, short)
-        for name, value, part in found:
-            listed += 1
-            note(f"listed miss: {run}, the short form's {name} is {part:.5f} against "
-                 f"{value:.5f} from every code")
-        assert all(name != "reversals" for name, _, _ in found), run
-        worst = max(worst, worst_lsb(found))
-    note(f"short runs against full runs at {len(short_table)} points and samples: {listed} "
-         f"listed misses, worst {worst:.5f} LSB; the set's outputs agree within "
-         f"{apart * 1e9:.1f} nV")
+    runs = sorted(short_table)
+    apart = max(abs(a - b) for run in runs
+                for a, b in zip(short_table[run][2], full_table[run][2]))
+    pairs = [(run, full_table[run][1], short_table[run][1]) for run in runs]
+    listed, worst = list_misses(pairs, note, "in its own run")
+    note(f"short runs against full runs at {len(runs)} points and samples: {listed} listed "
+         f"misses, worst {worst:.5f} LSB; the set's outputs agree within {apart * 1e9:.1f} nV")
     assert apart < SAME_DESIGN_V, "the two tables come from different designs"
     assert worst < BROKEN_LSB
 

@@ -10,8 +10,7 @@ SPEC = importlib.util.spec_from_file_location("linearity", SCRIPT)
 linearity = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(linearity)
 
-HEADER = (["run", "form"] + linearity.FIGURES + [f"v{code}" for code in linearity.SET]
-          + [f"i{code}" for code in linearity.SET])
+HEADER = linearity.TABLE_HEADER
 
 
 def row(run, vref, bow):
