@@ -33,7 +33,8 @@ SIZE_dac10 := --bits 10 --therm 3 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 SIZE_trim8 := --bits 8 --therm 2 --vref 1.8 --load 1p --dnl 0.5 --inl 1.0
 
 .PHONY: all views fits update-fits sizing update-sizing placement update-placement emitted \
-	update-emitted layouts netlists signoff static short-table bench-sim venv test clean
+	update-emitted layouts netlists signoff static short-table dynamic-table bench-sim venv test \
+	clean
 
 all: views signoff
 
@@ -140,6 +141,12 @@ static: views
 # design
 short-table: | $(VENV)/installed
 	$(VENV)/bin/python benches/linearity.py table build/signoff/dac10 signoff/static/dac10_short.csv
+
+# the figures of the benches in time from the last sign-off, which the second calculations of
+# tests/test_dynamic_model.py read
+dynamic-table: | $(VENV)/installed
+	mkdir -p signoff/dynamic
+	$(VENV)/bin/python benches/dynamic_table.py build/signoff/dac10 signoff/dynamic/dac10.csv
 
 # the top cell as sign-off extracts and simulates it
 build/extracted/dac10.spice: build/gds/dac10.gds build/netlist/dac10.spice

@@ -949,6 +949,195 @@ the straps add there together, inside their 0.025 LSB. Its INL reads 0.004 LSB l
 switches alone, because the array's own INL at that code has the other sign. The same holds
 at every point: at tt and 27 C the model gives −0.0412 LSB of DNL and the top cell −0.0433.
 
+The top cell in time
+--------------------
+
+Three benches drive the extracted top cell in time: the settling bench (benches/settling.sp),
+the major-carry glitch (benches/glitch.sp) and the full-scale drift (benches/drift.sp). The
+decks are written by hand, and each run is judged by the script of the same name in benches/,
+which reads what the deck wrote with `wrdata` through benches/waves.py. A script fails, and
+prints no figure, on a missing or short file, a garbled line, a value that is not finite, a D9
+whose edges are not the deck's, a run that stops before its last hold ends and an edge that
+does not move OUT by about the step that the deck asks for. The settling and glitch decks load
+OUT with 1 pF to VSS, which is a bench element and never part of the block, and drive D[9:0]
+from behavioural sources that step in 100 ps, as a register would. Both integrate with Gear
+and KLU, as the drive bench does.
+
+Settling
+~~~~~~~~
+
+The deck first takes codes 0 and 1023 as two operating points and then steps from 256 to 768
+at 5 ns and back at 255 ns, holding each code for 250 ns. Only D9 moves. The script times each
+edge from D9's crossing of half VDD to the last time OUT leaves a band of ±0.5 LSB around its
+value at the end of the hold, linear between time points. The LSB is the linearity bench's
+endpoint LSB, (OUT at 1023 − OUT at 0) / 1023, from the run's own two operating points. It
+prints t_settle_up_ns (256 to 768), t_settle_down_ns and the worse of the two as t_settle_ns,
+which the specification's row and our own row at VREF 1.4 V (settling_vref_low) judge against
+200 ns at every corner and temperature. An edge whose last exit falls in the last fifth of its
+hold, after 200 ns, has not settled, because its final value is then in doubt. Its figure is
+the whole hold, 250 ns, past the row.
+
+The transient's largest step is 1 ns (`tran 1n 505n`, about 583 time points). Gear's damping
+makes the slow tail decay a little early at larger steps, so the band crossing comes early.
+Runs of the sign-off's own decks with only the largest step changed (2026-12-25, one thread):
+
+==========================  ========  ========  ========  ========  ========
+largest step                0.25 ns   0.5 ns    1 ns      1.5 ns    2 ns
+==========================  ========  ========  ========  ========  ========
+ff, −40 C, ns               69.03     68.98     68.80     68.50     68.01
+ss, high R and C, 125 C, ns 110.32    110.29    110.19    110.00    109.72
+==========================  ========  ========  ========  ========  ========
+
+The figures converge as the square of the step. At ff and −40 C, the fastest point and so the
+one whose time constant the step resolves worst, 1 ns reads 0.35 % under the value that the
+two finest runs extrapolate to (69.04 ns), 1.5 ns 0.8 % and 2 ns 1.5 %. So 1 ns finds the
+crossing to better than 1 % with room. Trapezoidal integration rang on the extracted cell
+(its two edges differed by 2 % at a 5 ns step) and was not used.
+
+Settling of the extracted top cell, worse edge, in ns (runs of `signoff sim` of the committed
+deck on 2026-12-25, the same figures as the sign-off's own runs), beside what `jeslad size`
+predicts at the same point from its network model, which the sizing file now lists at every
+point with VREF at vdd:
+
+==================  =============  ===============  =============  ==========
+point               VREF at vdd    VREF at 1.4 V    size predicts  simulated / predicted
+==================  =============  ===============  =============  ==========
+tt, −40 C           84.68          84.74            74.65          1.134
+tt, 27 C            87.13          87.20            76.83          1.134
+tt, 125 C           92.43          92.48            81.52          1.134
+ss, −40 C           101.03         101.06           89.54          1.128
+ss, 27 C            103.92         103.96           92.14          1.128
+ss, 125 C           110.19         110.23           97.75          1.127
+ff, −40 C           68.80          68.87            60.29          1.141
+ff, 27 C            70.81          70.88            62.06          1.141
+ff, 125 C           75.15          75.20            65.85          1.141
+ss_lowres, −40 C    68.37          68.44            59.75          1.144
+ss_lowres, 27 C     70.32          70.39            61.48          1.144
+ss_lowres, 125 C    74.56          74.62            65.22          1.143
+==================  =============  ===============  =============  ==========
+
+The worst is 110.2 ns at ss with high-R passives and 125 C, against the 200 ns of the row, so
+the margin is 90 ns. The two edges agree within 0.1 ns, and VREF at 1.4 V moves the figure by
+less than 0.1 ns, because the time constant is the array's and the band scales with VREF. For a
+user, a half-scale step into 1 pF settles to half an LSB within 111 ns at every corner and
+temperature, and a larger load adds its own RC with the output resistance of about 7.1 kΩ.
+
+The network model is 13 to 14 % fast at every point. The extraction gives each inner node of
+the array 45 to 60 fF of wiring, where the model holds half a unit's 9 fF and 11.5 fF of its
+wiring estimate. tests/test_dynamic_model.py holds tt and 27 C within 20 %, reading the
+sign-off's figures from signoff/dynamic/dac10.csv (`make dynamic-table`, which names the
+sizing it was made with).
+
+Major-carry glitch
+~~~~~~~~~~~~~~~~~~
+
+The deck steps 511 to 512 at 5 ns and back at 155 ns, every bit in the same 100 ps, and writes
+OUT, D9 and the switch outputs leg0 to leg3 and bit0 to bit6 as the top cell labels them. We
+define the glitch impulse of an edge as the area that OUT spends outside the span between its
+value at the D9 edge and its value at the end of the edge's 150 ns hold, with both signs added,
+from the edge to the end of the hold. A clean step of one LSB stays inside that span however
+slowly it settles, so the area holds only the carry's disturbance. The script prints
+glitch_up_pvs (511 to 512), glitch_down_pvs and the worse as glitch_area_pvs. Beside them it
+prints, per edge, the peak outside the span, the signed net area of OUT against its final value
+(glitch_net_*), the carry's skew on the top cell (leg 3's crossing of half VREF against the
+mean crossing of the seven bits, weighted 64 to 1 as the ladder weighs them) and the deepest
+dip of legs 0 to 2, which stay on across the carry unless the decoder's hazard pulses them.
+The specification's stretch row runs at tt and 27 C, and our stretch row glitch_vref_low at
+VREF 1.4 V, where the drive's skew is largest.
+
+Runs at tt and 27 C on 2026-12-25 (`signoff sim` of the committed deck, whose folders stand in
+signoff/dynamic/dac10.csv beside the sign-off's other runs):
+
+=========================  ==============  ==============  ==============  ==============
+figure                     up, VREF 1.8 V  down, 1.8 V     up, VREF 1.4 V  down, 1.4 V
+=========================  ==============  ==============  ==============  ==============
+glitch impulse, pV·s       1208            1198            960             912
+peak outside the span, mV  62.6            62.1            49.9            47.2
+net area, pV·s             −1327           1316            −1054           1004
+carry skew, ps             5.4             −37.8           120.4           −148.8
+deepest dip of legs 0–2    0.7 mV          1.6 mV          1.2 mV          2.2 mV
+highest rise of legs 4–6   3.3 mV          1.8 mV          2.1 mV          1.2 mV
+=========================  ==============  ==============  ==============  ==============
+
+At 511 to 512 OUT dips 35 LSB below 511 about 7 ns after the edge and comes back within about
+50 ns, and at 512 to 511 it rises as far. So the seven bits that turn off reach OUT well before
+the leg that turns on. The skew costs little: at VREF 1.4 V, 130 ps of it against an eighth of
+VREF is about 23 pV·s of the 960, and the impulse scales with VREF as the array's charge does.
+Legs 0 to 2 and 4 to 6 move by under 3.4 mV, so the decoder's hazard of review case D7 does not
+show.
+
+On the schematic the same bench reads a net area of 125 pV·s at 511 to 512 and −136 pV·s back,
+of the other sign. There the hand estimate matches it within 1 %: the charge that each node's
+capacitance gives up at the carry, through that node's resistance to OUT, summed over the
+network model (`network.step_area`, 129 pV·s with no wiring), plus the skew times an eighth of
+VREF (−4 pV·s for leg 3 late by 17.7 ps). On the extracted cell the estimate, with the
+sizing's wiring, is 191 pV·s against −1327 simulated, so the drawn array's capacitance, not the
+skew, sets the glitch. The extraction gives the array's inner nodes 45 to 60 fF each and
+couples 5 to 11 fF from switching lines into other legs' inner nodes, and the model holds
+neither. This miss is listed in the tests and stands in signoff/pending (jeslad:glitch:model).
+
+For a user, the major carry costs about 1.2 nV·s at VREF 1.8 V: a dip of about 36 LSB lasting
+some tens of ns, gone before OUT settles to half an LSB (87 ns at tt). A system that samples OUT
+after it settles does not see it. Through a reconstruction filter it is an error of 0.7 LSB·µs
+a carry, as much as 0.7 LSB held for a whole sample at 1 MS/s.
+
+Full-scale drift
+~~~~~~~~~~~~~~~~
+
+The deck holds code 1023 with OUT unloaded and sweeps the temperature, `dc temp −40 125 165`,
+and then takes 27 C alone, in one run. The script prints fs_drift_ppm_per_c, the change of OUT
+from −40 to 125 C over OUT at 27 C and over the 165 C between, beside the change itself
+(fs_change_uv) and the VREF current at both ends, which at code 1023 flows through the
+termination's NMOS. The specification's stretch row runs it at every corner.
+
+VREF follows the supply and the units drift together, so only the switches move full scale,
+by well under a microvolt (review case B5). The deck sets vntol to 1e-9 V and reltol to 1e-6,
+a thousandth of their defaults. The tolerance run (2026-12-25, the committed deck's netlist
+with only the two options changed) gave the same figure at every setting that converged:
+
+=======================  ==============================  ==============================
+vntol, reltol            tt, µV from −40 to 125 C        ff, µV from −40 to 125 C
+=======================  ==============================  ==============================
+1e-6, 1e-3 (defaults)    0.196253                        0.0996796
+1e-9, 1e-6 (committed)   0.196253                        0.0996795
+5e-10, 5e-7              0.196253                        0.0996795
+1e-10, 1e-7              0.196253                        0.0996795
+1e-11, 1e-8              0.196253                        falls back to gmin stepping
+1e-12, 1e-9              0.196253                        gmin stepping, not finished
+1e-13, 1e-10             gmin and source stepping fail   not run
+=======================  ==============================  ==============================
+
+Halving the committed tolerances moves the figure by under a millionth. The sign-off's own run
+at ff, on its own extraction, read 0.0996701 µV, 1e-5 µV from the tolerance run. Each temperature is a
+fresh operating point under the kit's ngbehavior=hsa, and on this nearly linear network
+Newton's last update lies far below any of these tolerances, so even the defaults give the
+same digits. The tightening therefore costs no accuracy and no time (8.5 s a run against 9.2 s
+at tt), and a hundred times tighter the ff corner no longer converges by Newton alone.
+
+The specification's stretch row at every corner, from the sign-off run of the committed deck
+(2026-12-25):
+
+=================  ===================  ======================  ==========================
+corner             change, µV           fs_drift, ppm/C         VREF current, −40 / 125 C
+=================  ===================  ======================  ==========================
+tt                 0.196                0.00066                 21.69 / 19.91 µA
+ss                 0.392                0.00147                 17.29 / 15.84 µA
+ff                 0.100                0.00031                 27.77 / 25.71 µA
+ss_lowres          0.619                0.00232                 23.07 / 21.14 µA
+=================  ===================  ======================  ==========================
+
+Full scale rises with temperature at every corner. At code 1023 the VREF current flows
+through the termination's NMOS, which lifts the termination by I·R_n and OUT by a 1024th of
+that. The NMOS's on-resistance rises from 43.7 Ω at −40 C to 63.4 Ω at 125 C, faster than the
+units' 9 %, while the current falls from 21.7 to 19.9 µA, so by hand OUT rises by
+(19.9 µA · 63.4 Ω − 21.7 µA · 43.7 Ω) / 1024 = 0.31 µV at tt. The PMOS of the legs carry only
+about 31 nA each at full scale and move OUT a hundred times less. The extracted cell reads
+0.196 µV, 0.64 times the hand figure, and the schematic 0.313 µV. tests/test_dynamic_model.py
+holds both within a factor of two and of the same sign.
+
+For a user, full scale follows VREF to within 0.62 µV over the whole temperature range at every
+corner, at most 0.0023 ppm/C, so the DAC's gain drift is that of the reference it is given.
+
 Simulation cost of the extracted top cell
 -----------------------------------------
 

@@ -613,9 +613,15 @@ in arithmetic on the switch cell's coordinates. The findings and what became of 
      - The thermometer code has hazards at the major carry: legs 0 to 2 can pulse low and
        legs 4 to 6 high when D9 arrives late or early.
      - medium
-     - Not built. The skew is measured here; the glitch itself belongs to the glitch bench
-       on the top cell.
-     - Pending, jeslad:bench:glitch.
+     - The skew is measured here, and the glitch on the top cell by the glitch bench, which
+       also records legs 0 to 2 and 4 to 6 across the carry. At tt and 27 C legs 0 to 2 dip
+       by at most 2.2 mV and legs 4 to 6 rise by at most 3.3 mV, with VREF at 1.8 V and at
+       1.4 V, so no hazard shows. The glitch is 1208 pV·s at VREF 1.8 V (skew 5.4 and
+       −37.8 ps) and 960 pV·s at 1.4 V (skew 120 and −149 ps), and the skew's share of the
+       latter is about 23 pV·s. The drawn array's capacitance sets the glitch (design notes,
+       Major-carry glitch).
+     - The stretch rows glitch and glitch_vref_low under `signoff run`; the design notes give
+       the figures of a whole sign-off.
    * - D8
      - The k/nf wiring model holds only at the drawn finger widths.
      - medium
@@ -1027,3 +1033,27 @@ Review case A2
        signoff/dac10_static.toml. Its single run at that point on 2026-12-25 (`signoff sim`
        of the linearity bench) read the same −0.07688 LSB of DNL at the step into 64 and
        −0.13084 LSB of INL at code 576 over all 1024 codes.
+
+Review case B5
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40
+
+   * - #
+     - Case
+     - Covered by
+   * - B5
+     - The drift figure is below the solver's tolerance. VREF follows the supply and the
+       units drift together, so at code 1023 only the ladder's current through the
+       termination switch moves OUT, by well under a microvolt, under ngspice's default vntol
+       of 1 µV.
+     - The drift deck sets vntol to 1e-9 V and reltol to 1e-6. Its tolerance run at tt and
+       at ff (design notes, Full-scale drift) gave 0.196253 µV and 0.09968 µV, the same to
+       six digits at every setting from the defaults to 1e-10 and 1e-7, so halving the
+       committed pair moves the figure by under a millionth, and a hundred times tighter ff
+       falls back to gmin stepping. The hand calculation from the termination's current and on-resistance
+       at −40 and 125 C gives 0.31 µV at tt, against 0.196 µV on the extracted cell and
+       0.313 µV on the schematic, each of the same sign
+       (tests/test_dynamic_model.py).

@@ -125,6 +125,26 @@ def test_single_pole_settling():
     assert network.settling_time(net, r, 50.0, 50.0, 1.8, caps, 1, 0, band) == pytest.approx(t)
 
 
+def test_step_area_of_a_single_pole():
+    net, r = single_pole(R)
+    caps = network.Capacitance(unit=0.0, switch=1e-21, out=1e-12)
+    parallel = 1 / (1 / (R + 50.0) + 1 / (1000 * R))
+    final = 1.8 * 1000 * R / (1000 * R + R + 50.0)
+    # rising from 0, OUT lies below its final value by final * exp(-t / tau)
+    area = network.step_area(net, r, 50.0, 50.0, 1.8, caps, 0, 1)
+    assert area == pytest.approx(-final * parallel * 1e-12, rel=1e-3)
+    assert network.step_area(net, r, 50.0, 50.0, 1.8, caps, 1, 0) == pytest.approx(-area)
+
+
+def test_capacitances_take_a_whole_number_of_farads():
+    # an integer wire term once made every node's capacitance an integer, and so zero
+    net = network.segmented(10, 3)
+    whole = network.capacitances(net, network.Capacitance(unit=16.81e-15, wire=0, out=1e-12))
+    real = network.capacitances(net, network.Capacitance(unit=16.81e-15, wire=0.0, out=1e-12))
+    assert whole == pytest.approx(real)
+    assert whole.min() > 0
+
+
 def test_settling_sees_a_swing_after_the_start():
     """At a major carry the output starts inside a wide band and swings out of it."""
     net = network.segmented(10, 3)

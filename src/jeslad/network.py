@@ -421,7 +421,7 @@ class Capacitance:
 
 def capacitances(network, capacitance):
     nodes = {name: k for k, name in enumerate(network.nodes)}
-    c = np.full(len(nodes), capacitance.wire)
+    c = np.full(len(nodes), float(capacitance.wire))
     for x, y in network.ends:
         for end in (x, y):
             if end in nodes:
@@ -472,6 +472,20 @@ def settling_time(network, r_unit, ron_p, ron_n, vref, capacitance, start, end, 
         return float(grid[-1])
     sign = 1.0 if error(grid[i]) > 0 else -1.0
     return float(brentq(lambda t: sign * error(t) - band, grid[i], grid[i + 1], xtol=1e-15))
+
+
+def step_area(network, r_unit, ron_p, ron_n, vref, capacitance, start, end):
+    """Volt-seconds of OUT against its final value after the switches move from code start to
+    end, the integral of OUT(t) - OUT(end) from the step on.
+
+    For C dv/dt = -G (v - v_end) the integral is G^-1 C (v_start - v_end): the charge that each
+    node's capacitance gives up, through the resistance from that node to OUT. A glitch at a
+    carry is this area less the part that a clean step of the same size would have.
+    """
+    solution = solve(network, r_unit, ron_p, ron_n, vref, codes=[start, end], adjoint=False)
+    matrix = conductance_matrix(network, r_unit, ron_p, ron_n, end)
+    charge = capacitances(network, capacitance) * (solution.voltages[0] - solution.voltages[1])
+    return float(np.linalg.solve(matrix, charge)[network.nodes.index("OUT")])
 
 
 def base_matrix(network, r_unit):

@@ -351,6 +351,8 @@ class Candidate:
     sigma_inl: np.ndarray = None
     points: list = field(default_factory=list)
     settling: list = field(default_factory=list)
+    # (corner, temp) -> seconds with the driver delay, VREF at vdd
+    settling_each: dict = field(default_factory=dict)
     filter: float = None
 
     @property
@@ -456,15 +458,20 @@ class Sizer:
                 found.append((corner, temp, max(edges)))
         return found
 
-    def settling(self, candidate, points):
-        """Worst (point, seconds) of the settling points with the driver delay added.
+    def settling_each(self, candidate, points):
+        """(corner name, temp) -> seconds of each settling point with the driver delay added.
 
         Without the delay of this switch measured yet, the delay counts as zero.
         """
         delays = self.kit.delays.get((candidate.nmos, candidate.pmos))
-        return worst((str(Point(corner.name, temp, corner.vdd)),
-                      seconds + (delays[corner.name][temp] if delays else 0.0))
-                     for corner, temp, seconds in points)
+        return {(corner.name, temp): seconds + (delays[corner.name][temp] if delays else 0.0)
+                for corner, temp, seconds in points}
+
+    def settling(self, candidate, points):
+        """Worst (point, seconds) of the settling points with the driver delay added."""
+        vdd = {corner.name: corner.vdd for corner, _, _ in points}
+        return worst((str(Point(name, temp, vdd[name])), seconds)
+                     for (name, temp), seconds in self.settling_each(candidate, points).items())
 
     def row_width(self, device, w, units):
         return (units + DUMMIES) * (w + self.kit.spacing[device]) + 2 * RING_SIDE
@@ -637,6 +644,7 @@ class Sizer:
         at, seconds = self.settling(candidate, candidate.settling)
         candidate.where["settling"] = at
         candidate.figures["settling"] = float(seconds)
+        candidate.settling_each = self.settling_each(candidate, candidate.settling)
 
     def largest_filter(self, candidate):
         """Largest capacitance at OUT that settles within FILTER_SETTLING of the row and whose
@@ -882,6 +890,9 @@ def sizing_file(result, command):
                   f"dnl_lsb = [{number(dnl_low)}, {number(dnl_high)}]",
                   f"inl_lsb = [{number(inl_low)}, {number(inl_high)}]",
                   f"iref_ua = {number(current * 1e6)}"]
+        settle = chosen.settling_each.get((point.corner, point.temp))
+        if settle is not None and point.vref != VREF_LOW:
+            lines.append(f"settling_ns = {number(settle * 1e9)}")
     for device, found in sorted(result.study.items()):
         lines += ["", "[[study]]"] + study_lines(device, found, limits)
     lines += ["", "# every candidate that the search judged, with the rows it misses",

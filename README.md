@@ -237,6 +237,24 @@ nothing else running. The seconds move with the host: a run of the same design a
 read 0.389 and 0.497 s a code, with the same counts. `--points`, `--codes` and `--netlist`
 choose other points, codes and netlists. doc/design.rst (Simulation cost of the extracted top cell) explains the figures.
 
+## The top cell in time
+
+Three benches run the extracted top cell in time. Each deck is written by hand, and a script of
+the same name in benches/ judges each run from what the deck wrote with `wrdata`:
+
+| Bench | Deck | Prints | Rows |
+|---|---|---|---|
+| settling | codes 0 and 1023 for the LSB, then 256 to 768 and back into 1 pF, 250 ns each | t_settle_ns and each edge's time | the specification's settling at every corner and temperature; settling_vref_low at VREF 1.4 V |
+| glitch | 511 to 512 and back into 1 pF, 150 ns each | glitch_area_pvs, and each edge's area, peak, net area, carry skew and held legs | the specification's glitch at tt (stretch); glitch_vref_low (stretch) |
+| drift | code 1023, `dc temp -40 125 165`, then 27 C | fs_drift_ppm_per_c, the change in uV and the VREF current at each end | the specification's fs_drift at every corner (stretch) |
+
+After a sign-off, `make dynamic-table` writes their figures to signoff/dynamic/dac10.csv with the
+digest of the sizing, and tests/test_dynamic_model.py reads it for the second calculations:
+settling against the sizing's model, which `jeslad size` now writes at every point, the
+glitch against the charge that the network moves at the carry and the skew, and the drift
+against the termination's current and on-resistance. The design notes (The top cell in time)
+give the figures, the time step and the tolerances.
+
 ## Layout
 
 | Path | Holds |
