@@ -979,29 +979,31 @@ the whole hold, 250 ns, past the row.
 
 The transient's largest step is 1 ns (`tran 1n 505n`, about 583 time points). Gear's damping
 makes the slow tail decay a little early at larger steps, so the band crossing comes early.
-Runs of the sign-off's own decks with only the largest step changed (2026-12-25, one thread):
+Runs of the committed deck as sign-off wrote it, with only the largest step changed
+(2026-12-25, one thread):
 
-==========================  ========  ========  ========  ========  ========
-largest step                0.25 ns   0.5 ns    1 ns      1.5 ns    2 ns
-==========================  ========  ========  ========  ========  ========
-ff, −40 C, ns               69.03     68.98     68.80     68.50     68.01
-ss, high R and C, 125 C, ns 110.32    110.29    110.19    110.00    109.72
-==========================  ========  ========  ========  ========  ========
+=============================  ========  ========  ========  ========  ========
+largest step                   0.25 ns   0.5 ns    1 ns      1.5 ns    2 ns
+=============================  ========  ========  ========  ========  ========
+ff, −40 C, ns                  69.03     68.98     68.80     68.50     68.01
+ss, high R and C, 125 C, ns    110.32    110.29    110.19    110.00    109.72
+=============================  ========  ========  ========  ========  ========
 
 The figures converge as the square of the step. At ff and −40 C, the fastest point and so the
 one whose time constant the step resolves worst, 1 ns reads 0.35 % under the value that the
 two finest runs extrapolate to (69.04 ns), 1.5 ns 0.8 % and 2 ns 1.5 %. So 1 ns finds the
-crossing to better than 1 % with room. Trapezoidal integration rang on the extracted cell
-(its two edges differed by 2 % at a 5 ns step) and was not used.
+crossing to better than 1 % with room. Trapezoidal integration rang on the extracted cell (in
+a draft of the deck with 300 ns holds its two edges differed by 2.4 % at a 5 ns step) and was
+not used.
 
 Settling of the extracted top cell, worse edge, in ns (runs of `signoff sim` of the committed
 deck on 2026-12-25, the same figures as the sign-off's own runs), beside what `jeslad size`
 predicts at the same point from its network model, which the sizing file now lists at every
 point with VREF at vdd:
 
-==================  =============  ===============  =============  ==========
+==================  =============  ===============  =============  =====================
 point               VREF at vdd    VREF at 1.4 V    size predicts  simulated / predicted
-==================  =============  ===============  =============  ==========
+==================  =============  ===============  =============  =====================
 tt, −40 C           84.68          84.74            74.65          1.134
 tt, 27 C            87.13          87.20            76.83          1.134
 tt, 125 C           92.43          92.48            81.52          1.134
@@ -1014,7 +1016,7 @@ ff, 125 C           75.15          75.20            65.85          1.141
 ss_lowres, −40 C    68.37          68.44            59.75          1.144
 ss_lowres, 27 C     70.32          70.39            61.48          1.144
 ss_lowres, 125 C    74.56          74.62            65.22          1.143
-==================  =============  ===============  =============  ==========
+==================  =============  ===============  =============  =====================
 
 The worst is 110.2 ns at ss with high-R passives and 125 C, against the 200 ns of the row, so
 the margin is 90 ns. The two edges agree within 0.1 ns, and VREF at 1.4 V moves the figure by
@@ -1032,7 +1034,7 @@ Major-carry glitch
 ~~~~~~~~~~~~~~~~~~
 
 The deck steps 511 to 512 at 5 ns and back at 155 ns, every bit in the same 100 ps, and writes
-OUT, D9 and the switch outputs leg0 to leg3 and bit0 to bit6 as the top cell labels them. We
+OUT, D9 and the switch outputs leg0 to leg6 and bit0 to bit6 as the top cell labels them. We
 define the glitch impulse of an edge as the area that OUT spends outside the span between its
 value at the D9 edge and its value at the end of the edge's 150 ns hold, with both signs added,
 from the edge to the end of the hold. A clean step of one LSB stays inside that span however
@@ -1040,13 +1042,16 @@ slowly it settles, so the area holds only the carry's disturbance. The script pr
 glitch_up_pvs (511 to 512), glitch_down_pvs and the worse as glitch_area_pvs. Beside them it
 prints, per edge, the peak outside the span, the signed net area of OUT against its final value
 (glitch_net_*), the carry's skew on the top cell (leg 3's crossing of half VREF against the
-mean crossing of the seven bits, weighted 64 to 1 as the ladder weighs them) and the deepest
-dip of legs 0 to 2, which stay on across the carry unless the decoder's hazard pulses them.
+mean crossing of the seven bits, weighted 64 to 1 as the ladder weighs them), the deepest dip
+of legs 0 to 2 and the highest rise of legs 4 to 6, which stay on and off across the carry
+unless the decoder's hazard pulses them.
 The specification's stretch row runs at tt and 27 C, and our stretch row glitch_vref_low at
 VREF 1.4 V, where the drive's skew is largest.
 
-Runs at tt and 27 C on 2026-12-25 (`signoff sim` of the committed deck, whose folders stand in
-signoff/dynamic/dac10.csv beside the sign-off's other runs):
+Runs at tt and 27 C on 2026-12-25 (`signoff sim` of the committed deck). The sign-off that
+made signoff/dynamic/dac10.csv ran its glitch runs on a draft of the deck that did not yet
+record legs 4 to 6, so their post script failed, and these two runs' folders took their place
+before the table was written. The sign-off's other runs are its own.
 
 =========================  ==============  ==============  ==============  ==============
 figure                     up, VREF 1.8 V  down, 1.8 V     up, VREF 1.4 V  down, 1.4 V
@@ -1104,15 +1109,17 @@ vntol, reltol            tt, µV from −40 to 125 C        ff, µV from −40 t
 1e-10, 1e-7              0.196253                        0.0996795
 1e-11, 1e-8              0.196253                        falls back to gmin stepping
 1e-12, 1e-9              0.196253                        gmin stepping, not finished
-1e-13, 1e-10             gmin and source stepping fail   not run
+1e-13, 1e-10             stepping failed, stopped        not run
 =======================  ==============================  ==============================
 
-Halving the committed tolerances moves the figure by under a millionth. The sign-off's own run
-at ff, on its own extraction, read 0.0996701 µV, 1e-5 µV from the tolerance run. Each temperature is a
-fresh operating point under the kit's ngbehavior=hsa, and on this nearly linear network
-Newton's last update lies far below any of these tolerances, so even the defaults give the
-same digits. The tightening therefore costs no accuracy and no time (8.5 s a run against 9.2 s
-at tt), and a hundred times tighter the ff corner no longer converges by Newton alone.
+The run at 1e-13 and 1e-10 was stopped after its stepping failed. Halving the committed
+tolerances moves the figure by under a millionth. The sign-off's own run at ff, on its own
+extraction, read 0.0996701 µV, 1e-5 µV from the tolerance run. Each temperature is a fresh
+operating point under the kit's ngbehavior=hsa, and on this nearly linear network Newton's last
+update lies far below any of these tolerances, so even the defaults give the same digits. The
+tightening therefore costs no accuracy and took no longer (8.5 s a run against 9.2 s at the
+defaults, at tt), while a hundred times tighter the ff corner no longer converges by Newton
+alone.
 
 The specification's stretch row at every corner, from the sign-off run of the committed deck
 (2026-12-25):
@@ -1131,9 +1138,12 @@ through the termination's NMOS, which lifts the termination by I·R_n and OUT by
 that. The NMOS's on-resistance rises from 43.7 Ω at −40 C to 63.4 Ω at 125 C, faster than the
 units' 9 %, while the current falls from 21.7 to 19.9 µA, so by hand OUT rises by
 (19.9 µA · 63.4 Ω − 21.7 µA · 43.7 Ω) / 1024 = 0.31 µV at tt. The PMOS of the legs carry only
-about 31 nA each at full scale and move OUT a hundred times less. The extracted cell reads
+about 31 nA each at full scale and move OUT about twenty times less. The extracted cell reads
 0.196 µV, 0.64 times the hand figure, and the schematic 0.313 µV. tests/test_dynamic_model.py
-holds both within a factor of two and of the same sign.
+holds both within a factor of two and of the same sign. The bits' PMOS carry the ladder's
+current, and in the network model of `jeslad size` their falling share of the units'
+resistance adds 0.14 µV to the termination's 0.31 µV (0.44 µV together). Neither the schematic
+nor the extracted cell shows that part, and why is not known.
 
 For a user, full scale follows VREF to within 0.62 µV over the whole temperature range at every
 corner, at most 0.0023 ppm/C, so the DAC's gain drift is that of the reference it is given.

@@ -100,7 +100,8 @@ sizes trim8 the same way. The limits of the VREF current, settling and area rows
 options (`--iref 200u`, `--settle 200n`, `--area 60000`), and the random and switch budgets
 are shares of the DNL and INL rows. The sizing file holds the unit, the allocation of units,
 the switch, each row with its worst case, σ(DNL) and σ(INL) at every code, the systematic
-figures at every corner, temperature and VREF, and the device study. With `--cache DIR` the
+figures at every corner, temperature and VREF, the predicted settling at every corner and
+temperature with VREF at vdd, and the device study. With `--cache DIR` the
 command keeps the output of every kit run in DIR and reads it back for a later run of the same
 deck. The key is the deck, the kit's ngspice settings, the ngspice binary and the contents of
 every model file that the deck includes, so a changed kit or simulator runs the deck again.
@@ -275,29 +276,47 @@ CI builds with `make -j2 views`, then runs the tests beside sign-off, because mo
 one core and sign-off's runs fill what they leave. The tests keep their own signoff runs out
 of build/, which sign-off's planted faults copy.
 
-Clean-clone runs of `bash .ci/run` of 8095bcc on 2026-12-25, with shared/ beside the clone and
-an empty HOME, on the 8-core machine, both green and SIGNOFF OPEN with every open item on
-signoff/pending and every static and mismatch row of the specification met on the short form:
+Clean-clone runs of `bash .ci/run`, with shared/ beside the clone and an empty HOME, on the
+8-core machine, all green:
 
-| | install | build | DRC, LVS, extraction | spec | faults | tests, beside sign-off | total |
+| Commit, cores | install | build | DRC, LVS, extraction | spec | faults | tests, beside sign-off | total |
 |---|---|---|---|---|---|---|---|
-| 8 cores, nothing else running | 27 s | 151 s | 44 s | 751 s | 81 s | 332 s | 1011 s |
-| 2 cores (`taskset -c 0,1`), the other six idle | 25 s | 208 s | 100 s | 2550 s | 150 s | 580 s | 2934 s |
+| 8095bcc, 8 cores, nothing else running | 27 s | 151 s | 44 s | 751 s | 81 s | 332 s | 1011 s |
+| 8095bcc, 2 cores (`taskset -c 0,1`), the other six idle | 25 s | 208 s | 100 s | 2550 s | 150 s | 580 s | 2934 s |
+| 597b687, 2 cores (`taskset -c 0,1`), one or two single-thread runs on the other six at times | 24 s | 209 s | 118 s | 3109 s | 138 s | 561 s | 3481 s |
 
-The two-core run took 49 minutes, against 104 at f8d3213 and 81 at b8664ed. Against the
-two-core budget of the architecture (Build, CI and time), in minutes; a bench's run time is
-the sum over its runs, which the two cores share with each other and with the tests:
+8095bcc ended SIGNOFF OPEN with every open item on signoff/pending. 597b687, the first with the
+benches in time, ended SIGNOFF PASS, with 575 tests passed. Its two-core run took 58.0
+minutes, against 49 at 8095bcc, 104 at f8d3213 and 81 at b8664ed, so CI holds the 60 minutes
+with 2 to spare. Against the two-core budget of the architecture (Build, CI and time), in
+minutes; a bench's run time is the sum over its runs, which the two cores share with each
+other and with the tests:
 
-| Step on 2 cores | Budget, wall | 8095bcc |
-|---|---|---|
-| Install, build | 10 | 3.9 |
-| Tests | 6 | 9.7 beside sign-off; 5.2 alone on two cores (309 s, f647236) |
-| DRC, LVS, extraction | 2 | 1.7 |
-| Short-form linearity: 24 points and 40 samples | 11 | 57 minutes of run time, 64 runs of 53 s |
-| Settling | 7 | not built |
-| Array, drive and cell benches | 3 | 26 minutes of run time, 20 of them the drive's 24 runs of 51 s |
-| Faults | 10 | 2.5 |
-| Total | 49 | 48.9 |
+| Step on 2 cores | Budget, wall | 8095bcc | 597b687 |
+|---|---|---|---|
+| Install, build | 10 | 3.9 | 3.9 |
+| Tests | 6 | 9.7 beside sign-off; 5.2 alone on two cores (309 s, f647236) | 9.4 beside sign-off |
+| DRC, LVS, extraction | 2 | 1.7 | 2.0 |
+| Short-form linearity: 24 points and 40 samples | 11 | 57 minutes of run time, 64 runs of 53 s | 56.9 minutes of run time, 64 runs of 53 s |
+| Settling: 24 points | 7 (14 of run time) | not built | 17.6 minutes of run time, 24 runs of 44 s |
+| Array, drive, cell benches, glitch, drift | 3 | 26 minutes of run time, 20 of them the drive's 24 runs of 51 s | 27.6 minutes of run time: the drive's 24 runs of 52 s, glitch 2 runs of 33 s, drift 4 of 8.5 s |
+| Faults | 10 | 2.5 | 2.3 |
+| Total | 49 | 48.9 | 58.0 |
+
+One run of each bench in time on the extracted top cell at tt and 27 C, one thread, from
+ngspice's `rusage` (2026-12-25; the run's seconds include the model load of about 5.4 s):
+
+| Bench | Analyses | Time points, accepted and rejected | Newton iterations | Analysis | Run |
+|---|---|---|---|---|---|
+| settling | two operating points, `tran 1n 505n` | 582 and 22 | 1442 | 45.0 s | 44 s in CI |
+| glitch | `tran 1n 305n` | 375 and 14 | 1017 | 28.5 s | 34.3 s |
+| drift | three operating points | none | 71 | 3.3 s | 9.0 s |
+
+An iteration of the transients costs about 15 ms of device load and 11 ms of KLU
+factorisation, as a code of the linearity bench does, and the settling bench's 1 ns step is
+what the 1 % accuracy of its band crossing needs (design notes, Settling). The settling line is
+over its budget by a quarter; with the other lines over theirs too, the margin to 60 minutes is
+what any further run must come out of.
 
 The build fell from 1275 s to 208 s. Every ngspice run of the tool now takes one thread:
 ngspice takes two unless told, whatever OMP_NUM_THREADS says, and two sizings of two such runs
@@ -308,8 +327,7 @@ byte for byte the same. The tests fell from 1280 s to 309 s alone on two cores: 
 sizings of tests/test_size.py try four candidates, the drive's VREF feed test runs only its
 first operating point, and a `jeslad` command starts in 0.3 s. The short form costs what a code
 costs (0.45 to 0.5 s, pending jeslad:static:time), and the drive's transient takes about two
-thirds of each of its runs, so those two lines stay over their budget. The settling bench's
-7 minutes would bring CI to about 56 minutes.
+thirds of each of its runs, so those two lines stay over their budget.
 
 `make static` of 56a582d, the full form of every point and sample with the whole sign-off,
 took 128 minutes on six cores (`STATIC_FLAGS="-j 6"`), 694 CPU-minutes, with other work on
