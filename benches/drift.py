@@ -3,12 +3,11 @@
 output at 27 C and the 165 C between, in ppm/C. It also prints the VREF current at -40 and
 125 C, which at code 1023 flows through the termination's NMOS."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import BenchError, read_columns  # noqa: E402
+from waves import BenchError, read_columns, run_post  # noqa: E402
 
 SPAN_FILE = "drift.data"
 ROOM_FILE = "drift_27.data"
@@ -47,20 +46,5 @@ def post(folder):
         print(f"{name} = {value:.6g}")
 
 
-def main(argv):
-    if argv != ["post"]:
-        print("usage: drift.py post", file=sys.stderr)
-        return 2
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
-        post(folder)
-    except BenchError as error:
-        print(f"drift.py: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_post(sys.argv[1:], "drift.py", post))

@@ -11,13 +11,12 @@ across the carry unless the decoder's hazard pulses them, and the net area of OU
 final value, which the second calculation of the glitch checks.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import (BenchError, crossings, data_edges, hold_ends, read_transient,  # noqa: E402
-                   value_at, window)
+                   run_post, value_at, window)
 
 TRAN_FILE = "glitch.data"
 BITS = [f"bit{k}" for k in range(6, -1, -1)]
@@ -130,20 +129,5 @@ def post(folder):
         print(f"{name} = {value:.6g}")
 
 
-def main(argv):
-    if argv != ["post"]:
-        print("usage: glitch.py post", file=sys.stderr)
-        return 2
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
-        post(folder)
-    except BenchError as error:
-        print(f"glitch.py: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_post(sys.argv[1:], "glitch.py", post))

@@ -7,13 +7,12 @@ operating points that the deck takes first. An edge that leaves the band in the 
 hold has not settled, and its figure is the whole hold.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import (BenchError, data_edges, hold_ends, read_columns, read_transient,  # noqa: E402
-                   value_at, window)
+                   run_post, value_at, window)
 
 ENDS_FILE = "settling_ends.data"
 TRAN_FILE = "settling.data"
@@ -91,20 +90,5 @@ def post(folder):
         print(f"{name} = {value:.6g}")
 
 
-def main(argv):
-    if argv != ["post"]:
-        print("usage: settling.py post", file=sys.stderr)
-        return 2
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
-        post(folder)
-    except BenchError as error:
-        print(f"settling.py: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_post(sys.argv[1:], "settling.py", post))

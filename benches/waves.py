@@ -7,6 +7,8 @@ not finite, so a run that cannot be judged never gives a figure.
 """
 
 import math
+import os
+import sys
 from pathlib import Path
 
 # the last hold of a run must last this share of the one before it, or the run stopped early
@@ -115,3 +117,19 @@ def window(time, start, end):
     if last - first < 2:
         raise BenchError(f"the run holds {last - first + 1} points from {start:g} to {end:g} s")
     return first, last
+
+
+def run_post(argv, script, post):
+    """The command line of a bench script: `post` judges the run in $SIGNOFF_DIR."""
+    if argv != ["post"]:
+        print(f"usage: {script} post", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set")
+        post(folder)
+    except BenchError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -84,6 +85,32 @@ def read_figures(text):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def run_post(script, folder):
+    """Run a bench's post script on a run folder: exit code, figures printed, stdout, stderr."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(script), "post"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    return result.returncode, read_figures(result.stdout), result.stdout, result.stderr
+
+
+def post_without_folder(script):
+    """Run a bench's post script with SIGNOFF_DIR unset: exit code and stderr."""
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(script), "post"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stderr
+
+
+def deck_on_stand_in(bench, stand_in, folder):
+    """Run benches/BENCH.sp on a stand-in dac10 subcircuit, then its post script: exit code,
+    figures, stdout, stderr and the tail of ngspice's output."""
+    cell = folder / "stand_in.spice"
+    cell.write_text(stand_in)
+    deck = bench_deck((ROOT / "benches" / f"{bench}.sp").read_text(), cell)
+    _, output = run_ngspice(deck, folder)
+    return (*run_post(ROOT / "benches" / f"{bench}.py", folder), output[-2000:])
 
 
 # signoff's runs for the tests go outside build/, so that a sign-off running beside the tests,

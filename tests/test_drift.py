@@ -2,14 +2,11 @@
 on a divider of VREF whose lower resistor has a known temperature coefficient."""
 
 import importlib.util
-import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, bench_deck, read_figures, run_ngspice
+from conftest import ROOT, deck_on_stand_in, post_without_folder, run_post
 
 CASES = ROOT / "tests" / "cases" / "drift"
 SCRIPT = ROOT / "benches" / "drift.py"
@@ -37,11 +34,7 @@ def write_run(folder, outputs, currents=None):
 
 
 def post(folder):
-    """Run the post script in the folder: exit code, figures printed, stdout and stderr."""
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    return result.returncode, read_figures(result.stdout), result.stdout, result.stderr
+    return run_post(SCRIPT, folder)
 
 
 def judged(folder, outputs):
@@ -138,11 +131,9 @@ def test_room_not_positive(tmp_path):
 
 
 def test_no_folder():
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 1
-    assert "SIGNOFF_DIR is not set" in result.stderr
+    code, errors = post_without_folder(SCRIPT)
+    assert code == 1
+    assert "SIGNOFF_DIR is not set" in errors
 
 
 # the deck on a divider of VREF whose lower resistor rises 1000 ppm/C
@@ -156,12 +147,8 @@ rbottom out vss 10k tc1={TC1:g}
 
 
 def test_deck_on_a_divider(tmp_path):
-    cell = tmp_path / "stand_in.spice"
-    cell.write_text(STAND_IN)
-    deck = bench_deck((ROOT / "benches" / "drift.sp").read_text(), cell)
-    _, output = run_ngspice(deck, tmp_path)
-    code, figures, _, errors = post(tmp_path)
-    assert code == 0, errors + output[-2000:]
+    code, figures, _, errors, output = deck_on_stand_in("drift", STAND_IN, tmp_path)
+    assert code == 0, errors + output
 
     def divider(temp):
         lower = 1 + TC1 * (temp - 27)

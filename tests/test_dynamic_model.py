@@ -9,7 +9,6 @@ estimates see the same circuit.
 """
 
 import sys
-from pathlib import Path
 
 import pytest
 

@@ -3,15 +3,12 @@ waveforms written here, and runs benches/glitch.sp on an ideal DAC behind a sing
 step, however slow, must count nothing."""
 
 import importlib.util
-import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, bench_deck, read_figures, run_ngspice
+from conftest import ROOT, deck_on_stand_in, post_without_folder, run_post
 
 CASES = ROOT / "tests" / "cases" / "glitch"
 SCRIPT = ROOT / "benches" / "glitch.py"
@@ -82,11 +79,7 @@ def write_run(folder, times, columns):
 
 
 def post(folder):
-    """Run the post script in the folder: exit code, figures printed, stdout and stderr."""
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    return result.returncode, read_figures(result.stdout), result.stdout, result.stderr
+    return run_post(SCRIPT, folder)
 
 
 def judged(folder, times, columns):
@@ -260,11 +253,9 @@ def test_output_that_never_steps(tmp_path):
 
 
 def test_no_folder():
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 1
-    assert "SIGNOFF_DIR is not set" in result.stderr
+    code, errors = post_without_folder(SCRIPT)
+    assert code == 1
+    assert "SIGNOFF_DIR is not set" in errors
 
 
 # the deck on an ideal DAC behind 20 kohm into the deck's 1 pF, with the nodes that it probes
@@ -296,12 +287,8 @@ rout ideal out 20k
 
 
 def test_deck_on_a_single_rc(tmp_path):
-    cell = tmp_path / "stand_in.spice"
-    cell.write_text(STAND_IN)
-    deck = bench_deck((ROOT / "benches" / "glitch.sp").read_text(), cell)
-    _, output = run_ngspice(deck, tmp_path)
-    code, figures, _, errors = post(tmp_path)
-    assert code == 0, errors + output[-2000:]
+    code, figures, _, errors, output = deck_on_stand_in("glitch", STAND_IN, tmp_path)
+    assert code == 0, errors + output
 
     # a 20 ns step of one LSB would hold 35 pV.s to its final value; only the sampling of the
     # edge itself shows here

@@ -5,16 +5,13 @@ known chord error of the hand value."""
 
 import importlib.util
 import math
-import os
 import shutil
-import subprocess
-import sys
 import tomllib
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, bench_deck, read_figures, run_ngspice
+from conftest import ROOT, deck_on_stand_in, post_without_folder, run_post
 
 CASES = ROOT / "tests" / "cases" / "settling"
 SCRIPT = ROOT / "benches" / "settling.py"
@@ -73,11 +70,7 @@ def write_run(folder, out, extra=()):
 
 
 def post(folder):
-    """Run the post script in the folder: exit code, figures printed, stdout and stderr."""
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    return result.returncode, read_figures(result.stdout), result.stdout, result.stderr
+    return run_post(SCRIPT, folder)
 
 
 def judged(folder, out, extra=()):
@@ -233,11 +226,9 @@ def test_output_that_never_steps(tmp_path):
 
 
 def test_no_folder():
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(SCRIPT), "post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 1
-    assert "SIGNOFF_DIR is not set" in result.stderr
+    code, errors = post_without_folder(SCRIPT)
+    assert code == 1
+    assert "SIGNOFF_DIR is not set" in errors
 
 
 # the deck on an ideal DAC behind 20 kohm into the deck's 1 pF
@@ -256,12 +247,8 @@ rout ideal out {R_OUT:g}
 
 
 def test_deck_on_a_single_rc(tmp_path):
-    cell = tmp_path / "stand_in.spice"
-    cell.write_text(STAND_IN)
-    deck = bench_deck((ROOT / "benches" / "settling.sp").read_text(), cell)
-    _, output = run_ngspice(deck, tmp_path)
-    code, figures, printed, errors = post(tmp_path)
-    assert code == 0, errors + output[-2000:]
+    code, figures, printed, errors, output = deck_on_stand_in("settling", STAND_IN, tmp_path)
+    assert code == 0, errors + output
 
     hand_ns = R_OUT * C_LOAD * math.log(512 / 0.5) * 1e9
     assert figures["t_settle_up_ns"] == pytest.approx(hand_ns, rel=0.02)

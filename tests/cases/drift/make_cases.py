@@ -1,7 +1,7 @@
 """Types out the inputs of the drift post script's tests at VREF = 1.8 V: drift.data and
-drift_27.data, a full scale of 1023/1024 VREF at 27 C that rises 10 ppm/C and a VREF current of 21 uA at
-27 C that falls 0.05 % a degree, then one fault in each other file. This script writes every .data file here, so change it and run it from this folder
-rather than editing them."""
+drift_27.data, a full scale of 1023/1024 VREF at 27 C that rises 10 ppm/C and a VREF current of
+21 uA at 27 C that falls 0.05 % a degree, then one fault in each other file. This script writes
+every .data file here, so change it and run it from this folder rather than editing them."""
 
 from pathlib import Path
 
