@@ -487,3 +487,17 @@ def test_switch_lengths_inside_one_model_bin(device, length, finger):
                                            (0.183, 1)])
 def test_bin_check_near_the_pfet_edge_at_0_18(length, count):
     assert len(bins_holding("pfet_01v8", length, kit.PMOS_FINGER)) == count
+
+
+@pytest.mark.parametrize("block", ["dac10", "trim8"])
+def test_settling_row_is_the_worst_point_of_the_committed_sizing(block):
+    sizing = tomllib.loads((ROOT / "design" / block / "sizing.toml").read_text())
+    at_vdd = [point for point in sizing["point"] if point["vref_v"] != kit.VREF_LOW]
+    assert len(at_vdd) == len(kit.CORNERS) * len(kit.TEMPS)
+    assert all("settling_ns" in point for point in at_vdd)
+    assert not any("settling_ns" in point for point in sizing["point"]
+                   if point["vref_v"] == kit.VREF_LOW)
+    worst = max(at_vdd, key=lambda point: point["settling_ns"])
+    row = sizing["rows"]["settling"]
+    assert worst["settling_ns"] == pytest.approx(row["value"], rel=1e-5)
+    assert row["at"] == f"{worst['corner']} {worst['temp_c']} C, VREF {worst['vref_v']:g} V"
