@@ -304,3 +304,19 @@ def test_deck_on_a_single_rc(tmp_path):
     time, vout = waves.read_transient(tmp_path / glitch.TRAN_FILE, glitch.TRAN_HEADER)[:2]
     held = [waves.value_at(time, vout, at) for at in (5e-9, 155e-9, 305e-9)]
     assert np.array(held) / LSB == pytest.approx([511, 512, 511], abs=0.01)
+
+
+@pytest.mark.parametrize("size, moves", [(0.49, False), (0.51, True), (1.49, True),
+                                         (1.51, False)])
+def test_step_share(tmp_path, size, moves):
+    # OUT steps by size LSB of VREF / 1024 each way
+    shape = [(0, LOW), (5.1, LOW), (6.1, LOW + size * LSB), (155.1, LOW + size * LSB),
+             (156.1, LOW), (305, LOW)]
+    times = grid(shape)
+    write_run(tmp_path, times, nodes(times, curve(times, shape)))
+    code, _, _, errors = post(tmp_path)
+    if moves:
+        assert code == 0, errors
+    else:
+        assert code == 1
+        assert "where the deck steps one" in errors

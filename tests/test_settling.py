@@ -261,3 +261,44 @@ def test_deck_on_a_single_rc(tmp_path):
     time, vout, _ = waves.read_transient(tmp_path / settling.TRAN_FILE, settling.TRAN_HEADER)
     held = [waves.value_at(time, vout, at) for at in (5e-9, 255e-9, 505e-9)]
     assert np.array(held) / LSB == pytest.approx([256, 768, 256], abs=0.01)
+
+
+# the step and hold checks just inside and just past their shares
+
+@pytest.mark.parametrize("swing_lsb, moves", [(255, False), (257, True), (767, True),
+                                              (769, False)])
+def test_step_share(tmp_path, swing_lsb, moves):
+    # OUT steps up by swing_lsb with a 10 ns time constant from 5.1 ns, after the D9 edge, so
+    # that it still holds code 256 at the edge, and comes back down by as much
+    def out(t):
+        if t < 5.1:
+            return LOW
+        top = LOW + swing_lsb * LSB * (1 - math.exp(-(min(t, DOWN) - 5.1) / 10))
+        if t < DOWN:
+            return top
+        return LOW + (top - LOW) * math.exp(-(t - DOWN) / 10)
+    write_run(tmp_path, out)
+    code, figures, _, errors = post(tmp_path)
+    if moves:
+        assert code == 0, errors
+        assert figures["t_settle_up_ns"] > 0
+    else:
+        assert code == 1
+        assert "where the deck steps 512" in errors
+
+
+@pytest.mark.parametrize("share, stops", [(0.985, True), (0.995, False)])
+def test_last_hold_share(tmp_path, share, stops):
+    end = DOWN + share * HOLD
+    times = [t for t in sorted(set(GRID) | {end}) if t <= end]
+    write_run(tmp_path, exponential(10, 10), extra=[end])
+    lines = (tmp_path / settling.TRAN_FILE).read_text().splitlines()
+    kept = lines[:1] + [line for line in lines[1:] if float(line.split()[0]) <= end * 1e-9 + 1e-18]
+    (tmp_path / settling.TRAN_FILE).write_text("\n".join(kept) + "\n")
+    assert len(kept) == len(times) + 1
+    code, _, _, errors = post(tmp_path)
+    if stops:
+        assert code == 1
+        assert "stops" in errors and "into the last hold" in errors
+    else:
+        assert code == 0, errors
