@@ -15,6 +15,7 @@ import glitch  # noqa: E402
 import settling  # noqa: E402
 from waves import BenchError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 SIZING = Path("design/dac10/sizing.toml")
 BENCHES = {"settling": lambda folder: settling.figures(folder)[0],
            "glitch": glitch.figures,
@@ -22,7 +23,7 @@ BENCHES = {"settling": lambda folder: settling.figures(folder)[0],
 HEADER = ["bench", "run", "figure", "value"]
 
 
-def sizing_digest(path=SIZING):
+def sizing_digest(path=ROOT / SIZING):
     try:
         return hashlib.sha256(Path(path).read_bytes()).hexdigest()
     except OSError as error:

@@ -14,6 +14,9 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import BenchError, read_columns  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 10
 CODES = 2 ** BITS
@@ -52,10 +55,6 @@ def deck_path(form):
 
 def data_file(form):
     return f"linearity_{form}.data"
-
-
-class BenchError(Exception):
-    """A run that cannot be judged, with the reason."""
 
 
 # the decks
@@ -127,32 +126,8 @@ def deck(form):
 def read_data(path, count=CODES, point="code", points="codes"):
     """Output voltage and VREF source current at every point of the sweep, from the deck's wrdata
     file. The sweep runs over the codes from 0, or over the short form's indices."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"cannot read {Path(path).name}: {error.strerror}")
     name = Path(path).name
-    if lines[0].split() != COLUMNS:
-        raise BenchError(f"{name} does not start with the header {' '.join(COLUMNS)}")
-
-    codes, vout, current = [], [], []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise BenchError(f"{name} line {number} has {len(words)} values of {len(COLUMNS)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{name} line {number} is garbled: {line.strip()}")
-        if not all(math.isfinite(value) for value in row):
-            raise BenchError(f"{name} line {number} holds a value that is not finite: "
-                             f"{line.strip()}")
-        codes.append(row[0])
-        vout.append(row[1])
-        current.append(row[3])
-
+    codes, vout, _, current = read_columns(path, COLUMNS, least=0)
     if len(codes) != count:
         raise BenchError(f"{name} holds {len(codes)} {points} of {count}")
     for k, code in enumerate(codes):
