@@ -1136,7 +1136,7 @@ ss_lowres          0.619                0.00232                 23.07 / 21.14 µ
 Full scale rises with temperature at every corner. At code 1023 the VREF current flows
 through the termination's NMOS, which lifts the termination by I·R_n and OUT by a 1024th of
 that. The NMOS's on-resistance rises from 43.7 Ω at −40 C to 63.4 Ω at 125 C, faster than the
-units' 9 %, while the current falls from 21.7 to 19.9 µA, so by hand OUT rises by
+units' 9 %, while the current falls from 21.7 to 19.9 µA, so the hand calculation gives a rise of
 (19.9 µA · 63.4 Ω − 21.7 µA · 43.7 Ω) / 1024 = 0.31 µV at tt. The PMOS of the legs carry only
 about 31 nA each at full scale and move OUT about twenty times less. The extracted cell reads
 0.196 µV, 0.64 times the hand figure, and the schematic 0.313 µV. tests/test_dynamic_model.py

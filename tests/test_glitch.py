@@ -1,4 +1,4 @@
-"""Checks benches/glitch.py against impulse areas worked out by hand on piecewise-linear
+"""Checks benches/glitch.py against impulse areas in closed form on piecewise-linear
 waveforms written here, and runs benches/glitch.sp on an ideal DAC behind a single RC. A clean
 step, however slow, must count nothing."""
 

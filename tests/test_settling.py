@@ -1,7 +1,7 @@
-"""Checks benches/settling.py against settle times worked out by hand on waveforms written here,
+"""Checks benches/settling.py against settle times in closed form on waveforms written here,
 and runs benches/settling.sp on an ideal DAC behind a single RC. The waveforms are exponentials
 and straight segments, so the script's straight line between samples finds the band within a
-known chord error of the hand value."""
+known chord error of the closed-form value."""
 
 import importlib.util
 import math
