@@ -27,8 +27,9 @@ Ports
      - Code at VDD logic levels. D[9:7] drive the decoder, D[6:0] the ladder
    * - VREF
      - supply
-     - Reference, from 1.4 V up to VDD. Only the switch PMOS sources and their n-well
-       connect here
+     - Reference, from 1.4 V up to VDD, forced at the pin by a low-impedance source. The
+       VREF current changes with the code, so the source's own resistance adds INL. Only
+       the switch PMOS sources and their n-well connect here
    * - VDD
      - supply
      - Decoder and driver supply, 1.62 to 1.98 V
@@ -397,8 +398,10 @@ The unit is 28.42 kΩ at tt and 27 C, with σ_u = 0.161 %. The top ladder bit is
 series, like the other bits, and the branch R from the ladder to OUT is four units, two
 series groups of two in parallel, which is the allocation of the plan's first pass. The
 switch is 12 NMOS fingers of 2 um and 13 PMOS fingers of 6 um, both at 0.175 um, sized on
-the extracted switch. The largest filter is 1.41 pF (705 um²). With the NMOS at 0.15 um the
-switch had 11 NMOS fingers and the same unit and allocation.
+the extracted switch. The largest filter is 1.41 pF (705 um²). It is the network model's
+figure, with the MIM at its nominal density. On the extracted top cell at ss with high-R and
+high-C passives and 125 C, 1 pF with the 705 um² filter fails the 200 ns settling row. With
+the NMOS at 0.15 um the switch had 11 NMOS fingers and the same unit and allocation.
 
 Until the switch PMOS was lengthened (see Leg switch above), the sizing took 93 units of
 93.6 um with an 8-unit top bit and a 9-unit branch, at 39900 um². At 0.175 um that

@@ -1057,3 +1057,19 @@ Review case B5
        at −40 and 125 C gives 0.31 µV at tt, against 0.196 µV on the extracted cell and
        0.313 µV on the schematic, each of the same sign
        (tests/test_dynamic_model.py).
+
+Later finding, the output filter
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40
+
+   * - #
+     - Case
+     - Covered by
+   * - L1
+     - The largest filter fails the 200 ns settling row on the extracted top cell at ss with
+       high-R and high-C passives and 125 C.
+     - A reported run, not repeated or kept here. The README and the design notes (Sizing)
+       say so.

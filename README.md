@@ -93,6 +93,10 @@ that still settles, and the best candidate of every device.
       res_xhigh_po: no sizing meets every row; area binds, 131.7 % over at 5.73 x 123.2 um, top bit 2, branch 9 (also over: settling 75.2 %)
     wrote design/dac10/sizing.toml
 
+The filter is the network model's figure, with the MIM at its nominal density. On the
+extracted top cell at ss with high-R and high-C passives and 125 C, 1 pF with the 705 um2
+filter fails the 200 ns settling row.
+
 That run wrote the committed design/dac10/sizing.toml on 2026-12-25 (`make sizing` into
 build/design, copied by `make update-sizing`) on an 8-core machine (progress lines on
 standard error left out). `--bits 8 --therm 2`
